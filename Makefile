@@ -1,0 +1,48 @@
+# manylanerx lane
+
+PYTHON_BASE ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+export MPLCONFIGDIR := $(CURDIR)/build/mpl
+export TMPDIR ?= /tmp
+
+.PHONY: setup lane unit signoff test pending channel clean
+
+# Build the Python environment
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+# Run the lane at the typical corner
+lane: setup
+	signoff sim signoff/lane.toml lane --corner tt
+
+# Regenerate the channel netlist and its plot
+channel: setup
+	$(PY) -m model.channel
+
+# Run the unit tests
+unit: setup
+	$(PY) -m pytest -q tests/unit
+
+# Print the open items
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# Run every signoff configuration whole
+signoff: setup
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config; \
+	done
+
+# Run the unit tests and sign-off
+test: unit pending signoff
+
+clean:
+	rm -rf build

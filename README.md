@@ -1,0 +1,56 @@
+# manylanerx
+
+manylanerx is a 16 GBd NRZ burst-mode receiver lane for IHP SG13G2. It takes a packet from the pad,
+after idle, behind a 16-bit preamble, and locks on the first data edges: a gated ring oscillator is
+phase-reset by every rising data edge and clocks 16 HBT samplers directly, so the lane needs no
+phase-locked loop to acquire. The samplers feed CMOS 1:4 demultiplexers that give a 64-bit word at
+250 MHz. The clock-recovery technique follows "CMOS Clock and Data Recovery for Gb/s Deserializer"
+(2001 SoC Design Conference, Volume I, sections 2 and 3).
+
+```
+ pad_p/n -> term -> ctle -> la -> ddist ==> 4 data buffers, 4 samplers each =============+
+                    b[2:0]          |                                                   ||
+                                    v follower branch                                   ||
+                                  toggle --+---------------------------> rxor <- rst_en ||
+                                           +-> replica ring_stage ---------^  | rst     ||
+                                                                              v         ||
+ iref -> bias -> dac (band, d[7:0]) -> ringbias -> 8 ring_stage (wrap crossed)           ||
+                                                   | 16 phases through 8 clkbuf          vv
+                                                   +------------------> 16 HBT samplers
+                                                   | 8 cml2cmos taps        | 16 cml2cmos
+                                                   v                        v
+                                          div4 -> c500/c250 ------> demux4 on sampler 0,
+                                                  per capture group  demux4_load on 1..15
+```
+
+The blocks, their ports and the signal levels between them are in `doc/interfaces.md`, and the
+design review with the cases that each block answers is in `doc/design_review.rst`.
+
+## Quick start
+
+You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45, Python 3.11 and `signoff`, the project's
+sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of
+`SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make lane` | builds the Python environment, then runs the whole lane at the typical corner through `signoff sim` |
+| `make test` | builds the Python environment, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
+
+`make channel` regenerates the channel netlist `benches/channel.sp` and `doc/channel_loss.png` from
+`model/channel.py`.
+
+## Results
+
+RESULTS_TABLE
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `circuits/` | one leaf block a file, hand-written SPICE on the kit's devices, and the levels above (`ring.sp`, `lane.sp`) |
+| `benches/` | the lane bench (`lane.py`), unit benches of each block, the channel netlist and the measurement code in `benchlib/` |
+| `model/` | the channel model and its netlist generator, and the code pickers for the ring and the CTLE |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests of the measurement code, the channel and the code pickers |
+| `doc/` | block interfaces, design review, failure notes and plots |

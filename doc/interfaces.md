@@ -1,0 +1,81 @@
+# Block interfaces
+
+Every leaf block of the lane is built to the levels and bias lines below, so that any block can be
+swapped for another that meets this page. Voltages are at the typical corner (vcc = 2.5 V,
+vdd = 1.2 V, 27 C) unless a corner is named. The slow cold corner (vcc = 2.375 V, -40 C, hbt wcs) and
+the high supply at 125 C (vcc = 2.625 V) bound every stack.
+
+## Supplies
+| net | value | feeds |
+|---|---|---|
+| vcc | 2.5 V +-5% | npn13G2 CML, followers, ringbias, the HBT side of bias and cml2cmos |
+| vdd | 1.2 V +-5% | sg13_lv CMOS: dac, div4, demux4, the CMOS side of bias and cml2cmos |
+| vss | 0 V | one ground |
+
+## Tail bias
+Every CML tail is an npn13G2 current source whose base sits on a bias line and whose emitter has a
+kit resistor to vss. The bias block holds each line at the base voltage of the unit tail below.
+
+| item | value |
+|---|---|
+| unit tail | npn13G2 Nx=1 with 300 ohm (rppd) from emitter to vss |
+| unit current | 0.5 mA, so the emitter resistor drops 0.15 V |
+| larger tail | Nx=k with 300/k ohm carries k x 0.5 mA (k up to 6; beyond that, parallel devices) |
+| vbcml | always-on line: rxor, ring_stage (vb pin), clkbuf, sampler, cml2cmos |
+| vbfe | front-end line: ctle, la, ddist, toggle; pd pulls it to vss |
+| vctl | ring delay-path line from ringbias, same unit-tail law, current set by the dac |
+
+A line drives only bases. Its base-current load is at most 100 uA.
+
+## CML levels
+Two levels are used. Data enters the upper level of a gate at collector level, and the lower level
+of a two-level gate (clock, select) is one emitter follower below collector level.
+
+| level | high | low | made by |
+|---|---|---|---|
+| upper (collector) | vcc | vcc - 0.3 V | resistor loads (rppd) to vcc, 0.25 to 0.35 V single-ended swing |
+| lower (follower) | vcc - Vbe | vcc - Vbe - 0.3 V | an npn follower from an upper-level node |
+
+The lower level leaves the tail of a two-level gate about 0.35 V of Vce at the slow cold corner
+(vcc - 2 Vbe - 0.15 V), so a lower-level input may never come from two followers in series.
+
+Every follower current source has a resistor between the follower's emitter and the source's
+collector, sized so that the source sees at most 1.5 V of Vce at vcc = 2.625 V and 125 C
+(Vbe about 0.74 V there).
+
+## Signals between blocks
+| net | from | to | level |
+|---|---|---|---|
+| pad_p, pad_n | channel | term, ctle | upper, about vcc - 0.2 V common mode |
+| ctle out | ctle | la | upper |
+| la out | la | ddist | upper |
+| d0..d3 (p, n) | ddist | 4 samplers each | upper, at least 150 mVppd eye at 0.55 UI |
+| rgp, rgn | ddist | toggle (data as clock) | lower |
+| tp, tn | toggle | rxor a, replica stage input | upper |
+| replica out | replica ring_stage | rxor b | upper |
+| rstp, rstn | rxor | 8 ring stages, 1 dummy load | lower, rstp low and rstn high selects the delay path |
+| ring stage out | ring_stage | next stage, clkbuf, cml2cmos | upper |
+| ckp, ckn | clkbuf | 2 samplers (phases k and k+8, swapped) | lower |
+| qp, qn | sampler | cml2cmos | upper |
+| cml2cmos out | cml2cmos | div4, demux4, demux4_load, the logic | CMOS 0 to vdd |
+| en | logic | rxor | CMOS, high lets data edges reset the ring |
+| pd | logic | bias | CMOS, high powers the front end down |
+| band, d0..d7 | logic | dac | CMOS |
+| b0..b2 | logic | ctle | CMOS |
+| rstb | logic | div4 | CMOS, low holds the divider |
+
+## Currents between bias blocks
+| net | direction | value at typical |
+|---|---|---|
+| iref | the bench sources it from vcc into bias | 100 uA |
+| idac | bias sinks it from the dac's iref pin through an npn collector | 100 uA |
+| ictl | the dac sources it from vdd into ringbias, at a node below 1.0 V | set by band and code |
+
+## Clock phases
+Phase k (0 to 15) is ring stage k's output for k < 8 and its complement for k >= 8. Sampler k
+takes phase k and captures on its rising edge (ckp rising). Each sampler output holds one bit for
+16 UI (1 ns).
+
+## Wire loads
+Each net longer than about 20 um carries a capacitor named cw_NAME of 0.2 fF per um of estimated
+length to vss, with the length in a comment beside it.
