@@ -3,8 +3,10 @@
 
 import os
 import resource
+import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,26 +27,20 @@ EDGE = 15e-12
 DRIVE_SWING = 0.8
 IREF = 100e-6
 CONTROL_RESISTANCE = 500
-RSTB_RELEASE = 3.0e-9
-RST_EN_RISE = 4.0e-9
-DATA_START = 0.3e-9
-SUPPLY_RAMP = 100e-12
-IREF_START = 2e-3
-IREF_PULSE = 1.6e-9
-POWER_TIME = 30e-9
-POWER_STEP = "10p"
-POWER_RELTOL = 3e-3
+RSTB_RELEASE = 0.6e-9
+RST_EN_RISE = 1.6e-9
+DATA_START = 0.2e-9
 LINE_DELAY = 2.2e-9
 TAIL = 2.0e-9
 SAMPLER_READ_DELAY = 0.7e-9
 CHAIN_READ_DELAY = 2.0e-9
-HOT = dict(vcc=2.625, temp=125)
 LEAVES = ["term", "ctle", "la", "ddist", "toggle", "ring_stage", "rxor", "clkbuf", "sampler",
           "cml2cmos", "div4", "demux4", "demux4_load", "dac", "ringbias", "bias"]
 RING_STEP = "2p"
 RING_STOP = "4.6n"
 RING_SETTLE = 2.0e-9
 LANE_STEP = "4p"
+PART_TIMEOUT = 300
 CTLE_FREQUENCIES = [1e9, 2e9, 3e9, 4e9, 5e9, 6e9, 7e9, 8e9]
 
 
@@ -132,12 +128,12 @@ def ring_start(nets, stages, vcc):
 
 # ---- Codes ----
 
-def ring_frequency(setup, band, code):
-    """Free-running frequency of the transistor ring, with bias, dac and rxor, at one code."""
+def ring_part(setup, band, code):
+    """Bias, dac, rxor with rst held, the ring and its 16 samplers, with static bench inputs."""
     levels = code_levels(band, code, 0)
     levels["en"] = 0
     vcc = setup.vcc
-    body = (supplies(setup) + control_inputs(setup, levels)
+    return (supplies(setup) + control_inputs(setup, levels)
             + "xbias iref pd idac vbfe vbcml vdd vcc 0 bias\n"
             + "xdac idac band d0 d1 d2 d3 d4 d5 d6 d7 ictl vdd 0 dac\n"
             + f"vap sap 0 {vcc}\nrap sap ap 150\nvan san 0 {vcc - 0.3}\nran san an 150\n"
@@ -147,9 +143,16 @@ def ring_frequency(setup, band, code):
             + " ".join(f"ck{k}p ck{k}n" for k in range(16)) + " "
             + " ".join(f"tap{k}" for k in range(8)) + " "
             + " ".join(f"ph{k}p ph{k}n" for k in range(8)) + " ring\n"
-            + "".join(f"xsampler{k} {'vcc vcc' if k % 2 else 'vcc vcc'} ck{k}p ck{k}n sq{k}p sq{k}n "
-                      f"vbcml vcc 0 sampler\n" for k in range(16))
+            + "".join(f"xsampler{k} vcc vcc ck{k}p ck{k}n sq{k}p sq{k}n vbcml vcc 0 sampler\n"
+                      for k in range(16)))
+
+
+def ring_frequency(setup, band, code):
+    """Free-running frequency of the transistor ring, with bias, dac and rxor, at one code."""
+    vcc = setup.vcc
+    body = (ring_part(setup, band, code)
             + ring_start("", "xring.", vcc)
+            + ".options klu\n"
             + f".tran {RING_STEP} {RING_STOP}\n.control\nrun\nwrite ring.raw v(ph0p) v(ph0n)\n.endc\n")
     folder = setup.folder / f"ring_b{band}_c{code}"
     spice.run(setup.deck(f"ring at band {band} code {code}", body), folder, "ring")
@@ -172,11 +175,11 @@ def choose_ring_code(setup):
     """
     points = []
     for band in (0, 1):
-        for code in (0, 255):
-            frequency = ring_frequency(setup, band, code)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            ends = list(pool.map(lambda code: ring_frequency(setup, band, code), (0, 255)))
+        for code, frequency in zip((0, 255), ends):
             say(f"ring band {band} code {code}: {frequency / 1e9:.4f} GHz")
             points.append((band, code, frequency))
-        ends = [f for b, _, f in points if b == band]
         if min(ends) <= 1e9 <= max(ends):
             break
     band, code, predicted, _ = ring_codes.pick_ring_code(points)
@@ -254,71 +257,140 @@ def node_names(hbts):
     return sorted(nodes)
 
 
-def lane_body(setup, band, code, boost, driver, levels, supply_ramp):
-    """Supplies, control pins, driver, channel and the lane, for both parts of a lane run."""
-    vcc, vdd = setup.vcc, setup.vdd
-    if supply_ramp:
-        # Power up from zero, with the reference current starting as a pulse that charges the
-        # bias loop's 2 pF in about 1.6 ns instead of 20 ns.
-        supply_lines = (f"vcc vcc 0 pwl(0 0 {SUPPLY_RAMP} {vcc})\n"
-                        f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {vdd})\n"
-                        f"vchain vdd_chain 0 pwl(0 0 {SUPPLY_RAMP} {vdd})\n"
-                        f"vload vdd_load 0 pwl(0 0 {SUPPLY_RAMP} {vdd})\n"
-                        f"iref vcc iref pwl(0 {IREF_START} {IREF_PULSE} {IREF_START} "
-                        f"{IREF_PULSE + 0.1e-9:.4e} {IREF})\n"
-                        "rirefpar vcc iref 10meg\n")
-    else:
-        supply_lines = supplies(setup)
-    pad_p, pad_n = driver
-    return (supply_lines + control_inputs(setup, levels)
+def latch_start(vcc):
+    """Initial conditions on every bistable latch of the lane, so that the operating point has one solution."""
+    high, low = vcc, vcc - 0.3
+    lines = [ring_start("xlane.", "xlane.xring.", vcc).rstrip("\n")]
+    for k in range(16):
+        first, second = (high, low) if k % 2 else (low, high)
+        sampler = f"xlane.xsampler{k}"
+        lines.append(f".ic v(xlane.sq{k}p)={first} v(xlane.sq{k}n)={second} "
+                     f"v({sampler}.master_p)={first} v({sampler}.master_n)={second}")
+    lines.append(f".ic v(xlane.tgp)={high} v(xlane.tgn)={low} v(xlane.xtoggle.mp)={high} v(xlane.xtoggle.mn)={low}")
+    replica = "xlane.xreplica"
+    lines.append(f".ic v(xlane.rep_p)={high} v(xlane.rep_n)={low} v({replica}.ap)={high} v({replica}.an)={low} "
+                 f"v({replica}.mp)={high} v({replica}.mn)={low} v({replica}.lp)={high} v({replica}.ln)={low}")
+    return "\n".join(lines) + "\n"
+
+
+PARTS = {
+    "reset": lambda vcc: (
+        "xtoggle rgp rgn tgp tgn vbfe vcc 0 toggle\n"
+        f"vrgp srgp 0 {vcc - 0.9}\nrrgp srgp rgp 150\nvrgn srgn 0 {vcc - 1.2}\nrrgn srgn rgn 150\n"
+        "xreplica tgp tgn rep_p rep_n hold_p hold_n vctl vbcml vcc 0 ring_stage\n"
+        "xrhold vcc hold_a 0 rppd w=1u l=2.05u\n"
+        "xqhold_a hold_a vbcml hold_ae 0 npn13G2 Nx=1\nxrhold_ae hold_ae 0 0 rppd w=1u l=0.9u\n"
+        "xqhold_p vcc hold_a hold_p 0 npn13G2 Nx=1\nxqhold_n vcc vcc hold_n 0 npn13G2 Nx=1\n"
+        "xrhold_ps hold_p hold_pc 0 rppd w=1u l=2.05u\nxqhold_ps hold_pc vbcml hold_pe 0 npn13G2 Nx=1\n"
+        "xrhold_pe hold_pe 0 0 rppd w=1u l=0.9u\n"
+        "xrhold_ns hold_n hold_nc 0 rppd w=1u l=2.05u\nxqhold_ns hold_nc vbcml hold_ne 0 npn13G2 Nx=1\n"
+        "xrhold_ne hold_ne 0 0 rppd w=1u l=0.9u\n"),
+    "front": lambda vcc: (
+        f"vpp spp 0 {vcc}\nrpp spp pad_p 50\nvpn spn 0 {vcc - DRIVE_SWING}\nrpn spn pad_n 50\n"
+        "xterm pad_p pad_n vcc 0 term\n"
+        "xctle pad_p pad_n ctp ctn b0 b1 b2 vbfe vcc vdd 0 ctle\n"
+        "xla ctp ctn lap lan vbfe vcc 0 la\n"
+        "xddist lap lan d0p d0n d1p d1n d2p d2n d3p d3n rgp rgn vbfe vcc 0 ddist\n"),
+    "convert": lambda vcc: "".join(
+        f"xconv{k} sq{k}p sq{k}n s{k} vbcml vcc vdd 0 cml2cmos\n" for k in range(16)),
+    "capture": lambda vcc: (
+        "xdiv4 tap5 tap1 rstb c500_0 c250_0 c500_1 c250_1 c500_2 c250_2 c500_3 c250_3 clk250 vdd 0 div4\n"
+        "xdemux0 tap3 c500_0 c250_0 q0 q1 q2 q3 vdd 0 demux4\n"
+        + "".join(f"xload{k} tap3 c500_{k // 4} c250_{k // 4} vdd 0 demux4_load\n" for k in range(1, 16))),
+}
+
+
+def read_operating_point(path):
+    """Node voltages of an ngspice ascii raw file holding one operating point."""
+    lines = Path(path).read_text().split("\n")
+    count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
+    names = [lines[lines.index("Variables:") + 1 + k].split()[1] for k in range(count)]
+    start = lines.index("Values:") + 1
+    values = [float(lines[start + k].split()[-1]) for k in range(count)]
+    voltages = {}
+    for name, value in zip(names, values):
+        name = name[2:-1] if name.startswith("v(") else name
+        if "#" not in name and "(" not in name:
+            voltages[name] = value
+    if not voltages:
+        raise RuntimeError(f"{path} holds no node voltage")
+    return voltages
+
+
+def lane_nodeset(setup, band, code, boost):
+    """A first guess for the lane's operating point, from the operating points of its parts.
+
+    Each part is the ring with its bias and samplers plus one group of the lane's blocks, fed from
+    static bench levels. The parts run at the middle code of band 0, where their operating points
+    were seen to converge; the guess is only a starting point for the lane's own codes. The whole lane does not converge from scratch because its many latches
+    and the ring's tuning pairs give the solver several solutions; its parts do.
+    """
+    lane_text = (ROOT / "circuits" / "lane.sp").read_text().lower()
+    ports = set(lane_text.split(".subckt lane", 1)[1].split("\n*")[0].replace("+", " ").split())
+    instances, nets = set(), set()
+    for line in lane_text.split("\n"):
+        tokens = line.split()
+        if tokens and tokens[0][0] not in "*.+":
+            instances.add(tokens[0])
+            nets.update(tokens[1:])
+
+    # Run every part's operating point at once, one thread each
+    jobs = []
+    for name, extra in PARTS.items():
+        body = (ring_part(setup, 0, 128) + extra(setup.vcc)
+                + "vrstb rstb 0 0\n"
+                + ".control\nop\nset filetype=ascii\nwrite part.raw all\n.endc\n")
+        jobs.append((name, setup.deck(f"lane part {name}", body), setup.folder / f"part_{name}"))
+    def run_part(job):
+        try:
+            spice.run(job[1], job[2], "part", timeout=PART_TIMEOUT)
+            return True
+        except (RuntimeError, subprocess.TimeoutExpired) as error:
+            say(f"part {job[0]} gave no operating point, so its nodes get no first guess: {error}")
+            return False
+
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        solved = list(pool.map(run_part, jobs))
+
+    guess = {}
+    for (name, _, folder), ok in zip(jobs, solved):
+        if not ok:
+            continue
+        for node, value in read_operating_point(folder / "part.raw").items():
+            head = node.split(".")[0].lower()
+            if "." in node and head in instances:
+                guess[f"xlane.{node}"] = value
+            elif "." not in node and node.lower() in ports:
+                guess[node] = value
+            elif "." not in node and node.lower() in nets:
+                guess[f"xlane.{node}"] = value
+    say(f"first guess for {len(guess)} lane nodes from {len(jobs)} parts")
+    return "".join(f".nodeset v({node})={value:.6g}\n" for node, value in sorted(guess.items())
+                   if not node.endswith((".t", ".dt")))
+
+
+def lane_run(setup, band, code, boost, bits):
+    """The whole lane from the bench driver through the channel, at one corner."""
+    vcc = setup.vcc
+    pad_p, pad_n = stimulus.nrz_pwl(bits, UI, EDGE, high=vcc, low=vcc - DRIVE_SWING, start=DATA_START)
+    levels = code_levels(band, code, boost)
+    levels.update({"rst_en": (0, 1, RST_EN_RISE), "rstb": (0, 1, RSTB_RELEASE)})
+    stop = DATA_START + len(bits) * UI + LINE_DELAY + TAIL
+    hbts = hbt_list(setup)
+    nodes = node_names(hbts)
+    body = (supplies(setup) + control_inputs(setup, levels)
             + f"vdrvp drvp 0 {pad_p}\nrdrvp drvp chp 50\n"
             + f"vdrvn drvn 0 {pad_n}\nrdrvn drvn chn 50\n"
             + f".include {ROOT / 'benches' / 'channel.sp'}\n"
             + "xchannel chp chn pad_p pad_n 0 channel\n"
-            + LANE_INSTANCE + "\n")
-
-
-def power_up(setup, band, code, boost):
-    """First part: the lane powers up with the line idle, and its final state is kept."""
-    vcc = setup.vcc
-    levels = code_levels(band, code, boost)
-    levels.update({"rst_en": (0, 1, RST_EN_RISE), "rstb": (0, 1, RSTB_RELEASE)})
-    idle = (f"{vcc - DRIVE_SWING}", f"{vcc}")
-    body = (lane_body(setup, band, code, boost, idle, levels, supply_ramp=True)
-            + f".options reltol={POWER_RELTOL}\n"
+            + LANE_INSTANCE + "\n"
+            + latch_start(vcc)
+            + lane_nodeset(setup, band, code, boost)
+            + ".options klu\n"
             + ".control\nset filetype=binary\n"
-            + f"tran {POWER_STEP} {POWER_TIME:.4e} {POWER_TIME - 0.05e-9:.4e} uic\n"
-            + "write power.raw all\n.endc\n")
-    folder = setup.folder / "power"
-    started = time.time()
-    spice.run(setup.deck(f"lane power-up at {setup.corner}", body), folder, "power", timeout=5400)
-    say(f"power-up took {time.time() - started:.0f} s of wall time")
-    t, vectors = rawfile.read(folder / "power.raw")
-    state = {}
-    for name, values in vectors.items():
-        if name == "time" or "#" in name or "(" in name:
-            continue
-        state[name] = float(values[-1])
-    say(f"kept the state of {len(state)} nodes at {t[-1] * 1e9:.2f} ns")
-    return state
-
-
-def lane_run(setup, band, code, boost, bits, state):
-    """Second part: from the powered-up state, the data through the channel into the lane."""
-    vcc = setup.vcc
-    driver = stimulus.nrz_pwl(bits, UI, EDGE, high=vcc, low=vcc - DRIVE_SWING, start=DATA_START)
-    levels = code_levels(band, code, boost)
-    levels.update({"rst_en": 1, "rstb": 1})
-    stop = DATA_START + len(bits) * UI + LINE_DELAY + TAIL
-    hbts = hbt_list(setup)
-    nodes = node_names(hbts)
-    initial = "".join(f".ic v({name})={value:.6g}\n" for name, value in sorted(state.items()))
-    body = (lane_body(setup, band, code, boost, driver, levels, supply_ramp=False)
-            + initial
-            + ".control\nset filetype=binary\n"
-            + f"tran {LANE_STEP} {stop:.4e} uic\n"
+            + f"tran {LANE_STEP} {stop:.4e}\n"
             + "write lane.raw " + " ".join(lane_vectors()) + " i(vcc) i(vdd) i(vchain) i(vload)\n"
-            + f"linearize\nwrite nodes.raw " + " ".join(nodes) + "\n"
+            + "linearize\nwrite nodes.raw " + " ".join(nodes) + "\n"
             + ".endc\n")
     folder = setup.folder / "lane"
     started = time.time()
@@ -428,36 +500,6 @@ def report(setup, folder, hbts, bits, stop):
     return t, vectors
 
 
-def hot_operating_point(setup, band, code, boost):
-    """Largest Vce of a conducting HBT at vcc = 2.625 V and 125 C, the high-supply hot condition."""
-    levels = code_levels(band, code, boost)
-    levels.update({"rst_en": 1, "rstb": 1})
-    header = setup.header
-    header = "\n".join(line for line in header.splitlines()
-                       if not line.lower().startswith((".temp", ".param vcc"))) + \
-        f"\n.temp {HOT['temp']}\n.param vcc={HOT['vcc']}\n"
-    hbts = hbt_list(setup)
-    nodes = node_names(hbts)
-    body = (supplies(setup, vcc=HOT["vcc"]) + control_inputs(setup, levels)
-            + f"vdrvp chp 0 {HOT['vcc']}\nvdrvn chn 0 {HOT['vcc'] - DRIVE_SWING}\n"
-            + "rdrvp chp pad_p 50\nrdrvn chn pad_n 50\n"
-            + LANE_INSTANCE + "\n"
-            + ".control\nop\nset wr_vecnames\nwrdata op.txt " + " ".join(f"v({n})" for n in nodes) + "\n.endc\n")
-    folder = setup.folder / "hot"
-    spice.run(setup.deck("lane operating point at 2.625 V and 125 C", body, header), folder, "hot")
-    names = (folder / "op.txt").read_text().split("\n")[0].split()
-    values = np.loadtxt(folder / "op.txt", skiprows=1)
-    voltage = {name.lower(): value for name, value in zip(names, np.atleast_1d(values))}
-    one = np.zeros(2)
-
-    def node(n):
-        return one + (0.0 if n == "0" else voltage[f"v({n})".lower()])
-    arrays = [(name, node(c), node(b), node(e)) for name, c, b, e in hbts]
-    value, name, _ = measure.largest_vce(np.array([0.0, 1.0]), arrays)
-    figure("hot_vce_max_v", value)
-    say(f"largest Vce at 2.625 V and 125 C: {value:.3f} V in {name}")
-
-
 def main():
     setup = Setup()
     say(f"corner {setup.corner}, vcc {setup.vcc} V, vdd {setup.vdd} V, folder {setup.folder}")
@@ -477,8 +519,7 @@ def main():
     # Lane
     bits = prbs.lane_pattern(PRBS_BITS, PREAMBLE)
     say(f"sending {len(bits)} bits: {PREAMBLE} of preamble and {PRBS_BITS} of PRBS7")
-    state = power_up(setup, band, code, boost)
-    folder, hbts, stop = lane_run(setup, band, code, boost, bits, state)
+    folder, hbts, stop = lane_run(setup, band, code, boost, bits)
     report(setup, folder, hbts, bits, stop)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_s", usage.ru_utime + usage.ru_stime + time.process_time(), 5)

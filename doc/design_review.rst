@@ -108,10 +108,11 @@ Second review
        and group 1's started group 0 a frame late, which scrambled the 64-bit word in about three
        starts of four.
      - high
-     - ``div4`` divides once, on group 0's edge, with the release of rstb synchronised to that edge,
-       and retimes the 500 and 250 MHz clocks onto the next three edges in order.
-     - The capture bench sweeps the release of rstb over 1 ns and checks the order of all four
-       pairs.
+     - ``div4`` divides once, on group 0's edge, with the release of rstb synchronised to that edge
+       through two flops, and the other groups copy group 0's state in order, so every group
+       starts in the same frame.
+     - ``benches/capture.py`` released rstb at 8 times over 0.875 ns at tt and at 2 times at
+       ss_cold, ff_cold and ss_hot. Every run kept all four groups in one frame.
    * - R2-2
      - The ring frequency is never corrected after training, so a later supply rise of 5 % and a
        temperature change move the ring by about 1.4 % on top of the 0.3 % that acquisition leaves.
@@ -123,13 +124,18 @@ Second review
      - An eight-stage ring with one crossing can carry three edges, runs near 3 GHz from such a
        start, and no port clears it.
      - medium
-     - See the ring bench's three-edge start.
-     - Pending.
+     - Not fixed. The ring has no clear input. A clear that holds one stage's rst high for more
+       than 16 UI would leave exactly one edge, but it needs a separate rst for that stage.
+     - ``benches/ring_char.py`` started the ring with three edges at tt. With rst held it ran at
+       2.97 GHz, and the data resets of the preamble cleared it to 1.000 GHz within 1.3 ns. One
+       case proves nothing in general, so the case stands in ``signoff/pending``.
    * - R2-4
      - At vcc = 2.625 V and 125 C a follower with its base at vcc puts about 1.8 V on its current
        source, above the 1.6 V limit, and no run covers that condition.
      - medium
-     - Every follower current source has a series resistor between the follower's emitter and the
-       source's collector, sized at 2.625 V and 125 C.
-     - The lane bench's operating point at 2.625 V and 125 C prints the largest Vce of any
-       conducting HBT (``hot_vce_max_v``).
+     - Every follower current source (``ddist``, ``clkbuf``, ``rxor`` and the replica's hold levels
+       in ``lane.sp``) has a series resistor between the follower's emitter and the source's
+       collector, sized at 2.625 V and 125 C.
+     - Operating points of the front end, the sampler and clock buffer, and the ring blocks at
+       2.625 V and 125 C stay under 1.5 V (largest 1.48 V, ``la`` and ``ddist`` tails). The
+       lane-level run at that condition is not built yet and stands in ``signoff/pending``.

@@ -42,7 +42,34 @@ sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is sign
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from a schematic simulation in ngspice 45 with the IHP SG13G2 models
+(no layout exists yet), at the corner named, by the bench named. ngspice's devices add no noise in
+transient, so no figure here says anything about a low error rate. The pending list in
+`signoff/pending` gives every row of the specification that is not met or not built yet.
+
+### Lane
+
+LANE_RESULTS
+
+### Blocks
+
+| figure | value | corner | run |
+|---|---|---|---|
+| channel loss at 8 GHz, model / SPICE ladder | 15.00 / 15.05 dB | - | `tests/unit/test_channel.py` |
+| channel pulse response, SPICE against the model's S21 | within 1 % of the peak | - | `tests/unit/test_channel.py` |
+| CTLE boost at 8 GHz, code 0 to 7 | 1.5 to 12.6 dB | tt | `benches/frontend.py --part ctle` |
+| limiting amplifier gain, bandwidth, limited swing | 27.4 dB, 22.6 GHz, 664 mVppd | tt | `benches/frontend.py --part la` |
+| eye at the sampler inputs over 0.55 UI, PRBS7 (127 bits) through the channel | 493 mVppd (491 at ss_cold) | tt | `benches/frontend.py --part eye` |
+| sampler clock-to-q, aperture, sensitivity | 11 ps, 1.6 ps, 7 mV | tt | `benches/sampler.py` |
+| ring frequency over ictl 50 to 430 uA | 1.286 to 0.788 GHz | tt | `benches/ring_char.py` |
+| rst width, data edge to rst (t_rg), latch-and-mux path (t_lp) | 1.04 to 1.06 UI, 0.39 UI, 0.47 to 0.52 UI | tt | `benches/ring_char.py` |
+| cml2cmos delay, duty cycle | 163 ps, 50.9 % | tt | `benches/capture.py` |
+| div4 delay from tap to c500 | 347 ps | tt | `benches/capture.py` |
+| tail bias line, unit tail current | 0.996 V, 0.50 mA | tt | `benches/biasdac.py` |
+| DAC worst step, both bands | 0.39 % | tt | `benches/biasdac.py` |
+
+The block benches were run once each while the blocks were designed. They are not part of CI.
+
 
 ## Layout of the repository
 

@@ -64,4 +64,23 @@ corner named, from the bench named.
   diode was raised from 26 to 105 units.
 
 ## Lane (`benches/lane.py`)
-LANE_NOTES
+- The first lane run at tt stopped at its operating point: dynamic and true gmin stepping and
+  source stepping all failed, ending in NaN at the bias block's line follower. The whole lane holds
+  many bistable latches (32 in the samplers, the toggle, the demultiplexers) and the ring's tuning
+  pairs, so the solver has several solutions to choose from. Initial conditions on every latch and
+  ring stage were not enough. With KLU and a first guess (`.nodeset`) taken from the operating
+  points of the lane's parts, each the ring with one group of blocks, the operating point converged
+  in about 3.5 minutes. The bench now builds that guess at its own corner before every lane run.
+- One of those parts (the front end) still took over five minutes to converge at code 0 where it had
+  taken 28 s at code 128. Each part now has a time limit, and a part that gives no operating point
+  only leaves its nodes without a first guess. This is open: the lane's transient at tt has not yet
+  given a result.
+- A power-up transient from zero in place of the operating point failed differently. The bias
+  loop's 2 pF node charges from the 100 uA reference in about 20 ns, which a 2 mA start pulse on the
+  bench's reference fixed, but the front-end switch gate in the bias block is pulled up with vbcml
+  during the ramp and then discharges through 110 kohm for about 200 ns, so the front end stays
+  unbiased. That start was dropped, and the slow switch stands in `signoff/pending`.
+- A start from stored node voltages with `uic` failed at the first time point, because the HBT
+  model's inner nodes start at 0 V while the terminals do not.
+- The ring characterisation took about 7 minutes a point with the default solver and initial
+  conditions on every stage. With KLU it takes about 1.5 minutes.
