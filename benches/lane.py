@@ -364,7 +364,7 @@ def lane_nodeset(setup, band, code, boost):
                 guess[node] = value
             elif "." not in node and node.lower() in nets:
                 guess[f"xlane.{node}"] = value
-    say(f"first guess for {len(guess)} lane nodes from {len(jobs)} parts")
+    say(f"first guess for {len(guess)} lane nodes from {sum(solved)} of {len(jobs)} parts")
     return "".join(f".nodeset v({node})={value:.6g}\n" for node, value in sorted(guess.items())
                    if not node.endswith((".t", ".dt")))
 

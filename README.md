@@ -49,7 +49,27 @@ transient, so no figure here says anything about a low error rate. The pending l
 
 ### Lane
 
-LANE_RESULTS
+The lane bench (`benches/lane.py`, run by `make lane` and by `signoff run` at every corner) builds
+the whole lane in transistors: bench driver, channel, every block of the data and clock paths, the
+16 samplers with their converters, the divider and the full 1:4 chain on sampler 0 with equal loads
+on the other 15. It picks the ring's band and code from short runs of the transistor ring, and the
+CTLE code from the block's ac run against the channel model's loss. It then sends a 1010 preamble
+of 16 bits and 176 bits of PRBS7 and compares the bits at every sampler and at the chain.
+
+The lane has not yet given a result at tt. Its operating point does not converge from scratch (see
+`doc/failures.md`), and the first guess that the bench builds from its parts has not yet led to a
+finished run. Every lane row therefore stands in `signoff/pending`, and there is no eye plot from
+the lane yet. What was measured on the way:
+
+| figure | value | corner | run |
+|---|---|---|---|
+| ring frequency, band 0 code 0 / 128 / 229 / 255 | 1.194 / 1.067 / 1.0013 / 0.983 GHz | tt | `ring_frequency` of `benches/lane.py`, ring with bias, dac, rxor and 16 samplers |
+| ring band and code for 1 GHz | band 0 code 231 (tt), band 0 code 90 (ss_cold) | tt, ss_cold | lane bench under `signoff run` |
+| ring band 0 range, code 0 to 255 | 0.958 to 0.812 GHz (ss_hot), 1.459 to 1.183 GHz (ff_cold); band 1 did not converge | ss_hot, ff_cold | lane bench under `signoff run` |
+| CTLE code picked against the channel's loss | 2 (3.85 dB of ripple from 1 to 8 GHz) | tt | `choose_ctle_code` of `benches/lane.py` |
+| CPU time of the lane's operating point with KLU and the parts' first guess | about 3.5 min | tt | hand run of the lane deck |
+| CPU time of the lane's transient with KLU | about 50 ms a time point, about 27 s a ns | tt | hand run of the lane deck |
+
 
 ### Blocks
 
@@ -66,7 +86,7 @@ LANE_RESULTS
 | cml2cmos delay, duty cycle | 163 ps, 50.9 % | tt | `benches/capture.py` |
 | div4 delay from tap to c500 | 347 ps | tt | `benches/capture.py` |
 | tail bias line, unit tail current | 0.996 V, 0.50 mA | tt | `benches/biasdac.py` |
-| DAC worst step, both bands | 0.39 % | tt | `benches/biasdac.py` |
+| DAC worst step, both bands | 0.39 % | tt | `benches/biasdac.py`, with the first step size (each step is 1/(256 + code) of the current at any step size) |
 
 The block benches were run once each while the blocks were designed. They are not part of CI.
 

@@ -71,10 +71,12 @@ corner named, from the bench named.
   ring stage were not enough. With KLU and a first guess (`.nodeset`) taken from the operating
   points of the lane's parts, each the ring with one group of blocks, the operating point converged
   in about 3.5 minutes. The bench now builds that guess at its own corner before every lane run.
-- One of those parts (the front end) still took over five minutes to converge at code 0 where it had
-  taken 28 s at code 128. Each part now has a time limit, and a part that gives no operating point
-  only leaves its nodes without a first guess. This is open: the lane's transient at tt has not yet
-  given a result.
+- In the bench's own version of that start, two of the four parts (front end and capture) ran past
+  their 300 s limit, although the same parts had converged alone in 28 s and 35 s in hand runs at
+  the same code. Without their first guess the lane's operating point failed again (NaN after
+  gmin stepping, in a hand run of the bench at tt). A part that gives no operating point now only leaves its
+  nodes without a first guess, so the lane run fails at its own operating point, not in the parts.
+  This is open: the lane's transient at tt has not yet given a result from the bench.
 - A power-up transient from zero in place of the operating point failed differently. The bias
   loop's 2 pF node charges from the 100 uA reference in about 20 ns, which a 2 mA start pulse on the
   bench's reference fixed, but the front-end switch gate in the bias block is pulled up with vbcml
