@@ -16,9 +16,9 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install --no-cache-dir -q -r requirements.txt
 	touch $@
 
-# Run the lane at the typical corner
+# Run the lane at the typical corner, keeping its eye plot
 lane: setup
-	signoff sim signoff/lane.toml lane --corner tt
+	LANE_EYE_PNG=doc/lane_eye_tt.png signoff sim signoff/lane.toml lane --corner tt
 
 # Regenerate the channel netlist and its plot
 channel: setup

@@ -118,8 +118,8 @@ def run_cml2cmos(corner):
 
     # Separate supplies for the two converters so their currents can be read
     deck += f"vccm vcc vccm 0\nvddm vdd vddm 0\n"
-    deck += "xck ck_p ck_n ck_out vb vccm vddm 0 cml2cmos\n"
-    deck += "xdt dt_p dt_n dt_out vb vcc vdd 0 cml2cmos\n"
+    deck += "xck ck_p ck_n ck_out vccm vddm 0 cml2cmos\n"
+    deck += "xdt dt_p dt_n dt_out vcc vdd 0 cml2cmos\n"
 
     # Loads: a demux4 input and 50 um of wire each
     deck += "xlck ck_out ck_free1 ck_free2 vdd 0 demux4_load\n"
@@ -168,8 +168,8 @@ def tap_deck(corner, periods, title, converters=True):
     if converters:
         deck += cml_source("ta", clock_bits(periods), CLOCK_PERIOD / 2, corner, start=0.2e-9)
         deck += cml_source("tb", clock_bits(periods), CLOCK_PERIOD / 2, corner, start=0.2e-9 + TAP_SPACING)
-        deck += "xca ta_p ta_n cka vb vcc vdd 0 cml2cmos\n"
-        deck += "xcb tb_p tb_n ckb vb vcc vdd 0 cml2cmos\n"
+        deck += "xca ta_p ta_n cka vcc vdd 0 cml2cmos\n"
+        deck += "xcb tb_p tb_n ckb vcc vdd 0 cml2cmos\n"
     else:
         # CMOS taps with the typical converter delay, to keep long sweeps short
         vdd, _ = levels(corner)
@@ -319,7 +319,7 @@ def run_divider(corner, release, data_bits, folder, converters=True):
     start = 0.2e-9 + CAPTURE_DELAY + CLOCK_PERIOD / 2
     if converters:
         deck += cml_source("dt", prbs7(periods), CLOCK_PERIOD, corner, start=start)
-        deck += "xcd dt_p dt_n d vb vcc vdd 0 cml2cmos\ncw_d d 0 10f\n"
+        deck += "xcd dt_p dt_n d vcc vdd 0 cml2cmos\ncw_d d 0 10f\n"
     else:
         text, _ = nrz_pwl(prbs7(periods), ui=CLOCK_PERIOD, edge=CMOS_EDGE, high=vdd, low=0.0,
                           start=start + C2C_DELAY)

@@ -14,7 +14,7 @@ ROOT = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(ROOT))
 
-from benchlib import spice  # noqa: E402
+from benchlib import measure, spice  # noqa: E402
 from model import ctle_codes  # noqa: E402
 
 UI = 62.5e-12
@@ -80,7 +80,6 @@ def supplies(corner):
     lines = [f"vvcc vcc 0 {values['vcc']}", f"vvdd vdd 0 {values['vdd']}"]
     for block in ("term", "ctle", "la", "ddist", "load"):
         lines.append(f"vi_{block} vcc vcc_{block} 0")
-    lines.append("vi_ctle_vdd vdd vdd_ctle 0")
     return "\n".join(lines) + "\n", values
 
 
@@ -215,7 +214,7 @@ def ctle_ac(corner, folder):
             + code_bits(code, f"c{code}b")
             + bias_line(f"vbfe{code}", "vcc")
             + f"xctle{code} padp{code} padn{code} op{code} on{code} c{code}b0 c{code}b1 c{code}b2 "
-              f"vbfe{code} vcc_ctle vdd_ctle 0 ctle\n"
+              f"vbfe{code} vcc_ctle 0 ctle\n"
             f"xla{code} op{code} on{code} lp{code} ln{code} vbfe{code} vcc_la 0 la\n"
         )
     gains = " ".join(f"g{code}" for code in range(8))
@@ -227,16 +226,16 @@ def ctle_ac(corner, folder):
         + spice.include_cells("term", "ctle", "la")
         + supply_lines + "".join(copies)
         + ".control\nset wr_vecnames\nset wr_singlescale\n"
-        + "op\nprint i(vi_ctle) i(vi_la) i(vi_ctle_vdd)\n"
+        + "op\nprint i(vi_ctle) i(vi_la)\n"
         + "ac dec 40 1e7 4e10\n" + lets + "\n"
         + f"wrdata ctle_ac.txt {gains}\n.endc\n.end\n"
     )
     run_log = spice.run(deck, folder, "ctle_ac")
     data = read_columns(Path(folder) / "ctle_ac.txt")
     frequency = data["frequency"]
-    currents = currents_from_op(run_log, ("vi_ctle", "vi_la", "vi_ctle_vdd"))
+    currents = currents_from_op(run_log, ("vi_ctle", "vi_la"))
     curves = {code: data[f"g{code}"] for code in range(8)}
-    return frequency, curves, {"ctle": currents["vi_ctle"] / 8, "ctle_vdd": currents["vi_ctle_vdd"] / 8}
+    return frequency, curves, {"ctle": currents["vi_ctle"] / 8}
 
 
 def currents_from_op(run_log, names):
@@ -324,54 +323,6 @@ def la_check(corner, folder):
 
 # ---------------------------------------------------------------------------------------------
 
-def eye_opening(time_points, signal, bits, start, window_ui=EYE_WINDOW_UI, steps=64,
-                max_latency_ui=MAX_LATENCY_UI):
-    """(height, width_ui, delay) of a differential NRZ eye.
-
-    Bit n of `bits` is sent from start + n UI. For each delay on a grid of UI/steps the inner eye
-    is the least sample of the ones less the greatest of the zeros. The height is held over the
-    whole window (least one over the window less greatest zero over it), at the best delay. The
-    width is the longest run of delays with an open inner eye.
-    """
-    bits = np.asarray(bits)
-    if len(bits) < 16 or bits.min() == bits.max():
-        raise ValueError("the eye needs at least 16 bits holding both values")
-    delays = np.arange(0, max_latency_ui * steps) * UI / steps
-    ones = np.empty(len(delays))
-    zeros = np.empty(len(delays))
-    sample_times = start + np.arange(len(bits)) * UI
-    if sample_times[-1] + delays[-1] > time_points[-1]:
-        raise ValueError("the waveform ends before the last bit at the longest delay")
-    for k, delay in enumerate(delays):
-        values = np.interp(sample_times + delay, time_points, signal)
-        ones[k] = values[bits == 1].min()
-        zeros[k] = values[bits == 0].max()
-    inner = ones - zeros
-
-    # Hold the opening over the window
-    span = int(round(window_ui * steps))
-    held = np.array([ones[k:k + span + 1].min() - zeros[k:k + span + 1].max()
-                     for k in range(len(delays) - span)])
-    height = held.max()
-
-    # Centre the window in the run of starts within 1 mV of the best
-    best = int(np.argmax(held))
-    first = last = best
-    while first > 0 and held[first - 1] >= height - 1e-3:
-        first -= 1
-    while last < len(held) - 1 and held[last + 1] >= height - 1e-3:
-        last += 1
-    centre = delays[(first + last) // 2] + window_ui * UI / 2
-
-    # Find the widest open run
-    width = 0
-    run = 0
-    for value in inner:
-        run = run + 1 if value > 0 else 0
-        width = max(width, run)
-    return height, width / steps, centre
-
-
 def prbs_eye(corner, code, folder, bits_after_settle=127, settle_bits=32):
     """PRBS7 through channel, term, ctle, la and ddist, with sampler and toggle loads."""
     supply_lines, values = supplies(corner)
@@ -387,7 +338,7 @@ def prbs_eye(corner, code, folder, bits_after_settle=127, settle_bits=32):
         f"xload{k} d{k}p d{k}n ckp ckn vbcml vcc_load 0 sampler_load\n" for k in range(4)
     )
     own = {
-        "ctle": ("xctle", ["padp", "padn", "cp", "cn", "b0", "b1", "b2", "vbfe", "vcc_ctle", "vdd_ctle", "0"]),
+        "ctle": ("xctle", ["padp", "padn", "cp", "cn", "b0", "b1", "b2", "vbfe", "vcc_ctle", "0"]),
         "la": ("xla", ["cp", "cn", "lp", "ln", "vbfe", "vcc_la", "0"]),
         "ddist": ("xddist", ["lp", "ln", "d0p", "d0n", "d1p", "d1n", "d2p", "d2n", "d3p", "d3n",
                              "rgp", "rgn", "vbfe", "vcc_ddist", "0"]),
@@ -413,7 +364,7 @@ def prbs_eye(corner, code, folder, bits_after_settle=127, settle_bits=32):
         + "rsp sp chp 50\nrsn sn chn 50\n"
         + f"xch chp chn padp padn 0 {channel_name}\n"
         + "xterm padp padn vcc_term 0 term\n"
-        + "xctle padp padn cp cn b0 b1 b2 vbfe vcc_ctle vdd_ctle 0 ctle\n"
+        + "xctle padp padn cp cn b0 b1 b2 vbfe vcc_ctle 0 ctle\n"
         + "xla cp cn lp ln vbfe vcc_la 0 la\n"
         + "xddist lp ln d0p d0n d1p d1n d2p d2n d3p d3n rgp rgn vbfe vcc_ddist 0 ddist\n"
         + loads + clock + "xtoggle rgp rgn vbfe vcc_load 0 toggle_clock_load\n"
@@ -422,7 +373,7 @@ def prbs_eye(corner, code, folder, bits_after_settle=127, settle_bits=32):
         + f"tran 1p {stop:.4e} 0 1p\n"
         + "let eye_d0 = v(d0p)-v(d0n)\nlet eye_la = v(lp)-v(ln)\nlet eye_ctle = v(cp)-v(cn)\n"
         + "wrdata prbs_eye.txt eye_d0 eye_la eye_ctle "
-        + "i(vi_term) i(vi_ctle) i(vi_la) i(vi_ddist) i(vi_ctle_vdd)\n"
+        + "i(vi_term) i(vi_ctle) i(vi_la) i(vi_ddist)\n"
         + "wrdata prbs_nodes.txt " + " ".join(f"v({n})" for n in nodes) + "\n"
         + ".endc\n.end\n"
     )
@@ -434,13 +385,14 @@ def prbs_eye(corner, code, folder, bits_after_settle=127, settle_bits=32):
     measured = bits[settle_bits:settle_bits + bits_after_settle]
     results = {}
     for name in ("eye_d0", "eye_la", "eye_ctle"):
-        results[name] = eye_opening(time_points, data[name], measured, settle)
+        results[name] = measure.eye_opening(time_points, data[name], measured, settle, EYE_WINDOW_UI, UI,
+                                             max_latency_ui=MAX_LATENCY_UI)
 
     # Average supply current over the measured bits
     mask = time_points >= settle
     currents = {}
     for block, vector in (("term", "i(vi_term)"), ("ctle", "i(vi_ctle)"), ("la", "i(vi_la)"),
-                          ("ddist", "i(vi_ddist)"), ("ctle_vdd", "i(vi_ctle_vdd)")):
+                          ("ddist", "i(vi_ddist)")):
         currents[block] = float(np.trapezoid(data[vector][mask], time_points[mask])
                                 / (time_points[mask][-1] - time_points[mask][0]))
 
@@ -489,7 +441,7 @@ def main():
         log(table)
         chosen, ripple = ctle_codes.pick_code(*ctle_codes.parse_table(table))
         log(f"ctle code chosen = {chosen} (loss + gain ripple 1 to 8 GHz {ripple:.2f} dB)")
-        log(f"ctle current = {ctle_current['ctle'] * 1e3:.2f} mA vcc, {ctle_current['ctle_vdd'] * 1e3:.3f} mA vdd")
+        log(f"ctle current = {ctle_current['ctle'] * 1e3:.2f} mA vcc")
         if code is None:
             code = chosen
 

@@ -2,8 +2,9 @@
 """Lane bench"""
 
 import os
+import re
 import resource
-import subprocess
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -27,20 +28,39 @@ EDGE = 15e-12
 DRIVE_SWING = 0.8
 IREF = 100e-6
 CONTROL_RESISTANCE = 500
-RSTB_RELEASE = 0.6e-9
-RST_EN_RISE = 1.6e-9
-DATA_START = 0.2e-9
+CONTROL_EDGE = 50e-12
+LEAVES = ["term", "ctle", "la", "ddist", "toggle", "ring_stage", "rst_load", "rxor", "clkbuf",
+          "sampler", "cml2cmos", "div4", "demux4", "demux4_load", "dac", "ringbias", "bias"]
+
+# Start sequence, as the chip starts: supplies from zero with the ring cleared and the DAC code at
+# zero, the code once the bias has settled, the clear once ictl has settled, then the preamble.
+SUPPLY_RAMP = 1e-9
+CODES_APPLIED = 20e-9
+CLEAR_RELEASE = 55e-9
+RST_EN_RISE = CLEAR_RELEASE + 0.2e-9
+RSTB_RELEASE = CLEAR_RELEASE + 1.0e-9
 LINE_DELAY = 2.2e-9
+DATA_START = CLEAR_RELEASE - LINE_DELAY + 0.6e-9
 TAIL = 2.0e-9
 SAMPLER_READ_DELAY = 0.7e-9
+SAMPLER_HOLD_FROM = 0.15e-9
+SAMPLER_HOLD_TO = 0.95e-9
 CHAIN_READ_DELAY = 2.0e-9
-LEAVES = ["term", "ctle", "la", "ddist", "toggle", "ring_stage", "rxor", "clkbuf", "sampler",
-          "cml2cmos", "div4", "demux4", "demux4_load", "dac", "ringbias", "bias"]
-RING_STEP = "2p"
-RING_STOP = "4.6n"
-RING_SETTLE = 2.0e-9
+EYE_WINDOW_UI = 0.55
+
+# The lane is run in two legs. The held leg starts from 0 V with uic and takes long steps while
+# nothing moves. The running leg starts from the held leg's last state, found again as an operating
+# point, with steps short enough for the edges: ngspice stops on a time step too small, after a
+# NaN in an HBT's self-heating, when the ring starts under long steps. The running leg uses the
+# Sparse solver, because KLU refuses a nodeset on a node whose diagonal it has not allocated.
 LANE_STEP = "4p"
-PART_TIMEOUT = 300
+HELD_END = 54.5e-9
+HELD_MAX_STEP = "50p"
+HELD_PRINT_STEP = "1n"
+RUN_MAX_STEP = os.environ.get("LANE_RUN_MAX_STEP", "2p")
+
+RING_RUN = 4.6e-9
+RING_SETTLE = 2.0e-9
 CTLE_FREQUENCIES = [1e9, 2e9, 3e9, 4e9, 5e9, 6e9, 7e9, 8e9]
 
 
@@ -50,6 +70,20 @@ def say(text):
 
 def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def pwl(points, offset=0.0):
+    """An ngspice pwl value from (time, value) corners, started at offset with its value there."""
+    times = np.array([t for t, _ in points], dtype=float)
+    values = np.array([v for _, v in points], dtype=float)
+    if offset:
+        first = float(np.interp(offset, times, values))
+        keep = times > offset
+        times = np.concatenate([[0.0], times[keep] - offset])
+        values = np.concatenate([[first], values[keep]])
+    if len(times) == 1:
+        times, values = np.append(times, 1e-9), np.append(values, values[-1])
+    return stimulus.pwl_text(times, values)
 
 
 class Setup:
@@ -76,26 +110,37 @@ class Setup:
 
 # ---- Bench pieces ----
 
-def supplies(setup, vcc=None):
-    vcc = setup.vcc if vcc is None else vcc
-    return (f"vcc vcc 0 {vcc}\n"
-            f"vdd vdd 0 {setup.vdd}\n"
-            f"vchain vdd_chain 0 {setup.vdd}\n"
-            f"vload vdd_load 0 {setup.vdd}\n"
-            f"iref vcc iref {IREF}\n"
+def ramp_points(value):
+    """A raised-cosine rise from 0 to value over the supply ramp."""
+    share = np.linspace(0.0, 1.0, 50)
+    return [(SUPPLY_RAMP * x, value * (0.5 - 0.5 * np.cos(np.pi * x))) for x in share]
+
+
+def supplies(setup, offset=0.0):
+    """Both supplies and the reference current, rising from zero over the supply ramp."""
+    def ramp(value):
+        return pwl(ramp_points(value), offset)
+    return (f"vcc vcc 0 {ramp(setup.vcc)}\n"
+            f"vdd vdd 0 {ramp(setup.vdd)}\n"
+            f"vchain vdd_chain 0 {ramp(setup.vdd)}\n"
+            f"vload vdd_load 0 {ramp(setup.vdd)}\n"
+            f"iref vcc iref {ramp(IREF)}\n"
             f"rirefpar vcc iref 10meg\n")
 
 
-def control_inputs(setup, levels):
-    """CMOS control pins, each from a bench source through a source resistance."""
+def control_inputs(setup, levels, offset=0.0):
+    """CMOS control pins, each from a bench source through a source resistance.
+
+    A level is 0 or 1, or (start, end, time) for a pin that switches once. Every high level rises
+    with vdd.
+    """
     lines = []
     for name, value in levels.items():
-        if isinstance(value, tuple):
-            start, end, at = value
-            source = (f"pwl(0 {start * setup.vdd} {at:.4e} {start * setup.vdd} "
-                      f"{at + 50e-12:.4e} {end * setup.vdd})")
-        else:
-            source = f"{value * setup.vdd}"
+        start, end, at = value if isinstance(value, tuple) else (value, value, None)
+        points = ramp_points(start * setup.vdd)
+        if at is not None:
+            points += [(at, start * setup.vdd), (at + CONTROL_EDGE, end * setup.vdd)]
+        source = pwl(points, offset)
         lines.append(f"vctl_{name} ctl_{name} 0 {source}\nrctl_{name} ctl_{name} {name} {CONTROL_RESISTANCE}")
     return "\n".join(lines) + "\n"
 
@@ -107,39 +152,47 @@ def code_levels(band, code, boost):
     return levels
 
 
-def ring_start(nets, stages, vcc):
-    """Initial conditions that put one edge in the ring, on every stage's outputs and inner nodes.
+def driver(setup, bits, offset=0.0):
+    """Bench CML driver, 50 ohm a side, idle at a steady zero from the supply ramp on.
 
-    The cross-coupled tuning pairs give the ring several DC solutions, so the operating point needs
-    the state of each stage and not only of its outputs.
+    bits are sent from DATA_START. The idle zeros before them are part of the source.
     """
+    idle = int(round(DATA_START / UI))
+    start = DATA_START - idle * UI
+    sent = np.concatenate([np.zeros(idle, dtype=np.uint8), bits])
+    high, low = setup.vcc, setup.vcc - DRIVE_SWING
+    times, values = stimulus.nrz_points(sent, UI, EDGE, high=high, low=low, start=start)
+    if times[1] <= SUPPLY_RAMP:
+        raise ValueError("the first data edge falls inside the supply ramp")
+
+    # Both sides rise with vcc
     lines = []
-    states = [1] * 8
-    for k, state in enumerate(states):
-        high, low = (vcc, vcc - 0.3) if state else (vcc - 0.3, vcc)
-        previous = states[k - 1] if k else 1 - states[7]
-        input_high, input_low = (vcc, vcc - 0.3) if previous else (vcc - 0.3, vcc)
-        stage = f"{stages}xstage{k}"
-        lines.append(f".ic v({nets}ph{k}p)={high} v({nets}ph{k}n)={low} "
-                     f"v({stage}.ap)={high} v({stage}.an)={low} v({stage}.mp)={high} v({stage}.mn)={low} "
-                     f"v({stage}.lp)={input_high} v({stage}.ln)={input_low}")
-    return "\n".join(lines) + "\n"
+    for side, levels in (("p", values), ("n", high + low - values)):
+        points = ramp_points(levels[0]) + list(zip(times[1:], levels[1:]))
+        lines.append(f"vdrv{side} drv{side} 0 {pwl(points, offset)}\n"
+                     f"rdrv{side} drv{side} ch{side} 50\n")
+    return "".join(lines)
 
 
 # ---- Codes ----
 
-def ring_part(setup, band, code):
+def ring_part(setup, band, code, offset=0.0):
     """Bias, dac, rxor with rst held, the ring and its 16 samplers, with static bench inputs."""
     levels = code_levels(band, code, 0)
+    levels.update({f"d{k}": (0, (code >> k) & 1, CODES_APPLIED) for k in range(8)})
     levels["en"] = 0
     vcc = setup.vcc
-    return (supplies(setup) + control_inputs(setup, levels)
+    def ramp(value):
+        return pwl(ramp_points(value), offset)
+    return (supplies(setup, offset) + control_inputs(setup, levels, offset)
             + "xbias iref pd idac vbfe vbcml vdd vcc 0 bias\n"
             + "xdac idac band d0 d1 d2 d3 d4 d5 d6 d7 ictl vdd 0 dac\n"
-            + f"vap sap 0 {vcc}\nrap sap ap 150\nvan san 0 {vcc - 0.3}\nran san an 150\n"
-            + f"vbp sbp 0 {vcc}\nrbp sbp bp 150\nvbn sbn 0 {vcc - 0.3}\nrbn sbn bn 150\n"
+            + f"vap sap 0 {ramp(vcc)}\nrap sap ap 150\n"
+            + f"van san 0 {ramp(vcc - 0.3)}\nran san an 150\n"
+            + f"vbp sbp 0 {ramp(vcc)}\nrbp sbp bp 150\n"
+            + f"vbn sbn 0 {ramp(vcc - 0.3)}\nrbn sbn bn 150\n"
             + "xrxor ap an bp bn en rstp rstn vbcml vcc vdd 0 rxor\n"
-            + "xring ictl vctl rstp rstn vbcml vcc vdd 0 "
+            + "xring ictl vctl rstp rstn clr vbcml vcc vdd 0 "
             + " ".join(f"ck{k}p ck{k}n" for k in range(16)) + " "
             + " ".join(f"tap{k}" for k in range(8)) + " "
             + " ".join(f"ph{k}p ph{k}n" for k in range(8)) + " ring\n"
@@ -148,22 +201,25 @@ def ring_part(setup, band, code):
 
 
 def ring_frequency(setup, band, code):
-    """Free-running frequency of the transistor ring, with bias, dac and rxor, at one code."""
-    vcc = setup.vcc
-    body = (ring_part(setup, band, code)
-            + ring_start("", "xring.", vcc)
-            + ".options klu\n"
-            + f".tran {RING_STEP} {RING_STOP}\n.control\nrun\nwrite ring.raw v(ph0p) v(ph0n)\n.endc\n")
-    folder = setup.folder / f"ring_b{band}_c{code}"
-    spice.run(setup.deck(f"ring at band {band} code {code}", body), folder, "ring")
-    time_axis, vectors = rawfile.read(folder / "ring.raw", ["ph0p", "ph0n"])
+    """Free-running frequency of the transistor ring, with bias, dac and rxor, at one code.
+
+    The ring starts as in the lane: cleared from the supply ramp until the bias and ictl settle.
+    """
+    def circuit(offset):
+        return ring_part(setup, band, code, offset) + control_inputs(setup, {"clr": (1, 0, CLEAR_RELEASE)}, offset)
+
+    stop = CLEAR_RELEASE + RING_RUN
+    raw, _, _ = two_legs(setup, f"ring at band {band} code {code}", setup.folder / f"ring_b{band}_c{code}",
+                         circuit, stop, ["v(ph0p)", "v(ph0n)"])
+    time_axis, vectors = rawfile.read(raw, ["ph0p", "ph0n"])
+    time_axis = time_axis + HELD_END
     phase = vectors["ph0p"] - vectors["ph0n"]
     edges = np.sort(np.concatenate([measure.crossings(time_axis, phase, 0.0, "rise"),
                                     measure.crossings(time_axis, phase, 0.0, "fall")]))
-    edges = edges[edges > RING_SETTLE]
+    edges = edges[edges > CLEAR_RELEASE + RING_SETTLE]
     if len(edges) < 4:
         raise RuntimeError(f"ring at band {band} code {code}: {len(edges)} stage edges after "
-                           f"{RING_SETTLE * 1e9} ns")
+                           f"{(CLEAR_RELEASE + RING_SETTLE) * 1e9} ns")
     return (len(edges) - 1) / (2 * (edges[-1] - edges[0]))
 
 
@@ -202,12 +258,14 @@ def choose_ctle_code(setup):
     """Boost code from the CTLE's ac run, through term and into the la, against the channel's loss."""
     levels = code_levels(0, 0, 0)
     common_mode = setup.vcc - DRIVE_SWING / 4
-    body = (supplies(setup) + control_inputs(setup, levels)
+    body = (f"vcc vcc 0 {setup.vcc}\nvdd vdd 0 {setup.vdd}\niref vcc iref {IREF}\nrirefpar vcc iref 10meg\n"
+            + "".join(f"vctl_{name} ctl_{name} 0 {value * setup.vdd}\nrctl_{name} ctl_{name} {name} {CONTROL_RESISTANCE}\n"
+                      for name, value in levels.items())
             + "xbias iref pd idac vbfe vbcml vdd vcc 0 bias\n"
             + f"vsp sp 0 dc {common_mode} ac 0.5\nvsn sn 0 dc {common_mode} ac -0.5\n"
             + "rsp sp padp 50\nrsn sn padn 50\ncpadp padp 0 200f\ncpadn padn 0 200f\n"
             + "xterm padp padn vcc 0 term\n"
-            + "xctle padp padn op on b0 b1 b2 vbfe vcc vdd 0 ctle\n"
+            + "xctle padp padn op on b0 b1 b2 vbfe vcc 0 ctle\n"
             + "xla op on lp ln vbfe vcc 0 la\n"
             + ".control\nset wr_vecnames\nset wr_singlescale\n")
     for boost in range(8):
@@ -233,21 +291,24 @@ def choose_ctle_code(setup):
 
 # ---- Lane run ----
 
+LANE_INSTANCE = ("xlane pad_p pad_n iref band d0 d1 d2 d3 d4 d5 d6 d7 b0 b1 b2 pd rst_en clr rstb "
+                 + " ".join(f"s{k}" for k in range(16)) + " q0 q1 q2 q3 clk250 "
+                 + "vcc vdd vdd_chain vdd_load 0 lane")
+
+BIAS_LINES = ["xlane.vbcml", "xlane.vbfe", "xlane.ictl", "xlane.vctl"]
+
+
 def lane_vectors():
     names = [f"s{k}" for k in range(16)] + ["q0", "q1", "q2", "q3", "clk250"]
     names += [f"xlane.ck{k}p" for k in range(16)] + [f"xlane.ck{k}n" for k in range(16)]
-    names += ["xlane.rstp", "xlane.rstn", "xlane.d0p", "xlane.d0n"]
+    names += ["xlane.rstp", "xlane.rstn"] + [f"xlane.d{k}{side}" for k in range(4) for side in "pn"]
+    names += [f"xlane.sq{k}{side}" for k in range(16) for side in "pn"]
     names += [f"xlane.c500_{g}" for g in range(4)] + [f"xlane.c250_{g}" for g in range(4)]
-    return names
+    return names + BIAS_LINES
 
 
 def hbt_list(setup):
     return measure.hbt_nodes(setup.netlist + "\n" + setup.levels + "\n" + LANE_INSTANCE + "\n", "xlane")
-
-
-LANE_INSTANCE = ("xlane pad_p pad_n iref band d0 d1 d2 d3 d4 d5 d6 d7 b0 b1 b2 pd rst_en rstb "
-                 + " ".join(f"s{k}" for k in range(16)) + " q0 q1 q2 q3 clk250 "
-                 + "vcc vdd vdd_chain vdd_load 0 lane")
 
 
 def node_names(hbts):
@@ -257,153 +318,82 @@ def node_names(hbts):
     return sorted(nodes)
 
 
-def latch_start(vcc):
-    """Initial conditions on every bistable latch of the lane, so that the operating point has one solution."""
-    high, low = vcc, vcc - 0.3
-    lines = [ring_start("xlane.", "xlane.xring.", vcc).rstrip("\n")]
-    for k in range(16):
-        first, second = (high, low) if k % 2 else (low, high)
-        sampler = f"xlane.xsampler{k}"
-        lines.append(f".ic v(xlane.sq{k}p)={first} v(xlane.sq{k}n)={second} "
-                     f"v({sampler}.master_p)={first} v({sampler}.master_n)={second}")
-    lines.append(f".ic v(xlane.tgp)={high} v(xlane.tgn)={low} v(xlane.xtoggle.mp)={high} v(xlane.xtoggle.mn)={low}")
-    replica = "xlane.xreplica"
-    lines.append(f".ic v(xlane.rep_p)={high} v(xlane.rep_n)={low} v({replica}.ap)={high} v({replica}.an)={low} "
-                 f"v({replica}.mp)={high} v({replica}.mn)={low} v({replica}.lp)={high} v({replica}.ln)={low}")
-    return "\n".join(lines) + "\n"
+BENCH_SOURCE_NODES = ("vcc", "vdd", "vdd_chain", "vdd_load")
+BENCH_SOURCE_PREFIXES = ("ctl_", "drv", "sap", "san", "sbp", "sbn")
 
 
-PARTS = {
-    "reset": lambda vcc: (
-        "xtoggle rgp rgn tgp tgn vbfe vcc 0 toggle\n"
-        f"vrgp srgp 0 {vcc - 0.9}\nrrgp srgp rgp 150\nvrgn srgn 0 {vcc - 1.2}\nrrgn srgn rgn 150\n"
-        "xreplica tgp tgn rep_p rep_n hold_p hold_n vctl vbcml vcc 0 ring_stage\n"
-        "xrhold vcc hold_a 0 rppd w=1u l=2.05u\n"
-        "xqhold_a hold_a vbcml hold_ae 0 npn13G2 Nx=1\nxrhold_ae hold_ae 0 0 rppd w=1u l=0.9u\n"
-        "xqhold_p vcc hold_a hold_p 0 npn13G2 Nx=1\nxqhold_n vcc vcc hold_n 0 npn13G2 Nx=1\n"
-        "xrhold_ps hold_p hold_pc 0 rppd w=1u l=2.05u\nxqhold_ps hold_pc vbcml hold_pe 0 npn13G2 Nx=1\n"
-        "xrhold_pe hold_pe 0 0 rppd w=1u l=0.9u\n"
-        "xrhold_ns hold_n hold_nc 0 rppd w=1u l=2.05u\nxqhold_ns hold_nc vbcml hold_ne 0 npn13G2 Nx=1\n"
-        "xrhold_ne hold_ne 0 0 rppd w=1u l=0.9u\n"),
-    "front": lambda vcc: (
-        f"vpp spp 0 {vcc}\nrpp spp pad_p 50\nvpn spn 0 {vcc - DRIVE_SWING}\nrpn spn pad_n 50\n"
-        "xterm pad_p pad_n vcc 0 term\n"
-        "xctle pad_p pad_n ctp ctn b0 b1 b2 vbfe vcc vdd 0 ctle\n"
-        "xla ctp ctn lap lan vbfe vcc 0 la\n"
-        "xddist lap lan d0p d0n d1p d1n d2p d2n d3p d3n rgp rgn vbfe vcc 0 ddist\n"),
-    "convert": lambda vcc: "".join(
-        f"xconv{k} sq{k}p sq{k}n s{k} vbcml vcc vdd 0 cml2cmos\n" for k in range(16)),
-    "capture": lambda vcc: (
-        "xdiv4 tap5 tap1 rstb c500_0 c250_0 c500_1 c250_1 c500_2 c250_2 c500_3 c250_3 clk250 vdd 0 div4\n"
-        "xdemux0 tap3 c500_0 c250_0 q0 q1 q2 q3 vdd 0 demux4\n"
-        + "".join(f"xload{k} tap3 c500_{k // 4} c250_{k // 4} vdd 0 demux4_load\n" for k in range(1, 16))),
-}
+def held_state(path):
+    """Node voltages at the last point of a raw file, for .nodeset lines.
 
-
-def read_operating_point(path):
-    """Node voltages of an ngspice ascii raw file holding one operating point."""
-    lines = Path(path).read_text().split("\n")
-    count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
-    names = [lines[lines.index("Variables:") + 1 + k].split()[1] for k in range(count)]
-    start = lines.index("Values:") + 1
-    values = [float(lines[start + k].split()[-1]) for k in range(count)]
-    voltages = {}
-    for name, value in zip(names, values):
-        name = name[2:-1] if name.startswith("v(") else name
-        if "#" not in name and "(" not in name:
-            voltages[name] = value
-    if not voltages:
-        raise RuntimeError(f"{path} holds no node voltage")
-    return voltages
-
-
-def lane_nodeset(setup, band, code, boost):
-    """A first guess for the lane's operating point, from the operating points of its parts.
-
-    Each part is the ring with its bias and samplers plus one group of the lane's blocks, fed from
-    static bench levels. The parts run at the middle code of band 0, where their operating points
-    were seen to converge; the guess is only a starting point for the lane's own codes. The whole lane does not converge from scratch because its many latches
-    and the ring's tuning pairs give the solver several solutions; its parts do.
+    Device-internal nodes and branch currents are left out, because the operating point finds them,
+    and so are nodes that a bench voltage source sets, which KLU cannot take a nodeset on.
     """
-    lane_text = (ROOT / "circuits" / "lane.sp").read_text().lower()
-    ports = set(lane_text.split(".subckt lane", 1)[1].split("\n*")[0].replace("+", " ").split())
-    instances, nets = set(), set()
-    for line in lane_text.split("\n"):
-        tokens = line.split()
-        if tokens and tokens[0][0] not in "*.+":
-            instances.add(tokens[0])
-            nets.update(tokens[1:])
-
-    # Run every part's operating point at once, one thread each
-    jobs = []
-    for name, extra in PARTS.items():
-        body = (ring_part(setup, 0, 128) + extra(setup.vcc)
-                + "vrstb rstb 0 0\n"
-                + ".control\nop\nset filetype=ascii\nwrite part.raw all\n.endc\n")
-        jobs.append((name, setup.deck(f"lane part {name}", body), setup.folder / f"part_{name}"))
-    def run_part(job):
-        try:
-            spice.run(job[1], job[2], "part", timeout=PART_TIMEOUT)
-            return True
-        except (RuntimeError, subprocess.TimeoutExpired) as error:
-            say(f"part {job[0]} gave no operating point, so its nodes get no first guess: {error}")
-            return False
-
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        solved = list(pool.map(run_part, jobs))
-
-    guess = {}
-    for (name, _, folder), ok in zip(jobs, solved):
-        if not ok:
+    _, vectors = rawfile.read(path)
+    lines = []
+    for name, values in vectors.items():
+        node = name[2:-1] if name.startswith("v(") else None
+        if node is None or "#" in node or node.endswith(".dt") or node.startswith(("q.", "n.")):
             continue
-        for node, value in read_operating_point(folder / "part.raw").items():
-            head = node.split(".")[0].lower()
-            if "." in node and head in instances:
-                guess[f"xlane.{node}"] = value
-            elif "." not in node and node.lower() in ports:
-                guess[node] = value
-            elif "." not in node and node.lower() in nets:
-                guess[f"xlane.{node}"] = value
-    say(f"first guess for {len(guess)} lane nodes from {sum(solved)} of {len(jobs)} parts")
-    return "".join(f".nodeset v({node})={value:.6g}\n" for node, value in sorted(guess.items())
-                   if not node.endswith((".t", ".dt")))
+        if node in BENCH_SOURCE_NODES or node.startswith(BENCH_SOURCE_PREFIXES):
+            continue
+        lines.append(f".nodeset v({node})={float(values[-1]):.6g}\n")
+    if not lines:
+        raise RuntimeError(f"{path} holds no node voltage")
+    return "".join(lines)
+
+
+def two_legs(setup, title, folder, circuit, stop, saves):
+    """Run circuit(offset) held from 0 V to HELD_END, then on from that state to stop.
+
+    Returns the raw file of the running leg, whose time axis starts at HELD_END, and the CPU time
+    of each leg.
+    """
+    held = (circuit(0.0) + ".options klu method=gear\n.control\nset filetype=binary\n"
+            + f"tran {HELD_PRINT_STEP} {HELD_END:.4e} 0 {HELD_MAX_STEP} uic\n"
+            + "rusage trantime\nlinearize\nwrite held.raw all\n.endc\n")
+    log = spice.run(setup.deck(f"{title}, held from the supplies", held), folder, "held", timeout=3600)
+    held_cpu = float(re.findall(r"Transient analysis time = ([0-9.eE+-]+)", log)[-1])
+
+    running = (circuit(HELD_END) + held_state(folder / "held.raw")
+               + ".options sparse method=gear gminfactor=100\n.control\nset filetype=binary\n"
+               + f"tran {LANE_STEP} {stop - HELD_END:.4e} 0 {RUN_MAX_STEP}\n"
+               + "rusage trantime\nwrite run.raw " + " ".join(saves) + "\n.endc\n")
+    log = spice.run(setup.deck(f"{title}, running", running), folder, "run", timeout=5400)
+    run_cpu = float(re.findall(r"Transient analysis time = ([0-9.eE+-]+)", log)[-1])
+    return folder / "run.raw", held_cpu, run_cpu
 
 
 def lane_run(setup, band, code, boost, bits):
-    """The whole lane from the bench driver through the channel, at one corner."""
-    vcc = setup.vcc
-    pad_p, pad_n = stimulus.nrz_pwl(bits, UI, EDGE, high=vcc, low=vcc - DRIVE_SWING, start=DATA_START)
+    """The whole lane from its supplies, then from the bench driver through the channel."""
     levels = code_levels(band, code, boost)
-    levels.update({"rst_en": (0, 1, RST_EN_RISE), "rstb": (0, 1, RSTB_RELEASE)})
+    levels.update({f"d{k}": (0, (code >> k) & 1, CODES_APPLIED) for k in range(8)})
+    levels.update({"rst_en": (0, 1, RST_EN_RISE), "clr": (1, 0, CLEAR_RELEASE),
+                   "rstb": (0, 1, RSTB_RELEASE)})
     stop = DATA_START + len(bits) * UI + LINE_DELAY + TAIL
     hbts = hbt_list(setup)
-    nodes = node_names(hbts)
-    body = (supplies(setup) + control_inputs(setup, levels)
-            + f"vdrvp drvp 0 {pad_p}\nrdrvp drvp chp 50\n"
-            + f"vdrvn drvn 0 {pad_n}\nrdrvn drvn chn 50\n"
-            + f".include {ROOT / 'benches' / 'channel.sp'}\n"
-            + "xchannel chp chn pad_p pad_n 0 channel\n"
-            + LANE_INSTANCE + "\n"
-            + latch_start(vcc)
-            + lane_nodeset(setup, band, code, boost)
-            + ".options klu\n"
-            + ".control\nset filetype=binary\n"
-            + f"tran {LANE_STEP} {stop:.4e}\n"
-            + "write lane.raw " + " ".join(lane_vectors()) + " i(vcc) i(vdd) i(vchain) i(vload)\n"
-            + "linearize\nwrite nodes.raw " + " ".join(nodes) + "\n"
-            + ".endc\n")
-    folder = setup.folder / "lane"
+    saves = lane_vectors() + node_names(hbts) + ["i(vcc)", "i(vdd)", "i(vchain)", "i(vload)"]
+
+    def circuit(offset):
+        return (supplies(setup, offset) + control_inputs(setup, levels, offset) + driver(setup, bits, offset)
+                + f".include {ROOT / 'benches' / 'channel.sp'}\n"
+                + "xchannel chp chn pad_p pad_n 0 channel\n"
+                + LANE_INSTANCE + "\n")
+
     started = time.time()
-    spice.run(setup.deck(f"lane at {setup.corner}", body), folder, "lane", timeout=5400)
-    say(f"lane transient took {time.time() - started:.0f} s of wall time")
-    return folder, hbts, stop
+    raw, held_cpu, run_cpu = two_legs(setup, f"lane at {setup.corner}", setup.folder / "lane", circuit, stop,
+                                      sorted(set(saves), key=saves.index))
+    say(f"lane took {time.time() - started:.0f} s of wall time")
+    figure("cpu_start_s", held_cpu, 4)
+    figure("cpu_data_s", run_cpu, 4)
+    return raw, hbts, stop
 
 
 def sampler_streams(t, vectors, vdd):
     edges, outputs = [], []
     for k in range(16):
         clock = vectors[f"xlane.ck{k}p"] - vectors[f"xlane.ck{k}n"]
-        edges.append(measure.crossings(t, clock, 0.0, "rise"))
+        rises = measure.crossings(t, clock, 0.0, "rise")
+        edges.append(rises[rises > CLEAR_RELEASE])
         outputs.append((t, vectors[f"s{k}"] - vdd / 2))
     return edges, outputs
 
@@ -427,7 +417,7 @@ def count_chain_errors(t, vectors, bits, vdd, merged, offset, sampler0_edges):
                 sent_at_sampler0.append((index, bits[index]))
     clock = vectors["xlane.c250_0"]
     captures = measure.crossings(t, clock, vdd / 2, "rise")
-    captures = captures[captures + CHAIN_READ_DELAY * 0.5 < t[-1]]
+    captures = captures[(captures > RSTB_RELEASE) & (captures + CHAIN_READ_DELAY * 0.5 < t[-1])]
     chain = []
     for capture in captures:
         read = capture + 0.5 * CHAIN_READ_DELAY
@@ -439,9 +429,43 @@ def count_chain_errors(t, vectors, bits, vdd, merged, offset, sampler0_edges):
     return measure.align_and_count(chain, sent_bits, skip, LEAST_CHAIN_BITS)
 
 
-def report(setup, folder, hbts, bits, stop):
-    t, vectors = rawfile.read(folder / "lane.raw", lane_vectors())
+def eye_plot(t, signal, start, centre, height, path, corner):
+    """Eye of the sampler inputs over two UI, centred on the sampling window."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure_, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    grid = np.arange(start, t[-1] - 2 * UI, UI / 32)
+    traces = np.interp(grid, t, signal)
+    phase = ((grid - start - centre) / UI + 1.0) % 2.0 - 1.0
+    for k in range(0, len(grid) // 64 - 1):
+        piece = slice(k * 64, (k + 1) * 64 + 1)
+        order = np.argsort(phase[piece])
+        axes.plot(phase[piece][order], traces[piece][order] * 1e3, color="tab:blue", lw=0.4, alpha=0.35)
+    axes.axvspan(-EYE_WINDOW_UI / 2, EYE_WINDOW_UI / 2, color="tab:orange", alpha=0.15)
+    axes.set_xlabel("time from window centre (UI)")
+    axes.set_ylabel("d0p - d0n (mV)")
+    axes.set_title(f"Sampler input, PRBS7, lane at {corner}: {height * 1e3:.0f} mVppd over 0.55 UI", fontsize=9)
+    axes.set_xlim(-1, 1)
+    axes.grid(alpha=0.3)
+    figure_.tight_layout()
+    figure_.savefig(path)
+    plt.close(figure_)
+
+
+def report(setup, raw, hbts, bits, stop):
+    t, vectors = rawfile.read(raw)
+    t = t + HELD_END
     vdd, vcc = setup.vdd, setup.vcc
+
+    # Bias lines at the clear release and at the end
+    for name in BIAS_LINES:
+        short = name.split(".")[-1]
+        at_release = float(np.interp(CLEAR_RELEASE, t, vectors[name]))
+        at_end = float(vectors[name][-1])
+        figure(f"{short}_release_v", at_release)
+        say(f"{short}: {at_release:.4f} V at the clear release, {at_end:.4f} V at the end")
 
     # Bits at the samplers and at the chain
     errors, compared, offset, merged, edges = count_sampler_errors(t, vectors, bits, vdd)
@@ -459,12 +483,14 @@ def report(setup, folder, hbts, bits, stop):
         t, [(vectors["i(vcc)"], vcc, 1), (vectors["i(vdd)"], vdd, 1), (vectors["i(vchain)"], vdd, 16)],
         window[0], window[1], BIT_RATE)
     figure("energy_pj_bit", energy)
-    figure("power_vcc_mw", float(np.mean(-vectors["i(vcc)"][(t > window[0]) & (t < window[1])]) * vcc * 1e3))
-    figure("power_vdd_mw", float(np.mean(-vectors["i(vdd)"][(t > window[0]) & (t < window[1])]) * vdd * 1e3))
+    inside = (t > window[0]) & (t < window[1])
+    figure("power_vcc_mw", float(np.mean(-vectors["i(vcc)"][inside]) * vcc * 1e3))
+    figure("power_vdd_mw", float(np.mean(-vectors["i(vdd)"][inside]) * vdd * 1e3))
+    figure("power_chain_mw", float(np.mean(-vectors["i(vchain)"][inside]) * vdd * 1e3))
 
     # Reset pulses
     rst = vectors["xlane.rstp"] - vectors["xlane.rstn"]
-    inside = t > RST_EN_RISE + 0.5e-9
+    inside = t > RST_EN_RISE + 0.1e-9
     widths = measure.pulse_widths_ui(t[inside], rst[inside], UI)
     figure("rst_pulses", len(widths))
     figure("rst_width_min_ui", float(np.min(widths)))
@@ -482,6 +508,7 @@ def report(setup, folder, hbts, bits, stop):
         changes = np.sort(np.concatenate([measure.crossings(t, data, vdd / 2, "rise"),
                                           measure.crossings(t, data, vdd / 2, "fall")]))
         clock_edges = clock_edges[(clock_edges > DATA_START + LINE_DELAY) & (clock_edges < stop - 0.3e-9)]
+        changes = changes[changes > CLEAR_RELEASE]
         setup_margin, hold_margin = measure.capture_margin(clock_edges, changes)
         margin = min(setup_margin, hold_margin)
         figure(f"capture_setup_ps_{k}", setup_margin * 1e12)
@@ -489,15 +516,38 @@ def report(setup, folder, hbts, bits, stop):
         least = margin if least is None else min(least, margin)
     figure("capture_margin_min_ps", least * 1e12)
 
-    # Least Vce of a conducting HBT over the run
-    tn, nodes = rawfile.read(folder / "nodes.raw")
+    # Sampler outputs held between decisions, and converter outputs that change with no bit change
+    least_held, glitches = None, 0
+    for k in range(16):
+        q = vectors[f"xlane.sq{k}p"] - vectors[f"xlane.sq{k}n"]
+        bits_k = measure.decisions(t, q, edges[k][edges[k] + SAMPLER_READ_DELAY < t[-1]] + SAMPLER_READ_DELAY, 0.0)
+        held = measure.held_fraction(t, q, edges[k], bits_k, SAMPLER_HOLD_FROM, SAMPLER_HOLD_TO)
+        least_held = held if least_held is None else min(least_held, held)
+        glitches += measure.extra_transitions(t, vectors[f"s{k}"], vdd / 2, edges[k], bits_k, CLEAR_RELEASE)
+    figure("sampler_held_min_frac", least_held)
+    figure("converter_glitches", glitches)
+
+    # Eye at the sampler inputs over the PRBS
+    signal = vectors["xlane.d0p"] - vectors["xlane.d0n"]
+    start = DATA_START + PREAMBLE * UI
+    height, width, centre = measure.eye_opening(t, signal, bits[PREAMBLE:], start, EYE_WINDOW_UI)
+    figure("eye_height_mv", height * 1e3)
+    figure("eye_width_ui", width)
+    plot = raw.parent / "eye.png"
+    eye_plot(t, signal, start, centre, height, plot, setup.corner)
+    if os.environ.get("LANE_EYE_PNG"):
+        shutil.copy(plot, ROOT / os.environ["LANE_EYE_PNG"])
+        say(f"eye plot copied to {os.environ['LANE_EYE_PNG']}")
+
+    # Least Vce of a conducting HBT once the lane runs
+    running = t >= CLEAR_RELEASE
+    tn = t[running]
     zero = np.zeros_like(tn)
-    arrays = [(name, nodes.get(c, zero) if c != "0" else zero, nodes.get(b, zero) if b != "0" else zero,
-               nodes.get(e, zero) if e != "0" else zero) for name, c, b, e in hbts]
+    arrays = [(name, vectors[c][running] if c != "0" else zero, vectors[b][running] if b != "0" else zero,
+               vectors[e][running] if e != "0" else zero) for name, c, b, e in hbts]
     value, name, when = measure.least_vce(tn, arrays)
     figure("vce_min_v", value)
     say(f"least Vce {value:.3f} V in {name} at {when * 1e9:.3f} ns")
-    return t, vectors
 
 
 def main():
@@ -518,9 +568,10 @@ def main():
 
     # Lane
     bits = prbs.lane_pattern(PRBS_BITS, PREAMBLE)
-    say(f"sending {len(bits)} bits: {PREAMBLE} of preamble and {PRBS_BITS} of PRBS7")
-    folder, hbts, stop = lane_run(setup, band, code, boost, bits)
-    report(setup, folder, hbts, bits, stop)
+    say(f"sending {len(bits)} bits: {PREAMBLE} of preamble and {PRBS_BITS} of PRBS7, "
+        f"largest time step {HELD_MAX_STEP} held and {RUN_MAX_STEP} running")
+    raw, hbts, stop = lane_run(setup, band, code, boost, bits)
+    report(setup, raw, hbts, bits, stop)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_s", usage.ru_utime + usage.ru_stime + time.process_time(), 5)
 

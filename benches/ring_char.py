@@ -16,11 +16,7 @@ RUNS = Path("/tmp/ring")
 
 
 def cell_includes():
-    lines = spice.include_cells("ring_stage", "ringbias", "toggle", "rxor")
-    for name in ("clkbuf", "cml2cmos"):
-        real = ROOT / "circuits" / f"{name}.sp"
-        path = real if real.exists() else ROOT / "benches" / "standin" / f"{name}.sp"
-        lines += f".include {path}\n"
+    lines = spice.include_cells("ring_stage", "rst_load", "ringbias", "toggle", "rxor", "clkbuf", "cml2cmos")
     lines += f".include {ROOT / 'circuits' / 'ring.sp'}\n"
     return lines
 
@@ -73,7 +69,7 @@ xrsn fne 0 0 rppd w=2u l=0.9u
 xtoggle dp dn tp tn vb vcc 0 toggle
 cw_tglp tp 0 12f
 cw_tgln tn 0 12f
-xreplica tp tn rbp rbn hrp hrn vctl vb vcc 0 ring_stage
+xreplica tp tn rbp rbn hrp hrn 0 vctl vb vcc vdd 0 ring_stage
 cw_repp rbp 0 8f
 cw_repn rbn 0 8f
 vholdp hsp 0 {vcc - 1.2:.3f}
@@ -84,7 +80,8 @@ ven ensrc 0 {vdd if enable else 0}
 ren ensrc en 1k
 xrxor tp tn rbp rbn en rstp rstn vb vcc vdd 0 rxor
 
-xring ictl vctl rstp rstn vb vcc vdd 0
+* clr held low, so the ring runs as the .ic lines start it
+xring ictl vctl rstp rstn 0 vb vcc vdd 0
 + {" ".join(f"ck{k}p ck{k}n" for k in range(16))}
 + {" ".join(f"tap{k}" for k in range(8))}
 + {" ".join(f"ph{k}p ph{k}n" for k in range(8))}
@@ -358,7 +355,6 @@ xrref eref 0 0 rppd w=1u l=0.9u
 vsst vcc vst 0
 vstg vcc vtg 0
 vsrx vcc vrx 0
-vsbi vcc vbi 0
 vsdd vdd vdx 0
 
 * static inputs behind resistors
@@ -371,15 +367,15 @@ vdn dn 0 {dn:.3f}
 ven en 0 {vdd if enable else 0}
 ictl vdd ictl {ictl}
 
-xstage ckp ckn sop son rp rn vctl vb vst 0 ring_stage
+xstage ckp ckn sop son rp rn 0 vctl vb vst vdd 0 ring_stage
 xtoggle dp dn tp tn vb vtg 0 toggle
 xrxor ckp ckn ckp ckn en rstp rstn vb vrx vdx 0 rxor
-xbias ictl vctl vbi 0 ringbias
+xbias ictl vctl 0 ringbias
 
 .control
 op
 print all
-print i(vsst) i(vstg) i(vsrx) i(vsbi) i(vsdd)
+print i(vsst) i(vstg) i(vsrx) i(vsdd)
 .endc
 .end
 """
@@ -418,11 +414,11 @@ def static_check(corner, ictl):
 
         # map block pins onto bench nets
         pins = {"xstage": dict(ckip="ckp", ckin="ckn", ckop="sop", ckon="son", rstp="rp", rstn="rn",
-                               vctl="vctl", vb="vb", vcc="vst", vss="0"),
+                               clr="0", vctl="vctl", vb="vb", vcc="vst", vdd="vdd", vss="0"),
                 "xtoggle": dict(dp="dp", dn="dn", tp="tp", tn="tn", vb="vb", vcc="vtg", vss="0"),
                 "xrxor": dict(ap="ckp", an="ckn", bp="ckp", bn="ckn", en="en", rstp="rstp", rstn="rstn",
                               vb="vb", vcc="vrx", vdd="vdx", vss="0"),
-                "xbias": dict(ictl="ictl", vctl="vctl", vcc="vbi", vss="0")}
+                "xbias": dict(ictl="ictl", vctl="vctl", vss="0")}
         for prefix, instance, *terminals in hbt_terminals():
             volts = []
             for node in terminals:
@@ -438,7 +434,7 @@ def static_check(corner, ictl):
                 most = (vc - ve, f"{prefix}.{instance}")
         if current == ictl:
             for key, label in (("i(vsst)", "ring_stage vcc"), ("i(vstg)", "toggle vcc"), ("i(vsrx)", "rxor vcc"),
-                               ("i(vsbi)", "ringbias vcc"), ("i(vsdd)", "rxor vdd")):
+                               ("i(vsdd)", "rxor vdd")):
                 currents.setdefault(label, []).append(values[key])
         currents.setdefault(f"ictl node at {current * 1e6:.0f} uA", []).append(values["ictl"] * 1e-3)
     for label, values in currents.items():

@@ -39,8 +39,8 @@ def log(message):
 def slice_subckt(load):
     if load == "cml2cmos":
         loads = """
-xla qap qan outa vb vcc_la vdd vss cml2cmos
-xlb qbp qbn outb vb vcc_lb vdd vss cml2cmos
+xla qap qan outa vcc_la vdd vss cml2cmos
+xlb qbp qbn outb vcc_lb vdd vss cml2cmos
 vla_meter vcc vcc_la 0
 vlb_meter vcc vcc_lb 0
 cla outa vss 5f

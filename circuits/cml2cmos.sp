@@ -1,6 +1,5 @@
 * CML to CMOS converter
-.subckt cml2cmos inp inn out vb vcc vdd vss
-* vb is not used, because the level shift and the comparator set their own currents. The port keeps the lane's order.
+.subckt cml2cmos inp inn out vcc vdd vss
 
 * Input followers
 * Nx=1 at 0.15 mA keeps the load on the CML node to a few fF

@@ -1,6 +1,6 @@
 * CTLE with switched emitter capacitance
 
-.subckt ctle inp inn outp outn b0 b1 b2 vb vcc vdd vss
+.subckt ctle inp inn outp outn b0 b1 b2 vb vcc vss
 
 * input pair
 xqp outn inp ep vss npn13G2 Nx=1 $ 2 mA, inside 3 mA per Nx

@@ -1,5 +1,5 @@
 * Receiver lane
-.subckt lane pad_p pad_n iref band d0 d1 d2 d3 d4 d5 d6 d7 b0 b1 b2 pd rst_en rstb
+.subckt lane pad_p pad_n iref band d0 d1 d2 d3 d4 d5 d6 d7 b0 b1 b2 pd rst_en clr rstb
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 + q0 q1 q2 q3 clk250 vcc vdd vdd_chain vdd_load vss
 
@@ -12,7 +12,7 @@ cw_vbfe vbfe vss 120f
 cw_vbcml vbcml vss 120f
 
 * data path
-xctle pad_p pad_n ctp ctn b0 b1 b2 vbfe vcc vdd vss ctle
+xctle pad_p pad_n ctp ctn b0 b1 b2 vbfe vcc vss ctle
 xla ctp ctn lap lan vbfe vcc vss la
 xddist lap lan d0p d0n d1p d1n d2p d2n d3p d3n rgp rgn vbfe vcc vss ddist
 * ctle to la 40 um, la to ddist 40 um
@@ -23,7 +23,7 @@ cw_lan lan vss 8f
 
 * reset path
 xtoggle rgp rgn tgp tgn vbfe vcc vss toggle
-xreplica tgp tgn rep_p rep_n hold_p hold_n vctl vbcml vcc vss ring_stage
+xreplica tgp tgn rep_p rep_n hold_p hold_n vss vctl vbcml vcc vdd vss ring_stage
 xrxor tgp tgn rep_p rep_n rst_en rstp rstn vbcml vcc vdd vss rxor
 * toggle to rxor and replica 60 um, replica to rxor 40 um
 cw_tgp tgp vss 12f
@@ -46,7 +46,7 @@ xqhold_ns hold_nc vbcml hold_ne vss npn13G2 Nx=1
 xrhold_ne hold_ne vss vss rppd w=1u l=0.9u
 
 * gated ring, clock buffers and taps
-xring ictl vctl rstp rstn vbcml vcc vdd vss
+xring ictl vctl rstp rstn clr vbcml vcc vdd vss
 + ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n ck4p ck4n ck5p ck5n ck6p ck6n ck7p ck7n ck8p ck8n ck9p ck9n ck10p ck10n ck11p ck11n ck12p ck12n ck13p ck13n ck14p ck14n ck15p ck15n
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n
@@ -80,22 +80,22 @@ cw_d3p d3p vss 24f
 cw_d3n d3n vss 24f
 
 * sampler outputs to CMOS, 20 um each
-xconv0 sq0p sq0n s0 vbcml vcc vdd vss cml2cmos
-xconv1 sq1p sq1n s1 vbcml vcc vdd vss cml2cmos
-xconv2 sq2p sq2n s2 vbcml vcc vdd vss cml2cmos
-xconv3 sq3p sq3n s3 vbcml vcc vdd vss cml2cmos
-xconv4 sq4p sq4n s4 vbcml vcc vdd vss cml2cmos
-xconv5 sq5p sq5n s5 vbcml vcc vdd vss cml2cmos
-xconv6 sq6p sq6n s6 vbcml vcc vdd vss cml2cmos
-xconv7 sq7p sq7n s7 vbcml vcc vdd vss cml2cmos
-xconv8 sq8p sq8n s8 vbcml vcc vdd vss cml2cmos
-xconv9 sq9p sq9n s9 vbcml vcc vdd vss cml2cmos
-xconv10 sq10p sq10n s10 vbcml vcc vdd vss cml2cmos
-xconv11 sq11p sq11n s11 vbcml vcc vdd vss cml2cmos
-xconv12 sq12p sq12n s12 vbcml vcc vdd vss cml2cmos
-xconv13 sq13p sq13n s13 vbcml vcc vdd vss cml2cmos
-xconv14 sq14p sq14n s14 vbcml vcc vdd vss cml2cmos
-xconv15 sq15p sq15n s15 vbcml vcc vdd vss cml2cmos
+xconv0 sq0p sq0n s0 vcc vdd vss cml2cmos
+xconv1 sq1p sq1n s1 vcc vdd vss cml2cmos
+xconv2 sq2p sq2n s2 vcc vdd vss cml2cmos
+xconv3 sq3p sq3n s3 vcc vdd vss cml2cmos
+xconv4 sq4p sq4n s4 vcc vdd vss cml2cmos
+xconv5 sq5p sq5n s5 vcc vdd vss cml2cmos
+xconv6 sq6p sq6n s6 vcc vdd vss cml2cmos
+xconv7 sq7p sq7n s7 vcc vdd vss cml2cmos
+xconv8 sq8p sq8n s8 vcc vdd vss cml2cmos
+xconv9 sq9p sq9n s9 vcc vdd vss cml2cmos
+xconv10 sq10p sq10n s10 vcc vdd vss cml2cmos
+xconv11 sq11p sq11n s11 vcc vdd vss cml2cmos
+xconv12 sq12p sq12n s12 vcc vdd vss cml2cmos
+xconv13 sq13p sq13n s13 vcc vdd vss cml2cmos
+xconv14 sq14p sq14n s14 vcc vdd vss cml2cmos
+xconv15 sq15p sq15n s15 vcc vdd vss cml2cmos
 cw_sq0p sq0p vss 4f
 cw_sq0n sq0n vss 4f
 cw_sq1p sq1p vss 4f

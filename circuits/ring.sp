@@ -1,41 +1,44 @@
 * Gated ring
-.subckt ring ictl vctl rstp rstn vb vcc vdd vss
+.subckt ring ictl vctl rstp rstn clr vb vcc vdd vss
 + ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n ck4p ck4n ck5p ck5n ck6p ck6n ck7p ck7n ck8p ck8n ck9p ck9n ck10p ck10n ck11p ck11n ck12p ck12n ck13p ck13n ck14p ck14n ck15p ck15n
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n
 
 * delay bias
-xbias ictl vctl vcc vss ringbias
+xbias ictl vctl vss ringbias
 * vctl line, 400 um along the nine stages
 cw_vctl vctl vss 80f
+* clr line to stage 0, 100 um
+cw_clr clr vss 20f
 
 * stages, wrap crossed
-xstage0 ph7n ph7p ph0p ph0n rstp rstn vctl vb vcc vss ring_stage
-xstage1 ph0p ph0n ph1p ph1n rstp rstn vctl vb vcc vss ring_stage
-xstage2 ph1p ph1n ph2p ph2n rstp rstn vctl vb vcc vss ring_stage
-xstage3 ph2p ph2n ph3p ph3n rstp rstn vctl vb vcc vss ring_stage
-xstage4 ph3p ph3n ph4p ph4n rstp rstn vctl vb vcc vss ring_stage
-xstage5 ph4p ph4n ph5p ph5n rstp rstn vctl vb vcc vss ring_stage
-xstage6 ph5p ph5n ph6p ph6n rstp rstn vctl vb vcc vss ring_stage
-xstage7 ph6p ph6n ph7p ph7n rstp rstn vctl vb vcc vss ring_stage
+* Only stage 0 takes clr. Holding one stage leaves exactly one edge in the ring on release.
+xstage0 ph7n ph7p ph0p ph0n rstp rstn clr vctl vb vcc vdd vss ring_stage
+xstage1 ph0p ph0n ph1p ph1n rstp rstn vss vctl vb vcc vdd vss ring_stage
+xstage2 ph1p ph1n ph2p ph2n rstp rstn vss vctl vb vcc vdd vss ring_stage
+xstage3 ph2p ph2n ph3p ph3n rstp rstn vss vctl vb vcc vdd vss ring_stage
+xstage4 ph3p ph3n ph4p ph4n rstp rstn vss vctl vb vcc vdd vss ring_stage
+xstage5 ph4p ph4n ph5p ph5n rstp rstn vss vctl vb vcc vdd vss ring_stage
+xstage6 ph5p ph5n ph6p ph6n rstp rstn vss vctl vb vcc vdd vss ring_stage
+xstage7 ph6p ph6n ph7p ph7n rstp rstn vss vctl vb vcc vdd vss ring_stage
 
 * clock buffers and taps, one of each on every stage
 xclkbuf0 ph0p ph0n ck0p ck0n vb vcc vss clkbuf
-xtap0 ph0p ph0n tap0 vb vcc vdd vss cml2cmos
+xtap0 ph0p ph0n tap0 vcc vdd vss cml2cmos
 xclkbuf1 ph1p ph1n ck1p ck1n vb vcc vss clkbuf
-xtap1 ph1n ph1p tap1 vb vcc vdd vss cml2cmos
+xtap1 ph1n ph1p tap1 vcc vdd vss cml2cmos
 xclkbuf2 ph2p ph2n ck2p ck2n vb vcc vss clkbuf
-xtap2 ph2p ph2n tap2 vb vcc vdd vss cml2cmos
+xtap2 ph2p ph2n tap2 vcc vdd vss cml2cmos
 xclkbuf3 ph3p ph3n ck3p ck3n vb vcc vss clkbuf
-xtap3 ph3p ph3n tap3 vb vcc vdd vss cml2cmos
+xtap3 ph3p ph3n tap3 vcc vdd vss cml2cmos
 xclkbuf4 ph4p ph4n ck4p ck4n vb vcc vss clkbuf
-xtap4 ph4p ph4n tap4 vb vcc vdd vss cml2cmos
+xtap4 ph4p ph4n tap4 vcc vdd vss cml2cmos
 xclkbuf5 ph5p ph5n ck5p ck5n vb vcc vss clkbuf
-xtap5 ph5p ph5n tap5 vb vcc vdd vss cml2cmos
+xtap5 ph5p ph5n tap5 vcc vdd vss cml2cmos
 xclkbuf6 ph6p ph6n ck6p ck6n vb vcc vss clkbuf
-xtap6 ph6p ph6n tap6 vb vcc vdd vss cml2cmos
+xtap6 ph6p ph6n tap6 vcc vdd vss cml2cmos
 xclkbuf7 ph7p ph7n ck7p ck7n vb vcc vss clkbuf
-xtap7 ph7p ph7n tap7 vb vcc vdd vss cml2cmos
+xtap7 ph7p ph7n tap7 vcc vdd vss cml2cmos
 
 * phase k+8 is the swapped clock buffer output
 * The second sampler sits on its own branch of the clock net, so each pair is joined by its metal.
@@ -111,25 +114,5 @@ cw_rstp rstp vss 128f
 cw_rstn rstn vss 128f
 
 * dummy rst load in place of the replica stage
-xdummy rstp rstn vb vcc vss ring_rst_load
+xdummy rstp rstn vb vcc vss rst_load
 .ends ring
-
-* Stage rst input
-.subckt ring_rst_load rstp rstn vb vcc vss
-
-* latch clock pair
-xql5 el1 rstn el vss npn13G2 Nx=1
-xql6 el2 rstp el vss npn13G2 Nx=1
-xqlt el vb tle vss npn13G2 Nx=1
-xrle tle vss vss rppd w=1u l=0.9u
-xql1 vcc vcc el1 vss npn13G2 Nx=2
-xql3 vcc vcc el2 vss npn13G2 Nx=2
-
-* mux select pair
-xqm5 em1 rstn em vss npn13G2 Nx=1
-xqm6 em2 rstp em vss npn13G2 Nx=1
-xqmt em vb tme vss npn13G2 Nx=1
-xrme tme vss vss rppd w=1u l=0.9u
-xqm1 vcc vcc em1 vss npn13G2 Nx=2
-xqm3 vcc vcc em2 vss npn13G2 Nx=2
-.ends ring_rst_load

@@ -1,5 +1,5 @@
 * Gated ring stage
-.subckt ring_stage ckip ckin ckop ckon rstp rstn vctl vb vcc vss
+.subckt ring_stage ckip ckin ckop ckon rstp rstn clr vctl vb vcc vdd vss
 
 * delay cell
 xqa1 an ckip ea vss npn13G2 Nx=1
@@ -43,13 +43,45 @@ xqm3 mn lp em2 vss npn13G2 Nx=1
 xqm4 mp ln em2 vss npn13G2 Nx=1
 xqm5 em1 rstn em vss npn13G2 Nx=1
 xqm6 em2 rstp em vss npn13G2 Nx=1
-xqmt em vb tme vss npn13G2 Nx=1
+* The clear takes this tail's current while clr is high. A clear added on top of it pulled mn low
+* enough to saturate qm1 and qm7.
+xqmt em vbm tme vss npn13G2 Nx=1
 xrme tme vss vss rppd w=1u l=0.9u
-* same load as the delay cell, with 17 fF so that the mux and buffer make half the stage delay
+* same load as the delay cell
 xrmp vcc mp vss rppd w=1u l=1.09u
 xrmn vcc mn vss rppd w=1u l=1.09u
-xcmp mp vss cap_cmim w=3.37u l=3.37u
-xcmn mn vss cap_cmim w=3.37u l=3.37u
+* 14 fF, so that with the clear path and its twin the mux and buffer make half the stage delay
+xcmp mp vss cap_cmim w=3.06u l=3.06u
+xcmn mn vss cap_cmim w=3.06u l=3.06u
+
+* clear, pulls mn low while clr is high
+xqcl clc vbc tme vss npn13G2 Nx=1
+* 2 kohm drops about 1 V at 0.5 mA, which keeps the clear device within 0.4 to 1.6 V of Vce and
+* hides its collector from mn
+xrcl mn clc vss rppd w=1u l=7.47u
+* off twin with the clear's base network, so that mp carries the same load as mn
+* A twin with its base on vss left mp 0.3 ps slower than mn.
+xrtw mp twc vss rppd w=1u l=7.47u
+xqtw twc vbt tme vss npn13G2 Nx=1
+xmdt vbt vdd tme vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmnt vb vss vbt vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmpt vb vdd vbt vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* clr inverter
+xmpi clrb clr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmni clrb clr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* switch the mux tail base
+* The 4u pmos holds the base within a few mV while rst moves em. With 1u the tail dipped 15 % at
+* each rst edge and the latch path slowed by 2 %.
+xmnm vb clrb vbm vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmpm vb clr vbm vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmdm vbm clr tme vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* switch the clear base, held at its emitter while clr is low
+xmnc vb clr vbc vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmpc vb clrb vbc vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdc vbc clrb tme vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * mux tuning pair
 * Tuning the mux with the delay cell keeps the latch path near half the stage delay.

@@ -1,5 +1,5 @@
 * Ring delay bias
-.subckt ringbias ictl vctl vcc vss
+.subckt ringbias ictl vctl vss
 
 * reference diode
 * Nx=2 with 150 ohm keeps ictl below 1.0 V at 0.4 mA at ss_cold, and sets the unit tail on vctl to ictl/2.

@@ -40,14 +40,19 @@ xmpi enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 xmni enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * switch the xor tail base
-xmnx vb en vbx vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmpx vb enb vbx vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdx vbx enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* Each tail turns on through a wide gate and off through 20 kohm, so the xor tail and the hold
+* source overlap for about 0.5 ns when en moves. A gap would leave rstp and rstn level and
+* half-select every mux in the ring.
+xmnx vb en vbx vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.06p pd=4.68u ps=7.06u $ on in about 30 ps
+xmpx vb enb vbx vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.06p pd=4.68u ps=7.06u
+xmdx vbx_d enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xrdx vbx vbx_d vss rppd w=0.5u l=37.2u $ 20 kohm, slow turn-off
 
 * switch the hold source base
-xmnh vb enb vbh vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmph vb en vbh vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdh vbh en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmnh vb enb vbh vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.06p pd=4.68u ps=7.06u $ on in about 30 ps
+xmph vb en vbh vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.06p pd=4.68u ps=7.06u
+xmdh vbh_d en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xrdh vbh vbh_d vss rppd w=0.5u l=37.2u $ 20 kohm, slow turn-off
 
 * rst drivers, 3 mA a side into about 300 fF
 xqdp vcc xp rstp vss npn13G2 Nx=3

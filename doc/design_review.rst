@@ -124,11 +124,8 @@ Second review
      - An eight-stage ring with one crossing can carry three edges, runs near 3 GHz from such a
        start, and no port clears it.
      - medium
-     - Not fixed. The ring has no clear input. A clear that holds one stage's rst high for more
-       than 16 UI would leave exactly one edge, but it needs a separate rst for that stage.
-     - ``benches/ring_char.py`` started the ring with three edges at tt. With rst held it ran at
-       2.97 GHz, and the data resets of the preamble cleared it to 1.000 GHz within 1.3 ns. One
-       case proves nothing in general, so the case stands in ``signoff/pending``.
+     - Fixed by the ring clear of R3-3.
+     - ``benches/ring_clear.sp`` (R3-3).
    * - R2-4
      - At vcc = 2.625 V and 125 C a follower with its base at vcc puts about 1.8 V on its current
        source, above the 1.6 V limit, and no run covers that condition.
@@ -139,3 +136,170 @@ Second review
      - Operating points of the front end, the sampler and clock buffer, and the ring blocks at
        2.625 V and 125 C stay under 1.5 V (largest 1.48 V, ``la`` and ``ddist`` tails). The
        lane-level run at that condition is not built yet and stands in ``signoff/pending``.
+
+Third review
+------------
+
+The first lane in transistors was run on a clean clone and in scratch copies, and its netlists were
+read, which gave the cases R3-1 to R3-7. The repairs changed ports and added a leaf, so the changed
+plan was read once more by one fresh reviewer before it was built. That reviewer's findings (F1 to
+F9) follow the table, with what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R3-1
+     - The bias line loop had no defined start. Powered up over 1 ns with 130 uA of base load on
+       each line, vbcml took about 50 ns and overshot to 1.16 V, and in a power-up of the whole
+       lane it settled at 1.19 V with 227 mA from vcc. vbfe sat behind a PMOS switch with a
+       110 kohm gate that discharged for about 200 ns.
+     - high
+     - The bias block was rebuilt around a comparator loop. A replica unit tail (collector on vdd,
+       so it heats like a running tail) is compared with iref across five unit resistors by a
+       cascoded PMOS comparator, whose integrator starts near its working point from a preset
+       node. vbcml and vbfe each have their own follower, bleed and decoupling (6.1 and 5.4 pF),
+       and vbfe is a mirror copy that draws nothing from the loop. pd pulls the vbfe follower's base
+       down through an npn and the line through an NMOS that stays under 1.26 V. A watch on the
+       drive mirror clamps the integrator when it winds up during a slow ramp. The 110 kohm gate
+       and its switch are gone.
+     - ``benches/bias.sp`` at every corner. 1 ns ramp: vbcml within 1 % in 10.05, 19.55, 19.55 and
+       12.65 ns (tt, ss_hot, ss_cold, ff_cold), overshoot 0.40, 0.00, 0.05 and 1.14 %. 1 us ramp:
+       within 1 % at the end of the ramp, overshoot 0.11 to 0.22 %. Wake: vbfe within 1 % in 4.4
+       to 17.0 ns, vbcml moves 0.36 to 0.43 %. A 0.3 V, 1 GHz square wave through 1 pF moves the
+       lines by at most 0.02 %. Unit tail error 0.02 to 1.21 %. The ff_cold overshoot is 0.14 %
+       over the 1 % target and stands in ``signoff/pending``.
+   * - R3-2
+     - Each DAC cell gate charged through a minimum transmission gate into tens of pF, so ictl
+       settled in 0.1 to 0.5 us and overshot from a cold start.
+     - high
+     - Open. A DAC with a driven gate line and switches sized for their cells is being designed and
+       is not in the lane yet, so the lane bench holds d[7:0] at 0 until 20 ns and releases the
+       clear at 55 ns.
+     - ``signoff/pending`` (review_dac_settling).
+   * - R3-3
+     - Nothing emptied a ring that started with three edges or with its tuning pairs latched, and a
+       free-running ring gave the lane no static state.
+     - high
+     - ``ring_stage`` has a clear port (``clr``, CMOS) in all nine copies. In the active copy (ring
+       stage 0) clr high steers the mux tail's 0.5 mA through 2 kohm into mn instead of into the
+       mux, which fixes the stage's output, so the other seven stages follow and the ring holds
+       no edge. Stages 1 to 7 and the replica tie clr to vss and carry the same devices, and the
+       rst net is unchanged. On release exactly one edge starts. The mux capacitors were trimmed
+       (3.37 to 3.06 um), so the ring at 300 uA of ictl runs 0.16 % slower than before the clear
+       and the latch-and-mux delay is 0.39 % shorter (tt).
+     - ``benches/ring_clear.sp`` at every corner starts with three edges and latched tuning pairs
+       at 0.6 mA of ictl: held_edges 0 at all four corners, one edge after release (0.989, 0.785,
+       0.867 and 1.218 GHz at tt, ss_hot, ss_cold and ff_cold at 300 uA), phase 0 and 8 of the
+       cleared stage within 0.6 ps of the other stages' mean spacing.
+   * - R3-4
+     - Range. 1 GHz lies outside band 0 at ss_hot and ff_cold, and band 1 latches the tuning pairs.
+     - high
+     - Open, with the ring stage's range repair.
+     - ``signoff/pending`` (review_ring_range).
+   * - R3-5
+     - Recall window. A data edge 0.3 UI late is not corrected at the stage that holds it.
+     - high
+     - Open, with the ring stage's range repair.
+     - ``signoff/pending`` (review_late_edge).
+   * - R3-6
+     - The lane bench started from a first guess built from four parts, two of which timed out, and
+       a power-up run stopped on a NaN in an HBT's self-heating. A print step of 4 ps capped every
+       step, so a held lane ran only about 2 times faster.
+     - medium
+     - The lane bench starts as the chip does (Block interfaces, Start sequence): supplies from
+       0 V over 1 ns with uic and no ``.ic`` or ``.nodeset``, clr high and the DAC code at 0, the
+       code at 20 ns, the clear released at 55 ns, then the preamble. The transient has a 50 ps
+       largest step and prints the CPU time of the start apart from the data's.
+     - The held lane is static and cheap (57 ms a time point, 2072 points for 55 ns at tt in a
+       diagnostic run with stand-in bias lines). The transient after the release still stops with
+       a time step too small, so the lane has not yet given bits. This stands in
+       ``signoff/pending``.
+   * - R3-7
+     - ring_rst_load was defined in a level file that signoff never reads as a cell, three blocks
+       carried unused ports, and the sampler output dipped to 46 % of its swing on an unchanged bit.
+     - low
+     - ``rst_load`` is a leaf of its own and is listed. cml2cmos lost vb, ctle lost vdd and ringbias
+       lost vcc. The dip is the master latch being pulled towards a new data value that arrives in
+       the tail of the aperture: the 0.27 V clock swing steers the master's tail slowly, so the
+       track pair still carries part of the current while the hold pair regenerates, and the slave,
+       transparent by then, passes the dip to the output before the master recovers.
+     - The lane bench prints the least held share of every sampler output
+       (``sampler_held_min_frac``) and the converter output transitions that no bit change explains
+       (``converter_glitches``). Neither has a figure yet, because the lane has not run through
+       its data.
+   * - R3-8
+     - Found in the lane start. When en (rst_en) rose, rxor's hold source turned off before its xor
+       tail turned on, so xp and xn were both high and rstp and rstn level for about 0.1 ns, which
+       half-selects every mux in the ring.
+     - medium
+     - Both tail bases in rxor now turn on through 4 um gates and off through 20 kohm, so the two
+       tails overlap for about 0.5 ns and rst never passes through the level state.
+     - Lane bench waveforms at the rst_en edge (diagnostic run at tt).
+
+Findings on the changed plan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Id
+     - Finding
+     - Severity
+     - What was done
+   * - F1
+     - A 1 mA clear source with its collector on mn ran at 1.65 to 2.09 V of Vce, where its base
+       current reverses, and drove qm1 into saturation while the delay path also pointed at mn.
+     - high
+     - The clear takes the mux tail's own current through 2 kohm, so nothing is added on top.
+       Conducting HBTs of the cleared stage stay within 0.375 to 1.455 V of Vce over the corners
+       (the low end is the two-level tail at ss_cold, which stands in ``signoff/pending`` as review_rst_tail_vce).
+   * - F2
+     - An sg13_lv NMOS pulling the vbfe follower's base, which sits at 1.69 to 1.95 V, would exceed
+       its 1.26 V rating.
+     - high
+     - pd pulls the vbfe follower's base down through an npn, and the NMOS on the line itself stays
+       under 1.26 V at every corner (R3-1).
+   * - F3
+     - A PMOS start-up injector from vdd cannot raise the loop node above vdd and its drain diode
+       would make a second operating point.
+     - medium
+     - The start needs no injector: the comparator's integrator starts near its working point from
+       a preset node, and a watch on the drive mirror stops wind-up (R3-1).
+   * - F4
+     - The bias loop alone has one operating point at every corner, so the 1.19 V lane state needs
+       a source outside the block, which a start-up cannot remove.
+     - medium
+     - The lines now have their own decoupling and bleed, and a 0.3 V, 1 GHz square wave through
+       1 pF moves them by at most 0.02 % (R3-1).
+   * - F5
+     - DAC steps downwards were slow and came from above, and scaled switches fed charge through
+       to ictl.
+     - medium
+     - Open with R3-2.
+   * - F6
+     - The bench applied the code from time 0 and released the clear at 32 ns, before the DAC could
+       settle.
+     - medium
+     - The bench holds d[7:0] at 0 until 20 ns and releases the clear at 55 ns.
+   * - F7
+     - The logic has no clr output.
+     - low
+     - The logic must set clr while rst_n is low and release it in BIAS after ictl has settled. It
+       is part of the logic, which stands in ``signoff/pending``.
+   * - F8
+     - The off clear devices slowed every stage by 3.7 % (0.038 UI a stage).
+     - medium
+     - The mux capacitors were trimmed. The stage is now within 0.16 % of its frequency and
+       0.39 % of its latch-and-mux delay from before the clear.
+   * - F9
+     - The port changes did not list every instance.
+     - low
+     - Every instance in ``ring.sp``, ``lane.sp`` and the block benches was changed. The stand-in
+       ``benches/standin/cml2cmos.sp`` still has vb.

@@ -310,3 +310,104 @@ def hbt_nodes(netlist, top, devices=("npn13g2",), kit_cells=KIT_CELLS):
     if not hbts:
         raise ValueError(f"no {'/'.join(devices)} inside {top}")
     return hbts
+
+
+def eye_opening(t, signal, bits, start, window_ui=0.55, ui=62.5e-12, steps=64, max_latency_ui=48):
+    """(height, width in UI, window centre delay) of a differential NRZ eye.
+
+    Bit n of bits is sent from start + n UI and seen after an unknown latency. For each delay on a
+    grid of UI/steps the inner eye is the least sample of the ones less the greatest of the zeros.
+    The height is held over the whole window at its best position, and the width is the longest run
+    of delays with an open inner eye.
+    """
+    t, signal = _waveform(t, signal)
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not np.isin(bits, (0, 1)).all():
+        raise ValueError("bits must be a sequence of 0 and 1")
+    if len(bits) < 16 or bits.min() == bits.max():
+        raise ValueError("the eye needs at least 16 bits holding both values")
+    if not 0 < window_ui < 1:
+        raise ValueError(f"window of {window_ui} UI is not inside one UI")
+    delays = np.arange(0, max_latency_ui * steps) * ui / steps
+    sample_times = start + np.arange(len(bits)) * ui
+    if sample_times[0] < t[0] or sample_times[-1] + delays[-1] > t[-1]:
+        raise ValueError("the waveform does not cover every bit at every delay")
+    ones = np.empty(len(delays))
+    zeros = np.empty(len(delays))
+    for k, delay in enumerate(delays):
+        values = np.interp(sample_times + delay, t, signal)
+        ones[k] = values[bits == 1].min()
+        zeros[k] = values[bits == 0].max()
+    inner = ones - zeros
+
+    # Hold the opening over the window
+    span = int(round(window_ui * steps))
+    held = np.array([ones[k:k + span + 1].min() - zeros[k:k + span + 1].max()
+                     for k in range(len(delays) - span)])
+    height = float(held.max())
+
+    # Centre the window in the run of starts within 1 mV of the best
+    best = int(np.argmax(held))
+    first = last = best
+    while first > 0 and held[first - 1] >= height - 1e-3:
+        first -= 1
+    while last < len(held) - 1 and held[last + 1] >= height - 1e-3:
+        last += 1
+    centre = float(delays[(first + last) // 2] + window_ui * ui / 2)
+
+    # Find the widest open run
+    width = run = 0
+    for value in inner:
+        run = run + 1 if value > 0 else 0
+        width = max(width, run)
+    return height, width / steps, centre
+
+
+def held_fraction(t, q, edges, bits, start, stop):
+    """Least share of its own swing that a sampler output keeps while it holds a decided bit.
+
+    Bit k is decided at edges[k]. Over start to stop after each edge, the output times the bit's
+    sign is compared with the median magnitude of the output at the decisions.
+    """
+    t, q = _waveform(t, q)
+    edges = _sorted_times(edges, "clock edges")[: len(bits)]
+    bits = np.asarray(bits)
+    if len(bits) == 0 or len(edges) != len(bits) or not np.isin(bits, (0, 1)).all():
+        raise ValueError(f"{len(bits)} bits for {len(edges)} clock edges")
+    if not 0 <= start < stop:
+        raise ValueError(f"hold window {start} to {stop} is empty")
+    signs = np.where(bits == 1, 1.0, -1.0)
+    swing = float(np.median(np.abs(np.interp(edges + (start + stop) / 2, t, q))))
+    if swing <= 0:
+        raise ValueError("the sampler output has no swing")
+    least = None
+    for edge, sign in zip(edges, signs):
+        inside = (t >= edge + start) & (t <= edge + stop)
+        if edge + stop > t[-1] or not inside.any():
+            continue
+        value = float(np.min(sign * q[inside])) / swing
+        least = value if least is None else min(least, value)
+    if least is None:
+        raise ValueError("no hold window lies inside the waveform")
+    return least
+
+
+def extra_transitions(t, v, threshold, edges, bits, after):
+    """Transitions of a CMOS output beyond one for each change of its decided bits.
+
+    Between each decision edge and the next, the output must cross once if the bit changed and
+    never if it did not. The count adds up every crossing too many or too few, from after on.
+    """
+    t, v = _waveform(t, v)
+    edges = _sorted_times(edges, "clock edges")[: len(bits)]
+    bits = np.asarray(bits)
+    if len(bits) < 2 or len(edges) != len(bits) or not np.isin(bits, (0, 1)).all():
+        raise ValueError(f"{len(bits)} bits for {len(edges)} clock edges")
+    changes = np.sort(np.concatenate([crossings(t, v, threshold, "rise"), crossings(t, v, threshold, "fall")]))
+    count = 0
+    for k in range(1, len(bits) - 1):
+        if edges[k] < after:
+            continue
+        seen = np.count_nonzero((changes > edges[k]) & (changes <= edges[k + 1]))
+        count += abs(int(seen) - int(bits[k] != bits[k - 1]))
+    return count

@@ -383,3 +383,121 @@ def test_hbt_nodes_match_ngspice(tmp_path):
     for _, *pins in measure.hbt_nodes(NETLIST, "xtop"):
         for net in pins:
             assert net == "0" or f"v({net})" in names, f"{net} is not an ngspice node ({sorted(names)})"
+
+
+# Eye opening
+
+def trapezoid_nrz(bits, ui=UI, edge=0.25, swing=0.4, latency=10.3, step=UI / 256):
+    """A differential NRZ wave with linear edges of edge UI, delayed by latency UI."""
+    t = np.arange(0, (len(bits) + latency + 60) * ui, step)
+    position = t / ui - latency
+    index = np.clip(np.floor(position).astype(int), 0, len(bits) - 1)
+    levels = np.where(np.asarray(bits)[index] == 1, swing / 2, -swing / 2)
+    previous = np.where(np.asarray(bits)[np.clip(index - 1, 0, len(bits) - 1)] == 1, swing / 2, -swing / 2)
+    fraction = np.clip((position - index) / edge, 0, 1)
+    return t, previous + (levels - previous) * fraction
+
+
+def test_eye_of_clean_trapezoids():
+    bits = lane_pattern(127, 0)
+    t, v = trapezoid_nrz(bits)
+    height, width, centre = measure.eye_opening(t, v, bits, 0.0)
+    # Full swing held over 0.55 UI once the 0.25 UI edge is past, open but at the crossings
+    assert height == pytest.approx(0.4, abs=2e-3)
+    assert width == pytest.approx(1.0, abs=2 / 64)
+    assert (centre / UI) % 1 == pytest.approx((10.3 + 0.25 + 0.375) % 1, abs=0.08)
+
+
+def test_eye_halves_with_half_swing_and_closes_when_inverted():
+    bits = lane_pattern(127, 0)
+    t, v = trapezoid_nrz(bits, swing=0.2)
+    assert measure.eye_opening(t, v, bits, 0.0)[0] == pytest.approx(0.2, abs=2e-3)
+    t, v = trapezoid_nrz(1 - bits)
+    assert measure.eye_opening(t, v, bits, 0.0)[0] < 0
+
+
+def test_eye_window_cuts_slow_edges():
+    bits = lane_pattern(127, 0)
+    t, v = trapezoid_nrz(bits, edge=0.6)
+    height, width, _ = measure.eye_opening(t, v, bits, 0.0)
+    # Edges of 0.6 UI leave 0.4 UI flat, so a 0.55 UI window catches 0.15 UI of edge on one side
+    assert 0.0 < height < 0.4
+    assert height == pytest.approx(0.4 - 0.4 * (0.075 / 0.6) * 2, abs=0.03)
+
+
+@pytest.mark.parametrize("bits", [[1] * 40, [0, 1] * 4, [0, 2] * 20])
+def test_eye_rejects_poor_patterns(bits):
+    t = np.linspace(0, 100 * UI, 1000)
+    with pytest.raises(ValueError):
+        measure.eye_opening(t, np.zeros_like(t), bits, 0.0)
+
+
+def test_eye_rejects_a_short_waveform():
+    bits = lane_pattern(127, 0)
+    t, v = trapezoid_nrz(bits)
+    with pytest.raises(ValueError):
+        measure.eye_opening(t[: len(t) // 2], v[: len(t) // 2], bits, 0.0)
+
+
+# Held sampler output and converter glitches
+
+def held_wave(bits, period=1e-9, delay=0.2e-9, dip=None):
+    """A sampler-like output: each bit from delay after its edge, with an optional dip in one bit."""
+    t = np.linspace(0, (len(bits) + 1) * period, (len(bits) + 1) * 1000 + 1)
+    q = np.full_like(t, -0.3)
+    for k, bit in enumerate(bits):
+        q[t >= k * period + delay] = 0.3 if bit else -0.3
+    if dip is not None:
+        k, depth = dip
+        window = (t > k * period + 0.5e-9) & (t < k * period + 0.55e-9)
+        q[window] *= 1 - depth
+    return t, q
+
+
+def test_held_fraction_full_and_dipped():
+    bits = [1, 1, 0, 1, 0, 0, 1]
+    edges = np.arange(len(bits)) * 1e-9
+    t, q = held_wave(bits)
+    assert measure.held_fraction(t, q, edges, bits, 0.25e-9, 0.95e-9) == pytest.approx(1.0)
+    t, q = held_wave(bits, dip=(3, 0.46))
+    assert measure.held_fraction(t, q, edges, bits, 0.25e-9, 0.95e-9) == pytest.approx(0.54, abs=0.01)
+
+
+def test_held_fraction_sees_a_wrong_sign():
+    bits = [1, 0, 1, 1]
+    edges = np.arange(len(bits)) * 1e-9
+    t, q = held_wave([1, 0, 0, 1])
+    assert measure.held_fraction(t, q, edges, bits, 0.25e-9, 0.95e-9) == pytest.approx(-1.0)
+
+
+def test_held_fraction_rejects_mismatched_input():
+    t, q = held_wave([1, 0])
+    with pytest.raises(ValueError):
+        measure.held_fraction(t, q, [0.0], [1, 0], 0.25e-9, 0.95e-9)
+    with pytest.raises(ValueError):
+        measure.held_fraction(t, q, [0.0, 1e-9], [1, 0], 0.5e-9, 0.2e-9)
+
+
+def test_extra_transitions_counts_glitches_and_misses():
+    bits = [0, 1, 1, 0, 0, 1, 0, 0]
+    edges = np.arange(len(bits)) * 1e-9
+    t, v = held_wave(bits)
+    v = v + 0.6
+    assert measure.extra_transitions(t, v, 0.6, edges, bits, 0.0) == 0
+
+    # A pulse inside a held bit adds two crossings
+    glitch = v.copy()
+    glitch[(t > 2.5e-9) & (t < 2.55e-9)] = 0.0
+    assert measure.extra_transitions(t, glitch, 0.6, edges, bits, 0.0) == 2
+
+    # A one that never shows misses both its changes, and a window start skips them
+    stuck = v.copy()
+    stuck[(t > 5.2e-9) & (t < 6.2e-9)] = 0.3
+    assert measure.extra_transitions(t, stuck, 0.6, edges, bits, 0.0) == 2
+    assert measure.extra_transitions(t, stuck, 0.6, edges, bits, 6.5e-9) == 0
+
+
+def test_extra_transitions_rejects_garbled_bits():
+    t, v = held_wave([0, 1, 0])
+    with pytest.raises(ValueError):
+        measure.extra_transitions(t, v, 0.0, [0.0, 1e-9, 2e-9], [0, 2, 0], 0.0)

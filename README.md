@@ -53,23 +53,23 @@ The lane bench (`benches/lane.py`, run by `make lane` and by `signoff run` at ev
 the whole lane in transistors: bench driver, channel, every block of the data and clock paths, the
 16 samplers with their converters, the divider and the full 1:4 chain on sampler 0 with equal loads
 on the other 15. It picks the ring's band and code from short runs of the transistor ring, and the
-CTLE code from the block's ac run against the channel model's loss. It then sends a 1010 preamble
-of 16 bits and 176 bits of PRBS7 and compares the bits at every sampler and at the chain.
+CTLE code from the block's ac run against the channel model's loss. It then starts the lane as the
+chip starts (see Start sequence in Block interfaces): supplies from 0 V with the ring
+cleared, the DAC code once the bias has settled, the clear released at 55 ns, then a 1010
+preamble of 16 bits and 176 bits of PRBS7. It compares the bits at every sampler and at the chain.
+The run has two legs: the held lane from 0 V with long time steps, and the running lane from the
+held leg's last state, found again as an operating point, with a 2 ps largest step.
 
-The lane has not yet given a result at tt. Its operating point does not converge from scratch (see
-`doc/failures.md`), and the first guess that the bench builds from its parts has not yet led to a
-finished run. Every lane row therefore stands in `signoff/pending`, and there is no eye plot from
-the lane yet. What was measured on the way:
+The lane has not yet given bits at tt. The held lane starts and holds static, but the transient has
+stopped with a time step too small within a few ns of the clear release in every run so far (see Lane in
+Design failures). Every lane row therefore stands in `signoff/pending`, and there is no eye plot
+from the lane yet. What was measured on the way:
 
 | figure | value | corner | run |
 |---|---|---|---|
-| ring frequency, band 0 code 0 / 128 / 229 / 255 | 1.194 / 1.067 / 1.0013 / 0.983 GHz | tt | `ring_frequency` of `benches/lane.py`, ring with bias, dac, rxor and 16 samplers |
-| ring band and code for 1 GHz | band 0 code 231 (tt), band 0 code 90 (ss_cold) | tt, ss_cold | lane bench under `signoff run` |
-| ring band 0 range, code 0 to 255 | 0.958 to 0.812 GHz (ss_hot), 1.459 to 1.183 GHz (ff_cold); band 1 did not converge | ss_hot, ff_cold | lane bench under `signoff run` |
+| held lane: time points and CPU time for 55 ns, vcc current | 2072 points, 118 s, 126 mA | tt | hand run of `benches/lane.py` in a scratch copy with the bias lines and ictl from bench sources (diagnostic, not a lane figure) |
+| ring band and code for 1 GHz (first-cut bias and DAC) | band 0 code 231 (tt), band 0 code 90 (ss_cold) | tt, ss_cold | lane bench under `signoff run`, before the start repairs |
 | CTLE code picked against the channel's loss | 2 (3.85 dB of ripple from 1 to 8 GHz) | tt | `choose_ctle_code` of `benches/lane.py` |
-| CPU time of the lane's operating point with KLU and the parts' first guess | about 3.5 min | tt | hand run of the lane deck |
-| CPU time of the lane's transient with KLU | about 50 ms a time point, about 27 s a ns | tt | hand run of the lane deck |
-
 
 ### Blocks
 
@@ -87,8 +87,16 @@ the lane yet. What was measured on the way:
 | div4 delay from tap to c500 | 347 ps | tt | `benches/capture.py` |
 | tail bias line, unit tail current | 0.996 V, 0.50 mA | tt | `benches/biasdac.py` |
 | DAC worst step, both bands | 0.39 % | tt | `benches/biasdac.py`, with the first step size (each step is 1/(256 + code) of the current at any step size) |
+| bias start, 1 ns supply ramp: vbcml within 1 % / overshoot | 10.05 ns / 0.40 % (tt), 19.55 ns / 0.00 % (ss_hot), 19.55 ns / 0.05 % (ss_cold), 12.65 ns / 1.14 % (ff_cold) | all four | `benches/bias.sp` (signoff deck bench) |
+| bias start, 1 us supply ramp: overshoot | 0.11 to 0.22 %, within 1 % at the end of the ramp | all four | `benches/bias.sp` |
+| bias wake: vbfe within 1 % / vbcml moved | 4.4 to 17.0 ns / 0.36 to 0.43 % | all four | `benches/bias.sp` |
+| ring clear from three edges and latched tuning pairs: edges while held, edges after release | 0 held, one edge running (0.989, 0.785, 0.867, 1.218 GHz at 300 uA of ictl) | tt, ss_hot, ss_cold, ff_cold | `benches/ring_clear.sp` (signoff deck bench) |
+| ring clear: phases 0 and 8 of the cleared stage against the others' mean spacing | within 0.6 ps | all four | `benches/ring_clear.sp` |
 
-The block benches were run once each while the blocks were designed. They are not part of CI.
+The Python block benches (`frontend.py`, `sampler.py`, `ring_char.py`, `capture.py`,
+`biasdac.py`) were run once each while the blocks were designed and are not part of CI. The deck
+benches `bias.sp` and `ring_clear.sp` are listed in `signoff/lane.toml` and run at every
+corner in CI.
 
 
 ## Layout of the repository

@@ -51,6 +51,24 @@ corner named, from the bench named.
 - A data edge 0.3 UI late is not corrected at the stage that holds the edge, because that stage's
   latch already holds the new value. The correction starts at the next stage. This is open.
 
+## Ring clear (`benches/ring_clear.sp`)
+- A 1 mA clear source on top of the mux, with 800 ohm in series, drove mn 0.70 V below vcc while
+  the ring drained with the delay path pointing at mn, and qm1 and qm7 conducted at 0.15 V of Vce
+  (tt). The mux tail, the clear and the tuning current all flowed through one 350 ohm load. The clear
+  now takes the mux tail's own 0.5 mA through a switched pair of bases on one emitter resistor, so
+  nothing is added on top.
+- The first clear slowed the ring by 2.5 % (1.63 ps a stage at tt), from the clear path and its twin
+  on mn and mp. xcmp and xcmn were trimmed from 3.37 to 3.06 um, which leaves the ring 0.16 % slower
+  than before the clear and the latch-and-mux delay 0.39 % faster.
+- With a 1 um PMOS passing vb to the mux tail, the latch path was 1.9 % slow, because the rst edge
+  moves the tail emitter and pulled the switched base 23 mV low. A 4 um PMOS holds it.
+- With the twin's base on vss, the rising and falling stage delays differed by 2.05 ps against
+  1.77 ps before. The twin now has the same base network as the clear device.
+- The clear bench's operating point from `.ic` took 36 to 90 s of gmin stepping after a thermal NaN
+  in an HBT on the first Newton pass, and with a 20 ps maximum step the transient stopped on a time
+  step too small. `klu gminfactor=100` and a 2 ps maximum step fix both, and give the same frequency
+  as a 1 ps step within 0.01 %.
+
 ## Bias and DAC (`benches/biasdac.py`)
 - A 100 uA reference sat 41 to 73 mV away from the unit-tail line over the corners (about 8 % of
   tail current). A replica at the full 0.5 mA with a 5:1 fold fixed it.
@@ -59,6 +77,23 @@ corner named, from the bench named.
 - A fast vbfe switch pulled vbcml down 0.36 V for a few ns at ss_cold on wake. A 110 kohm gate
   resistor and a weak pull-down hold the disturbance to 5.5 mV.
 - PMOS fingers wider than about 10 um modelled weak. Every PMOS now uses 5 um fingers.
+- Rebuilding the bias block for a defined start (R3-1) met these, each now fixed: the old PMOS fold
+  had -1.4 to +2.3 % of ratio error from Vds mismatch (replaced by comparing the replica emitter
+  with iref across five unit resistors); the old line load stand-in drew only 43 uA of base current,
+  not 130 uA; the line drive followed vcc (now set by matched resistors from vcc); single-stage,
+  degenerated and Miller comparators had too much offset, too little gain or a right-half-plane
+  zero (a cascoded five-transistor comparator has at most 0.5 mV); the integrator had a dead zone
+  before its output device conducted (its capacitor now returns to a diode copy of that device);
+  a cascode on the vbfe copy forward-biased in power-down and pulled vbcml to 1.3 to 1.7 V
+  (collector resistors and 5 kohm base isolation instead); a wide output device saturated the
+  loop at 125 C and 2.625 V (narrowed to 12 um); the reference node rose 6 % above its value
+  8 to 12 ns after a fast power-up from the comparator's gate charge (a buffer, xqx, now drives
+  it); and on a 1 us ramp the integrator wound up while the line could not reach its target, which
+  gave 4.8 to 5.6 % of overshoot (a watch on the drive mirror now clamps it). Changing the
+  integrator capacitor, the line decoupling, the bleed or the output device did not move the
+  trade-off between ss settling (19.55 ns) and ff_cold overshoot (1.14 %).
+- The bias bench's stand-in tails stopped on a time step too small after a thermal NaN at ss_hot
+  with single-segment ramps. The bench uses gear integration and ramps of 50 points.
 - The DAC's first step size gave 0.65 to 1.9 mA, while the ring needs about 170 to 430 uA across the
   corners (lane bench at tt: no oscillation at 1 mA, where the tuning pairs latch). The reference
   diode was raised from 26 to 105 units.
@@ -86,3 +121,26 @@ corner named, from the bench named.
   model's inner nodes start at 0 V while the terminals do not.
 - The ring characterisation took about 7 minutes a point with the default solver and initial
   conditions on every stage. With KLU it takes about 1.5 minutes.
+
+### Start from the supplies
+The lane bench now starts the lane from its supplies with the ring cleared. The runs below are hand
+runs of `benches/lane.py` at tt with band 0, code 231 and boost 2.
+- With the first-cut bias block, vbcml sat near 0.6 V for 28 ns and then climbed, and the run
+  stopped at 33 ns on a time step too small. The clear draws its current from vbcml, so while the
+  line was low the ring, the clock buffers and every sampler sat at their symmetric point (both
+  sides equal). The bias block was reworked for a defined start (R3-1).
+- To look past the bias, the lane was run in a scratch copy with the bias lines and ictl from bench
+  sources (a diagnostic run, not a lane figure). The held lane was static: 2072 time points and
+  118 s of CPU for 55 ns, 126 mA from vcc.
+- In that run, rst went level for about 0.1 ns when rst_en rose, because rxor's hold source turned
+  off before its xor tail turned on. rxor now turns each tail on fast and off through 20 kohm, so the
+  two overlap (R3-8).
+- Every run then stopped with a time step too small, 0.3 to 6 ns after the clear release. With the
+  kit's HBT self-heating on, the first sign was "The temperature limiting function received NaN",
+  named at a cml2cmos input follower. With self-heating off (selft=0, scratch copy only) the runs
+  went further and stopped in the CTLE's input and tail devices once the preamble reached the pads.
+  None of these changed the outcome: KLU or Sparse, trapezoidal or gear integration, a largest step
+  of 50, 10 or 5 ps, rshunt of 1 Gohm, gmin of 1e-10, itl4 of 100 with abstol of 1e-10, a 100 kohm
+  pull-down on each CTLE switch drain, boost code 7 (no switch off). Gear with self-heating off
+  ran furthest (5.9 ns past the release) but cost about 180 s of CPU a ns. This is open, and the
+  lane rows stand in `signoff/pending`.

@@ -53,13 +53,14 @@ collector, sized so that the source sees at most 1.5 V of Vce at vcc = 2.625 V a
 | rgp, rgn | ddist | toggle (data as clock) | lower |
 | tp, tn | toggle | rxor a, replica stage input | upper |
 | replica out | replica ring_stage | rxor b | upper |
-| rstp, rstn | rxor | 8 ring stages, 1 dummy load | lower, rstp low and rstn high selects the delay path |
+| rstp, rstn | rxor | 8 ring stages, 1 rst_load | lower, rstp low and rstn high selects the delay path |
 | ring stage out | ring_stage | next stage, clkbuf, cml2cmos | upper |
 | ckp, ckn | clkbuf | 2 samplers (phases k and k+8, swapped) | lower |
 | qp, qn | sampler | cml2cmos | upper |
 | cml2cmos out | cml2cmos | div4, demux4, demux4_load, the logic | CMOS 0 to vdd |
 | en | logic | rxor | CMOS, high lets data edges reset the ring |
 | pd | logic | bias | CMOS, high powers the front end down |
+| clr | logic | ring stage 0 (tied to vss in stages 1 to 7 and the replica) | CMOS, high holds the ring static with no edge |
 | band, d0..d7 | logic | dac | CMOS |
 | b0..b2 | logic | ctle | CMOS |
 | rstb | logic | div4 | CMOS, low holds the divider |
@@ -70,6 +71,21 @@ collector, sized so that the source sees at most 1.5 V of Vce at vcc = 2.625 V a
 | iref | the bench sources it from vcc into bias | 100 uA |
 | idac | bias sinks it from the dac's iref pin through an npn collector | 100 uA |
 | ictl | the dac sources it from vdd into ringbias, at a node below 1.0 V | set by band and code |
+
+## Start sequence
+The lane starts from its supplies in this order. The lane bench follows it, and the logic will.
+
+| step | time after the supplies (lane bench) | what holds |
+|---|---|---|
+| supplies and iref rise | 0 to 1 ns | clr high, rst_en low, rstb low, pd low, d[7:0] at 0 |
+| bias lines settle | by 20 ns | vbcml and vbfe within 1 % |
+| DAC code applied | 20 ns | band and d[7:0] take the trained code |
+| ictl settles | by 50 ns | within 1 % and from below |
+| clr released | 55 ns | the ring starts with exactly one edge |
+| rst_en high, rstb released | 55.2 ns, 56 ns | data edges reset the ring, div4 starts |
+
+While clr is high the ring, the samplers and the divider are static, so the held lane draws steady
+currents only.
 
 ## Clock phases
 Phase k (0 to 15) is ring stage k's output for k < 8 and its complement for k >= 8. Sampler k
