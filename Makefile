@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 export TMPDIR ?= /tmp
 
-.PHONY: setup lane unit signoff test pending channel clean
+.PHONY: setup lane blocks unit signoff test pending channel clean
 
 # Build the Python environment
 setup: $(VENV)/.done
@@ -19,6 +19,15 @@ $(VENV)/.done: requirements.txt
 # Run the lane at the typical corner, keeping its eye plot
 lane: setup
 	LANE_EYE_PNG=doc/lane_eye_tt.png signoff sim signoff/lane.toml lane --corner tt
+
+# Run the block deck benches at every corner
+blocks: setup
+	@set -e; for bench in bias ring_clear; do \
+	  for corner in tt ss_hot ss_cold ff_cold; do \
+	    echo "signoff sim $$bench at $$corner"; \
+	    signoff sim signoff/lane.toml $$bench --corner $$corner; \
+	  done; \
+	done
 
 # Regenerate the channel netlist and its plot
 channel: setup

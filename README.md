@@ -36,6 +36,7 @@ sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is sign
 |---|---|
 | `make lane` | builds the Python environment, then runs the whole lane at the typical corner through `signoff sim` |
 | `make test` | builds the Python environment, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
+| `make blocks` | runs the block deck benches (bias start-up, ring clear) at every corner through `signoff sim` |
 
 `make channel` regenerates the channel netlist `benches/channel.sp` and `doc/channel_loss.png` from
 `model/channel.py`.
@@ -60,14 +61,16 @@ preamble of 16 bits and 176 bits of PRBS7. It compares the bits at every sampler
 The run has two legs: the held lane from 0 V with long time steps, and the running lane from the
 held leg's last state, found again as an operating point, with a 2 ps largest step.
 
-The lane has not yet given bits at tt. The held lane starts and holds static, but the transient has
-stopped with a time step too small within a few ns of the clear release in every run so far (see Lane in
-Design failures). Every lane row therefore stands in `signoff/pending`, and there is no eye plot
-from the lane yet. What was measured on the way:
+The lane has not yet given bits at tt. The held leg starts and holds static (the ring with its bias,
+DAC and samplers at every corner, the whole lane at tt), but the running leg has ended in a NaN in
+an HBT's self-heating temperature, at its operating point or later as a time step too small, in
+most runs so far (see Lane in Design failures). Every lane row therefore stands in
+`signoff/pending`, and there is no eye plot from the lane yet. What was measured on the way:
 
 | figure | value | corner | run |
 |---|---|---|---|
 | held lane: time points and CPU time for 55 ns, vcc current | 2072 points, 118 s, 126 mA | tt | hand run of `benches/lane.py` in a scratch copy with the bias lines and ictl from bench sources (diagnostic, not a lane figure) |
+| ring frequency at band 0 code 231, new bias and first-cut DAC | 0.9977 GHz (held and running legs, 640 s of wall time) | tt | hand run of `ring_frequency` of `benches/lane.py` |
 | ring band and code for 1 GHz (first-cut bias and DAC) | band 0 code 231 (tt), band 0 code 90 (ss_cold) | tt, ss_cold | lane bench under `signoff run`, before the start repairs |
 | CTLE code picked against the channel's loss | 2 (3.85 dB of ripple from 1 to 8 GHz) | tt | `choose_ctle_code` of `benches/lane.py` |
 
@@ -95,8 +98,9 @@ from the lane yet. What was measured on the way:
 
 The Python block benches (`frontend.py`, `sampler.py`, `ring_char.py`, `capture.py`,
 `biasdac.py`) were run once each while the blocks were designed and are not part of CI. The deck
-benches `bias.sp` and `ring_clear.sp` are listed in `signoff/lane.toml` and run at every
-corner in CI.
+benches `bias.sp` and `ring_clear.sp` are listed in `signoff/lane.toml`, and `make blocks` runs them
+at every corner. `signoff run` leaves them out, because no row of the specification uses their
+figures, so they are not part of CI either.
 
 
 ## Layout of the repository

@@ -142,5 +142,13 @@ runs of `benches/lane.py` at tt with band 0, code 231 and boost 2.
   None of these changed the outcome: KLU or Sparse, trapezoidal or gear integration, a largest step
   of 50, 10 or 5 ps, rshunt of 1 Gohm, gmin of 1e-10, itl4 of 100 with abstol of 1e-10, a 100 kohm
   pull-down on each CTLE switch drain, boost code 7 (no switch off). Gear with self-heating off
-  ran furthest (5.9 ns past the release) but cost about 180 s of CPU a ns. This is open, and the
-  lane rows stand in `signoff/pending`.
+  ran furthest (5.9 ns past the release) but cost about 180 s of CPU a ns.
+- The bench now runs in two legs. The held leg (gear, 50-point supply ramps, uic, 50 ps steps)
+  passed with the new bias block: 127 s of CPU for the whole lane at tt, 36 to 70 s for the ring
+  part at every corner. The running leg starts from the held leg's last node voltages as a
+  nodeset. KLU refused that nodeset ("the needed element doesn't exist in the matrix") and then ran
+  out of memory, so the running leg uses the Sparse solver. The ring part at band 0 code 231 then
+  ran through (0.9977 GHz at tt, 640 s of wall time), and in the CI run the ring at code 255 did
+  too (200 s of CPU at tt), but the ring at code 0 at tt and both codes at ss_hot, ss_cold and
+  ff_cold ended with a thermal NaN and NaN node voltages at the running leg's operating point.
+  This is open, and the lane rows stand in `signoff/pending`.
