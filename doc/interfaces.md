@@ -72,6 +72,17 @@ collector, sized so that the source sees at most 1.5 V of Vce at vcc = 2.625 V a
 | idac | bias sinks it from the dac's iref pin through an npn collector | 100 uA |
 | ictl | the dac sources it from vdd into ringbias, at a node below 1.0 V | set by band and code |
 
+## Ports that differ from the plan
+| cell | ports |
+|---|---|
+| ring_stage | ckip ckin ckop ckon rstp rstn clr vctl vb vcc vdd vss |
+| rst_load | rstp rstn vb vcc vss (the rst input of one stage, in place of the replica's) |
+| ctle | inp inn outp outn b0 b1 b2 vb vcc vss |
+| cml2cmos | inp inn out vcc vdd vss |
+| ringbias | ictl vctl vss |
+| ring (level) | ictl vctl rstp rstn clr vb vcc vdd vss, then ck0p to ck15n, tap0 to tap7, ph0p to ph7n |
+| lane (level) | pad_p pad_n iref band d0 to d7 b0 b1 b2 pd rst_en clr rstb s0 to s15 q0 to q3 clk250 vcc vdd vdd_chain vdd_load vss |
+
 ## Start sequence
 The lane starts from its supplies in this order. The lane bench follows it, and the logic will.
 
