@@ -151,4 +151,7 @@ runs of `benches/lane.py` at tt with band 0, code 231 and boost 2.
   ran through (0.9977 GHz at tt, 640 s of wall time), and in the CI run the ring at code 255 did
   too (200 s of CPU at tt), but the ring at code 0 at tt and both codes at ss_hot, ss_cold and
   ff_cold ended with a thermal NaN and NaN node voltages at the running leg's operating point.
-  This is open, and the lane rows stand in `signoff/pending`.
+  A hand run of the whole lane at tt (band 0, code 231, boost 2) passed its held leg in 127 s of CPU
+  and then failed the same way ("Transient solution failed", NaN on every node) after about
+  55 minutes of wall time in the running leg's operating point with Sparse. This is open, and the
+  lane rows stand in `signoff/pending`.
