@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 export TMPDIR ?= /tmp
 
-.PHONY: setup lane blocks unit signoff test pending channel clean
+.PHONY: setup lane codes blocks unit signoff test pending channel clean
 
 # Build the Python environment
 setup: $(VENV)/.done
@@ -20,9 +20,14 @@ $(VENV)/.done: requirements.txt
 lane: setup
 	LANE_EYE_PNG=doc/lane_eye_tt.png signoff sim signoff/lane.toml lane --corner tt
 
+# Search the ring and CTLE codes at one corner and record them in benches/lane_codes.txt
+CORNER ?= tt
+codes: setup
+	SIGNOFF_CORNER=$(CORNER) $(PY) benches/lane.py --search
+
 # Run the block deck benches at every corner
 blocks: setup
-	@set -e; for bench in bias ring_clear; do \
+	@set -e; for bench in bias dac ring_clear; do \
 	  for corner in tt ss_hot ss_cold ff_cold; do \
 	    echo "signoff sim $$bench at $$corner"; \
 	    signoff sim signoff/lane.toml $$bench --corner $$corner; \

@@ -48,16 +48,13 @@ SAMPLER_HOLD_TO = 0.95e-9
 CHAIN_READ_DELAY = 2.0e-9
 EYE_WINDOW_UI = 0.55
 
-# The lane is run in two legs. The held leg starts from 0 V with uic and takes long steps while
-# nothing moves. The running leg starts from the held leg's last state, found again as an operating
-# point, with steps short enough for the edges: ngspice stops on a time step too small, after a
-# NaN in an HBT's self-heating, when the ring starts under long steps. The running leg uses the
-# Sparse solver, because KLU refuses a nodeset on a node whose diagonal it has not allocated.
+# One transient from 0 V with uic, paused at the clear release to report the start's CPU time.
+# ngspice takes one largest step for the whole run, and longer steps than 2 ps let a Newton
+# iterate drive an HBT far into reverse, where the kit's VBIC equations give NaN (Design failures,
+# Lane), so the held lane is slow too.
 LANE_STEP = "4p"
-HELD_END = 54.5e-9
-HELD_MAX_STEP = "50p"
-HELD_PRINT_STEP = "1n"
-RUN_MAX_STEP = os.environ.get("LANE_RUN_MAX_STEP", "2p")
+LANE_MAX_STEP = os.environ.get("LANE_MAX_STEP", "2p")
+LANE_OPTIONS = ".options klu method=gear\n"
 
 RING_RUN = 4.6e-9
 RING_SETTLE = 2.0e-9
@@ -72,15 +69,10 @@ def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
-def pwl(points, offset=0.0):
-    """An ngspice pwl value from (time, value) corners, started at offset with its value there."""
+def pwl(points):
+    """An ngspice pwl value from (time, value) corners."""
     times = np.array([t for t, _ in points], dtype=float)
     values = np.array([v for _, v in points], dtype=float)
-    if offset:
-        first = float(np.interp(offset, times, values))
-        keep = times > offset
-        times = np.concatenate([[0.0], times[keep] - offset])
-        values = np.concatenate([[first], values[keep]])
     if len(times) == 1:
         times, values = np.append(times, 1e-9), np.append(values, values[-1])
     return stimulus.pwl_text(times, values)
@@ -116,10 +108,10 @@ def ramp_points(value):
     return [(SUPPLY_RAMP * x, value * (0.5 - 0.5 * np.cos(np.pi * x))) for x in share]
 
 
-def supplies(setup, offset=0.0):
+def supplies(setup):
     """Both supplies and the reference current, rising from zero over the supply ramp."""
     def ramp(value):
-        return pwl(ramp_points(value), offset)
+        return pwl(ramp_points(value))
     return (f"vcc vcc 0 {ramp(setup.vcc)}\n"
             f"vdd vdd 0 {ramp(setup.vdd)}\n"
             f"vchain vdd_chain 0 {ramp(setup.vdd)}\n"
@@ -128,7 +120,7 @@ def supplies(setup, offset=0.0):
             f"rirefpar vcc iref 10meg\n")
 
 
-def control_inputs(setup, levels, offset=0.0):
+def control_inputs(setup, levels):
     """CMOS control pins, each from a bench source through a source resistance.
 
     A level is 0 or 1, or (start, end, time) for a pin that switches once. Every high level rises
@@ -140,7 +132,7 @@ def control_inputs(setup, levels, offset=0.0):
         points = ramp_points(start * setup.vdd)
         if at is not None:
             points += [(at, start * setup.vdd), (at + CONTROL_EDGE, end * setup.vdd)]
-        source = pwl(points, offset)
+        source = pwl(points)
         lines.append(f"vctl_{name} ctl_{name} 0 {source}\nrctl_{name} ctl_{name} {name} {CONTROL_RESISTANCE}")
     return "\n".join(lines) + "\n"
 
@@ -152,7 +144,7 @@ def code_levels(band, code, boost):
     return levels
 
 
-def driver(setup, bits, offset=0.0):
+def driver(setup, bits):
     """Bench CML driver, 50 ohm a side, idle at a steady zero from the supply ramp on.
 
     bits are sent from DATA_START. The idle zeros before them are part of the source.
@@ -169,22 +161,22 @@ def driver(setup, bits, offset=0.0):
     lines = []
     for side, levels in (("p", values), ("n", high + low - values)):
         points = ramp_points(levels[0]) + list(zip(times[1:], levels[1:]))
-        lines.append(f"vdrv{side} drv{side} 0 {pwl(points, offset)}\n"
+        lines.append(f"vdrv{side} drv{side} 0 {pwl(points)}\n"
                      f"rdrv{side} drv{side} ch{side} 50\n")
     return "".join(lines)
 
 
 # ---- Codes ----
 
-def ring_part(setup, band, code, offset=0.0):
+def ring_part(setup, band, code):
     """Bias, dac, rxor with rst held, the ring and its 16 samplers, with static bench inputs."""
     levels = code_levels(band, code, 0)
     levels.update({f"d{k}": (0, (code >> k) & 1, CODES_APPLIED) for k in range(8)})
     levels["en"] = 0
     vcc = setup.vcc
     def ramp(value):
-        return pwl(ramp_points(value), offset)
-    return (supplies(setup, offset) + control_inputs(setup, levels, offset)
+        return pwl(ramp_points(value))
+    return (supplies(setup) + control_inputs(setup, levels)
             + "xbias iref pd idac vbfe vbcml vdd vcc 0 bias\n"
             + "xdac idac band d0 d1 d2 d3 d4 d5 d6 d7 ictl vdd 0 dac\n"
             + f"vap sap 0 {ramp(vcc)}\nrap sap ap 150\n"
@@ -205,14 +197,12 @@ def ring_frequency(setup, band, code):
 
     The ring starts as in the lane: cleared from the supply ramp until the bias and ictl settle.
     """
-    def circuit(offset):
-        return ring_part(setup, band, code, offset) + control_inputs(setup, {"clr": (1, 0, CLEAR_RELEASE)}, offset)
+    circuit = ring_part(setup, band, code) + control_inputs(setup, {"clr": (1, 0, CLEAR_RELEASE)})
 
     stop = CLEAR_RELEASE + RING_RUN
-    raw, _, _ = two_legs(setup, f"ring at band {band} code {code}", setup.folder / f"ring_b{band}_c{code}",
-                         circuit, stop, ["v(ph0p)", "v(ph0n)"])
+    raw, _, _ = transient(setup, f"ring at band {band} code {code}", setup.folder / f"ring_b{band}_c{code}",
+                          circuit, stop, ["v(ph0p)", "v(ph0n)"])
     time_axis, vectors = rawfile.read(raw, ["ph0p", "ph0n"])
-    time_axis = time_axis + HELD_END
     phase = vectors["ph0p"] - vectors["ph0n"]
     edges = np.sort(np.concatenate([measure.crossings(time_axis, phase, 0.0, "rise"),
                                     measure.crossings(time_axis, phase, 0.0, "fall")]))
@@ -223,35 +213,28 @@ def ring_frequency(setup, band, code):
     return (len(edges) - 1) / (2 * (edges[-1] - edges[0]))
 
 
-def choose_ring_code(setup):
-    """Band and code nearest 1 GHz from a few points of the transistor ring's curve.
+SEARCH_CODES = (0, 85, 170, 255)
 
-    Band 0 is measured at both ends first and band 1 only when band 0 does not hold 1 GHz. The chosen
-    code is then measured, and chosen again with that point once if it is more than 0.2 % off.
+
+def choose_ring_code(setup):
+    """Band and code nearest 1 GHz from four points of the transistor ring's curve in one band.
+
+    Band 0 is measured first and band 1 only when band 0 does not hold 1 GHz. The code between the
+    points comes from the curve through them, so its frequency is a prediction; the lane run shows
+    whether it holds the data.
     """
     points = []
     for band in (0, 1):
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            ends = list(pool.map(lambda code: ring_frequency(setup, band, code), (0, 255)))
-        for code, frequency in zip((0, 255), ends):
+        with ThreadPoolExecutor(max_workers=len(SEARCH_CODES)) as pool:
+            found = list(pool.map(lambda code: ring_frequency(setup, band, code), SEARCH_CODES))
+        for code, frequency in zip(SEARCH_CODES, found):
             say(f"ring band {band} code {code}: {frequency / 1e9:.4f} GHz")
             points.append((band, code, frequency))
-        if min(ends) <= 1e9 <= max(ends):
+        if min(found) <= 1e9 <= max(found):
             break
-    band, code, predicted, _ = ring_codes.pick_ring_code(points)
-    measured = {(b, c): f for b, c, f in points}
-    for _ in range(2):
-        if (band, code) not in measured:
-            measured[(band, code)] = ring_frequency(setup, band, code)
-            points.append((band, code, measured[(band, code)]))
-            say(f"ring band {band} code {code}: {measured[(band, code)] / 1e9:.4f} GHz "
-                f"(predicted {predicted / 1e9:.4f})")
-        if abs(measured[(band, code)] / 1e9 - 1) < 0.002:
-            break
-        band, code, predicted, _ = ring_codes.pick_ring_code(points)
-    if (band, code) not in measured:
-        measured[(band, code)] = ring_frequency(setup, band, code)
-    return band, code, measured[(band, code)]
+    band, code, predicted, step = ring_codes.pick_ring_code(points)
+    say(f"ring band {band} code {code}: {predicted / 1e9:.4f} GHz predicted, step {step:.3f} %")
+    return band, code, predicted
 
 
 def choose_ctle_code(setup):
@@ -318,49 +301,25 @@ def node_names(hbts):
     return sorted(nodes)
 
 
-BENCH_SOURCE_NODES = ("vcc", "vdd", "vdd_chain", "vdd_load")
-BENCH_SOURCE_PREFIXES = ("ctl_", "drv", "sap", "san", "sbp", "sbn")
+def saved(vectors):
+    """.save lines, a few vectors a line."""
+    return "".join(".save " + " ".join(vectors[k:k + 8]) + "\n" for k in range(0, len(vectors), 8))
 
 
-def held_state(path):
-    """Node voltages at the last point of a raw file, for .nodeset lines.
+def transient(setup, title, folder, circuit, stop, saves):
+    """Run circuit from 0 V to stop, pausing at the clear release.
 
-    Device-internal nodes and branch currents are left out, because the operating point finds them,
-    and so are nodes that a bench voltage source sets, which KLU cannot take a nodeset on.
+    Returns the raw file and the CPU time before and after the release.
     """
-    _, vectors = rawfile.read(path)
-    lines = []
-    for name, values in vectors.items():
-        node = name[2:-1] if name.startswith("v(") else None
-        if node is None or "#" in node or node.endswith(".dt") or node.startswith(("q.", "n.")):
-            continue
-        if node in BENCH_SOURCE_NODES or node.startswith(BENCH_SOURCE_PREFIXES):
-            continue
-        lines.append(f".nodeset v({node})={float(values[-1]):.6g}\n")
-    if not lines:
-        raise RuntimeError(f"{path} holds no node voltage")
-    return "".join(lines)
-
-
-def two_legs(setup, title, folder, circuit, stop, saves):
-    """Run circuit(offset) held from 0 V to HELD_END, then on from that state to stop.
-
-    Returns the raw file of the running leg, whose time axis starts at HELD_END, and the CPU time
-    of each leg.
-    """
-    held = (circuit(0.0) + ".options klu method=gear\n.control\nset filetype=binary\n"
-            + f"tran {HELD_PRINT_STEP} {HELD_END:.4e} 0 {HELD_MAX_STEP} uic\n"
-            + "rusage trantime\nlinearize\nwrite held.raw all\n.endc\n")
-    log = spice.run(setup.deck(f"{title}, held from the supplies", held), folder, "held", timeout=3600)
-    held_cpu = float(re.findall(r"Transient analysis time = ([0-9.eE+-]+)", log)[-1])
-
-    running = (circuit(HELD_END) + held_state(folder / "held.raw")
-               + ".options sparse method=gear gminfactor=100\n.control\nset filetype=binary\n"
-               + f"tran {LANE_STEP} {stop - HELD_END:.4e} 0 {RUN_MAX_STEP}\n"
-               + "rusage trantime\nwrite run.raw " + " ".join(saves) + "\n.endc\n")
-    log = spice.run(setup.deck(f"{title}, running", running), folder, "run", timeout=5400)
-    run_cpu = float(re.findall(r"Transient analysis time = ([0-9.eE+-]+)", log)[-1])
-    return folder / "run.raw", held_cpu, run_cpu
+    deck = (circuit + saved(saves) + LANE_OPTIONS + ".control\nset filetype=binary\n"
+            + f"stop when time = {CLEAR_RELEASE:.4e}\n"
+            + f"tran {LANE_STEP} {stop:.4e} 0 {LANE_MAX_STEP} uic\n"
+            + "rusage trantime\nresume\nrusage trantime\nwrite run.raw\n.endc\n")
+    log = spice.run(setup.deck(title, deck), folder, "run", timeout=5400)
+    times = [float(x) for x in re.findall(r"Transient analysis time = ([0-9.eE+-]+)", log)]
+    if len(times) < 2:
+        raise RuntimeError(f"{title}: the log of {folder} gives no CPU time for both parts")
+    return folder / "run.raw", times[0], times[-1] - times[0]
 
 
 def lane_run(setup, band, code, boost, bits):
@@ -373,15 +332,14 @@ def lane_run(setup, band, code, boost, bits):
     hbts = hbt_list(setup)
     saves = lane_vectors() + node_names(hbts) + ["i(vcc)", "i(vdd)", "i(vchain)", "i(vload)"]
 
-    def circuit(offset):
-        return (supplies(setup, offset) + control_inputs(setup, levels, offset) + driver(setup, bits, offset)
-                + f".include {ROOT / 'benches' / 'channel.sp'}\n"
-                + "xchannel chp chn pad_p pad_n 0 channel\n"
-                + LANE_INSTANCE + "\n")
+    circuit = (supplies(setup) + control_inputs(setup, levels) + driver(setup, bits)
+               + f".include {ROOT / 'benches' / 'channel.sp'}\n"
+               + "xchannel chp chn pad_p pad_n 0 channel\n"
+               + LANE_INSTANCE + "\n")
 
     started = time.time()
-    raw, held_cpu, run_cpu = two_legs(setup, f"lane at {setup.corner}", setup.folder / "lane", circuit, stop,
-                                      sorted(set(saves), key=saves.index))
+    raw, held_cpu, run_cpu = transient(setup, f"lane at {setup.corner}", setup.folder / "lane", circuit, stop,
+                                       sorted(set(saves), key=saves.index))
     say(f"lane took {time.time() - started:.0f} s of wall time")
     figure("cpu_start_s", held_cpu, 4)
     figure("cpu_data_s", run_cpu, 4)
@@ -456,7 +414,6 @@ def eye_plot(t, signal, start, centre, height, path, corner):
 
 def report(setup, raw, hbts, bits, stop):
     t, vectors = rawfile.read(raw)
-    t = t + HELD_END
     vdd, vcc = setup.vdd, setup.vcc
 
     # Bias lines at the clear release and at the end
@@ -550,18 +507,54 @@ def report(setup, raw, hbts, bits, stop):
     say(f"least Vce {value:.3f} V in {name} at {when * 1e9:.3f} ns")
 
 
+CODES = ROOT / "benches" / "lane_codes.txt"
+CODES_HEADER = ("# Lane codes at each corner, from the ring search and the CTLE's ac run.\n"
+                "# Generated by `python benches/lane.py --search` (make codes). Do not edit by hand.\n"
+                "# corner band code boost ring_ghz (predicted from the curve through the measured codes)\n")
+
+
+def read_codes(corner):
+    """Band, code and boost for corner from the code table."""
+    for line in CODES.read_text().splitlines():
+        fields = line.split()
+        if fields and not line.startswith("#") and fields[0] == corner:
+            return int(fields[1]), int(fields[2]), int(fields[3]), float(fields[4])
+    raise RuntimeError(f"{CODES.name} holds no codes for {corner}; run the search there first (make codes)")
+
+
+def write_codes(corner, band, code, boost, frequency):
+    """Put corner's codes into the code table, keeping the other corners' lines."""
+    rows = {}
+    if CODES.exists():
+        for line in CODES.read_text().splitlines():
+            if line and not line.startswith("#"):
+                rows[line.split()[0]] = line
+    rows[corner] = f"{corner} {band} {code} {boost} {frequency / 1e9:.4f}"
+    order = [c for c in spice.CORNERS if c in rows]
+    CODES.write_text(CODES_HEADER + "".join(rows[c] + "\n" for c in order))
+
+
 def main():
     setup = Setup()
     say(f"corner {setup.corner}, vcc {setup.vcc} V, vdd {setup.vdd} V, folder {setup.folder}")
 
-    # Codes from the block runs, or given by hand for a quick look
+    # Search the codes and record them
+    if sys.argv[1:] == ["--search"]:
+        band, code, frequency = choose_ring_code(setup)
+        figure("ring_freq_ghz", frequency / 1e9, 6)
+        boost = choose_ctle_code(setup)
+        write_codes(setup.corner, band, code, boost, frequency)
+        say(f"codes for {setup.corner} written to {CODES.name}")
+        return
+
+    # Codes given by hand, or from the table
     if len(sys.argv) == 4:
         band, code, boost = (int(x) for x in sys.argv[1:])
         say(f"codes given by hand: band {band}, code {code}, boost {boost}")
     else:
-        band, code, frequency = choose_ring_code(setup)
-        figure("ring_freq_ghz", frequency / 1e9, 6)
-        boost = choose_ctle_code(setup)
+        band, code, boost, frequency = read_codes(setup.corner)
+        say(f"codes from {CODES.name}: band {band}, code {code} ({frequency:.4f} GHz in the search), "
+            f"boost {boost}")
     figure("ring_band", band)
     figure("ring_code", code)
     figure("ctle_code", boost)
@@ -569,7 +562,7 @@ def main():
     # Lane
     bits = prbs.lane_pattern(PRBS_BITS, PREAMBLE)
     say(f"sending {len(bits)} bits: {PREAMBLE} of preamble and {PRBS_BITS} of PRBS7, "
-        f"largest time step {HELD_MAX_STEP} held and {RUN_MAX_STEP} running")
+        f"largest time step {LANE_MAX_STEP}")
     raw, hbts, stop = lane_run(setup, band, code, boost, bits)
     report(setup, raw, hbts, bits, stop)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

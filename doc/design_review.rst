@@ -178,10 +178,18 @@ F9) follow the table, with what was done about each.
      - Each DAC cell gate charged through a minimum transmission gate into tens of pF, so ictl
        settled in 0.1 to 0.5 us and overshot from a cold start.
      - high
-     - Open. A DAC with a driven gate line and switches sized for their cells is being designed and
-       is not in the lane yet, so the lane bench holds d[7:0] at 0 until 20 ns and releases the
-       clear at 55 ns.
-     - ``signoff/pending`` (review_dac_settling).
+     - The DAC drives its cells' common gate line from a 130-finger copy of the reference, with a
+       start helper that pulls the line while the cells carry less than 7 % of their current and
+       then lets the diode settle it from below. The output is precharged until a scaled copy of
+       the ring bias diode trips, and each code line steers its cells between the output and a
+       regulated dump, so no code change moves the gate line. The lane bench holds d[7:0] at 0
+       until 20 ns and releases the clear at 55 ns.
+     - ``benches/dac.sp`` (deck bench, hand runs at every corner): power-up to 1 % in 17.1, 27.9,
+       29.6 and 9.7 ns (tt, ss_hot, ss_cold, ff_cold) from below (at most 0.01 steps over);
+       full-scale steps in 20.9 to 26.2 ns; one-code steps in 0.47 to 2.49 ns; largest step
+       0.388 to 0.389 % (tt, ss_hot, ff_cold). Open in ``signoff/pending`` (review_dac_settling):
+       one-code changes kick ictl by 2.1 to 2.9 steps, the step sweep at ss_cold did not
+       converge, and the DAC draws 0.71 to 0.80 mA of its own against 0.3 mA.
    * - R3-3
      - Nothing emptied a ring that started with three edges or with its tuning pairs latched, and a
        free-running ring gave the lane no static state.
@@ -214,12 +222,15 @@ F9) follow the table, with what was done about each.
      - medium
      - The lane bench starts as the chip does (Block interfaces, Start sequence): supplies from
        0 V over 1 ns with uic and no ``.ic`` or ``.nodeset``, clr high and the DAC code at 0, the
-       code at 20 ns, the clear released at 55 ns, then the preamble. The transient has a 50 ps
-       largest step and prints the CPU time of the start apart from the data's.
-     - The held lane is static and cheap (57 ms a time point, 2072 points for 55 ns at tt in a
-       diagnostic run with stand-in bias lines). The transient after the release still stops with
-       a time step too small, so the lane has not yet given bits. This stands in
-       ``signoff/pending``.
+       code at 20 ns, the clear released at 55 ns, then the preamble. The NaN came from Newton
+       iterates that drove an HBT far into reverse, where the kit's VBIC equations take a power of
+       a negative number (Design failures, Lane). Only a 2 ps largest step held through the whole
+       run, so the held lane runs at 2 ps too and the bench prints the CPU time of the start apart
+       from the data's. Long held steps followed by short ones failed in the ring search, so the
+       check against a capped run is the run itself.
+     - Hand run of the lane bench at tt (band 0 code 219, boost 2): the run went through, 3,735 s
+       of CPU (2,554 s held, 1,161 s running), against 15 minutes (``signoff/pending``, lane_cpu).
+       22 sampler errors in 176 bits stand in ``signoff/pending``.
    * - R3-7
      - ring_rst_load was defined in a level file that signoff never reads as a cell, three blocks
        carried unused ports, and the sampler output dipped to 46 % of its swing on an unchanged bit.
@@ -231,8 +242,7 @@ F9) follow the table, with what was done about each.
        transparent by then, passes the dip to the output before the master recovers.
      - The lane bench prints the least held share of every sampler output
        (``sampler_held_min_frac``) and the converter output transitions that no bit change explains
-       (``converter_glitches``). Neither has a figure yet, because the lane has not run through
-       its data.
+       (``converter_glitches``): 0.57 and 0 in the hand run at tt (band 0 code 219, boost 2).
    * - R3-8
      - Found in the lane start. When en (rst_en) rose, rxor's hold source turned off before its xor
        tail turned on, so xp and xn were both high and rstp and rstn level for about 0.1 ns, which
@@ -282,7 +292,10 @@ Findings on the changed plan
      - DAC steps downwards were slow and came from above, and scaled switches fed charge through
        to ictl.
      - medium
-     - Open with R3-2.
+     - The rebuilt DAC (R3-2) steers cells between the output and a regulated dump, so steps down
+       settle in 0.55 to 2.49 ns for one code, and full-scale steps in 20.9 to 26.2 ns. The switch
+       charge still kicks ictl by 2.1 to 2.9 steps on a one-code change, which stands in
+       ``signoff/pending`` (review_dac_settling).
    * - F6
      - The bench applied the code from time 0 and released the clear at 32 ns, before the DAC could
        settle.

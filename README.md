@@ -36,7 +36,8 @@ sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is sign
 |---|---|
 | `make lane` | builds the Python environment, then runs the whole lane at the typical corner through `signoff sim` |
 | `make test` | builds the Python environment, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
-| `make blocks` | runs the block deck benches (bias start-up, ring clear) at every corner through `signoff sim` |
+| `make blocks` | runs the block deck benches (bias start-up, DAC settling, ring clear) at every corner through `signoff sim` |
+| `make codes` | searches the ring and CTLE codes at one corner (`CORNER=tt` by default) and records them in `benches/lane_codes.txt` |
 
 `make channel` regenerates the channel netlist `benches/channel.sp` and `doc/channel_loss.png` from
 `model/channel.py`.
@@ -53,26 +54,43 @@ transient, so no figure here says anything about a low error rate. The pending l
 The lane bench (`benches/lane.py`, run by `make lane` and by `signoff run` at every corner) builds
 the whole lane in transistors: bench driver, channel, every block of the data and clock paths, the
 16 samplers with their converters, the divider and the full 1:4 chain on sampler 0 with equal loads
-on the other 15. It picks the ring's band and code from short runs of the transistor ring, and the
-CTLE code from the block's ac run against the channel model's loss. It then starts the lane as the
-chip starts (see Start sequence in Block interfaces): supplies from 0 V with the ring
-cleared, the DAC code once the bias has settled, the clear released at 55 ns, then a 1010
-preamble of 16 bits and 176 bits of PRBS7. It compares the bits at every sampler and at the chain.
-The run has two legs: the held lane from 0 V with long time steps, and the running lane from the
-held leg's last state, found again as an operating point, with a 2 ps largest step.
+on the other 15. It takes the ring's band and code and the CTLE code for its corner from
+`benches/lane_codes.txt`, which `make codes` writes: a search over short runs of the transistor
+ring, and the CTLE's ac run against the channel model's loss. It then starts the lane as the chip
+starts (see Start sequence in Block interfaces): supplies from 0 V with the ring cleared, the DAC
+code once the bias has settled, the clear released at 55 ns, then a 1010 preamble of 16 bits and
+176 bits of PRBS7. It compares the bits at every sampler and at the chain.
 
-The lane has not yet given bits at tt. The held leg starts and holds static (the ring with its bias,
-DAC and samplers at every corner, the whole lane at tt), but the running leg has ended in a NaN in
-an HBT's self-heating temperature, at its operating point or later as a time step too small, in
-most runs so far (see Lane in Design failures). Every lane row therefore stands in
-`signoff/pending`, and there is no eye plot from the lane yet. What was measured on the way:
+The lane runs as one transient from 0 V with a 20 ps largest step while it is held. From just
+before the clear release, two sines in quadrature on RC nodes of their own hold the time step under
+2 ps, because longer steps let a Newton iterate drive an HBT into a region where the kit's VBIC
+equations give NaN (see Lane in Design failures).
 
-| figure | value | corner | run |
-|---|---|---|---|
-| held lane: time points and CPU time for 55 ns, vcc current | 2072 points, 118 s, 126 mA | tt | hand run of `benches/lane.py` in a scratch copy with the bias lines and ictl from bench sources (diagnostic, not a lane figure) |
-| ring frequency at band 0 code 231, new bias and first-cut DAC | 0.9977 GHz (held and running legs, 640 s of wall time) | tt | hand run of `ring_frequency` of `benches/lane.py` |
-| ring band and code for 1 GHz (first-cut bias and DAC) | band 0 code 231 (tt), band 0 code 90 (ss_cold) | tt, ss_cold | lane bench under `signoff run`, before the start repairs |
-| CTLE code picked against the channel's loss | 2 (3.85 dB of ripple from 1 to 8 GHz) | tt | `choose_ctle_code` of `benches/lane.py` |
+The lane now runs through at tt, but it is not error-free yet. The figures below are from one hand
+run of `benches/lane.py 0 219 2` (band 0, code 219, boost 2, schematic, 192 bits sent, 176 compared
+after the preamble). Code 219 was estimated from the rebuilt DAC's range before the search ended;
+the search then chose code 212 (0.9998 GHz predicted), which `make lane` and CI use.
+
+| figure | value |
+|---|---|
+| sampler errors / bits compared | 22 / 176, spread over samplers 0 to 6, 10, 12 and 15 |
+| chain errors / bits compared | 3 / 7 |
+| eye at the sampler inputs over 0.55 UI / eye width | 393 mVppd / 0.86 UI |
+| energy, vcc / vdd / chain power | 20.59 pJ/bit, 320.5 / 8.0 / 0.05 mW |
+| rst pulses, width | 51, 1.029 to 1.094 UI (mean 1.049) |
+| least capture margin of the 16 chains | 290 ps (hold, sampler 8) |
+| least Vce of a conducting HBT while running | 0.295 V (toggle xqa3) |
+| least held share of a sampler output, converter glitches | 0.57, 0 |
+| bias lines at the clear release: vbcml / vbfe / ictl node | 0.9946 / 1.003 / 0.8487 V |
+| CPU time, start / data / whole bench | 2,554 / 1,161 / 3,735 s |
+
+![Sampler input eye, lane at tt](doc/lane_eye_tt.png)
+
+The errors fall on several samplers at scattered times while the eye at their inputs is open, so
+the sampling phase after each reset is the suspect, which the phase rows and the ring stage's recall
+window take up. The least Vce is under the 0.4 V floor of the HBT model range. The search's four
+ring points at tt were 1.1815, 1.1072, 1.0331 and 0.9659 GHz at codes 0, 85, 170 and 255 (band 0,
+`make codes`), and the CTLE code was 2 (3.96 dB of ripple from 1 to 8 GHz).
 
 ### Blocks
 
@@ -89,7 +107,11 @@ most runs so far (see Lane in Design failures). Every lane row therefore stands 
 | cml2cmos delay, duty cycle | 163 ps, 50.9 % | tt | `benches/capture.py` |
 | div4 delay from tap to c500 | 347 ps | tt | `benches/capture.py` |
 | tail bias line, unit tail current | 0.996 V, 0.50 mA | tt | `benches/biasdac.py` |
-| DAC worst step, both bands | 0.39 % | tt | `benches/biasdac.py`, with the first step size (each step is 1/(256 + code) of the current at any step size) |
+| DAC worst step, both bands | 0.388 to 0.389 % (tt, ss_hot, ff_cold), not obtained at ss_cold (the static sweep did not converge) | tt, ss_hot, ff_cold | `benches/dac.sp` (deck bench, hand runs) |
+| DAC ictl range, band 0 / band 1 | 168.6 to 334.1 / 252.1 to 498.6 uA (tt), 142.2 to 280.9 / 212.2 to 416.5 uA (ss_cold), 183.2 to 362.7 / 273.8 to 540.7 uA (ff_cold) | tt, ss_cold, ff_cold | `benches/dac.sp` |
+| DAC power-up to 1 %, code applied at 20 ns / overshoot | 17.1 / 27.9 / 29.6 / 9.7 ns, at most 0.01 steps over | tt, ss_hot, ss_cold, ff_cold | `benches/dac.sp` |
+| DAC full-scale step to 1 %, one-code step to one step | 20.9 to 26.2 ns, 0.47 to 2.49 ns | all four | `benches/dac.sp` |
+| DAC kick on a one-code change across 127 and 128 | 2.61 / 2.28 / 2.14 / 2.89 steps (one allowed) | tt, ss_hot, ss_cold, ff_cold | `benches/dac.sp` |
 | bias start, 1 ns supply ramp: vbcml within 1 % / overshoot | 10.05 ns / 0.40 % (tt), 19.55 ns / 0.00 % (ss_hot), 19.55 ns / 0.05 % (ss_cold), 12.65 ns / 1.14 % (ff_cold) | all four | `benches/bias.sp` (signoff deck bench) |
 | bias start, 1 us supply ramp: overshoot | 0.11 to 0.22 %, within 1 % at the end of the ramp | all four | `benches/bias.sp` |
 | bias wake: vbfe within 1 % / vbcml moved | 4.4 to 17.0 ns / 0.36 to 0.43 % | all four | `benches/bias.sp` |
@@ -98,8 +120,9 @@ most runs so far (see Lane in Design failures). Every lane row therefore stands 
 
 The Python block benches (`frontend.py`, `sampler.py`, `ring_char.py`, `capture.py`,
 `biasdac.py`) were run once each while the blocks were designed and are not part of CI. The deck
-benches `bias.sp` and `ring_clear.sp` are listed in `signoff/lane.toml`, and `make blocks` runs them
-at every corner. `signoff run` leaves them out, because no row of the specification uses their
+benches `bias.sp`, `dac.sp` and `ring_clear.sp` are listed in `signoff/lane.toml`, and `make blocks`
+runs them at every corner. The DAC figures above come from hand runs of `dac.sp` with the same
+cells. `signoff run` leaves them out, because no row of the specification uses their
 figures, so they are not part of CI either.
 
 

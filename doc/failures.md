@@ -98,6 +98,34 @@ corner named, from the bench named.
   corners (lane bench at tt: no oscillation at 1 mA, where the tuning pairs latch). The reference
   diode was raised from 26 to 105 units.
 
+## DAC settling (`benches/dac.sp`)
+The DAC was rebuilt for R3-2 around a driven gate line, a start helper on that line, a
+precharge of the output and steering switches on complementary lines. Hand runs of the deck bench
+at every corner met these, each fixed as stated.
+- A follower loop on the reference gate overshot by about 20 mV over 30 ns and pulled the gate line
+  low, so ictl overshot by 46 uA at power-up (72 steps at tt). A plain NMOS diode replaced it, and
+  the gate-line driver was cut from 150 to 130 fingers to keep the range.
+- A PMOS cascode on the reference copy put the driver in triode at ss_cold (ictl 82 uA). Reverted.
+- The first start helper's node decayed for about 40 ns and held its pull-down partly on (42 to
+  50 uA of overshoot). A cascoded probe that trips at 7 % of the final current replaced it, and the
+  supply ramp clears the probe with a 4 ns pulse, because a 1 ns pulse left the helper idle until
+  about 14 ns. A PMOS pull-down faded near its threshold at ss_cold, so an NMOS behind an inverter
+  pulls the line.
+- The output precharge tripped near 0.6 V, which left the output about 0.3 V short at ss_cold
+  (power-up in 47 to 55 ns). A scaled copy of the ring bias diode behind a latch now ends the
+  precharge, so the trip tracks temperature. The latch's clear beat its set before iref was up at
+  ss_cold (a weak pull-up holds the detector while disarmed), a stronger pull-up left the latch half
+  way (ictl 468 uA), and opening the detector's emitter stopped the ff_cold run at 12.19 ns (its
+  base is switched instead).
+- A large trim swing saturated the dump's regulator and coupled about 10 % into the gate line
+  (a 100 uA limit on it now), and the trim's new level gave 8 mV between the dump and the output
+  (narrower error-amplifier devices, now 1.3 to 1.8 mV).
+- Open: a one-code change across 127 and 128 kicks ictl by 2.1 to 2.9 steps, because both switches
+  of a cell are nearly off for some tens of ps where their gates cross. Skewing the drivers only
+  moved the sign from corner to corner (-24 to +3.1 steps), and a 100 ohm output resistor made it
+  worse. The static step sweep at ss_cold did not converge (time step too small in the bias's
+  reference transistor), so the step sizes there are not known. Both stand in `signoff/pending`.
+
 ## Lane (`benches/lane.py`)
 - The first lane run at tt stopped at its operating point: dynamic and true gmin stepping and
   source stepping all failed, ending in NaN at the bias block's line follower. The whole lane holds
@@ -143,15 +171,40 @@ runs of `benches/lane.py` at tt with band 0, code 231 and boost 2.
   of 50, 10 or 5 ps, rshunt of 1 Gohm, gmin of 1e-10, itl4 of 100 with abstol of 1e-10, a 100 kohm
   pull-down on each CTLE switch drain, boost code 7 (no switch off). Gear with self-heating off
   ran furthest (5.9 ns past the release) but cost about 180 s of CPU a ns.
-- The bench now runs in two legs. The held leg (gear, 50-point supply ramps, uic, 50 ps steps)
-  passed with the new bias block: 127 s of CPU for the whole lane at tt, 36 to 70 s for the ring
-  part at every corner. The running leg starts from the held leg's last node voltages as a
-  nodeset. KLU refused that nodeset ("the needed element doesn't exist in the matrix") and then ran
-  out of memory, so the running leg uses the Sparse solver. The ring part at band 0 code 231 then
-  ran through (0.9977 GHz at tt, 640 s of wall time), and in the CI run the ring at code 255 did
-  too (200 s of CPU at tt), but the ring at code 0 at tt and both codes at ss_hot, ss_cold and
-  ff_cold ended with a thermal NaN and NaN node voltages at the running leg's operating point.
-  A hand run of the whole lane at tt (band 0, code 231, boost 2) passed its held leg in 127 s of CPU
-  and then failed the same way ("Transient solution failed", NaN on every node) after about
-  55 minutes of wall time in the running leg's operating point with Sparse. This is open, and the
-  lane rows stand in `signoff/pending`.
+- The bench then ran in two legs: a held leg from 0 V (gear, uic, 50 ps steps) and a running leg
+  from the held leg's last node voltages as a nodeset, with the Sparse solver because KLU refused
+  the nodeset ("the needed element doesn't exist in the matrix"). The held legs passed (127 s of
+  CPU for the whole lane at tt). The ring part at band 0 code 231 ran through (0.9977 GHz at tt),
+  but the ring at code 0 at tt, both end codes at ss_hot, ss_cold and ff_cold, and the whole lane
+  at tt (after about 55 minutes) ended with NaN node voltages at the running leg's operating point.
+
+### The NaN in the running lane
+Hand runs of the whole lane at tt in one transient from 0 V (band 0, code 231, boost 2, the clear
+released at 30 ns, 64 bits) found the cause. Figures are schematic.
+- With the data idle and the ring running, the run went through to its end (3,230 time points,
+  718 s of CPU, 10 ps largest step). With the ring held and the data on, it stopped on a time step
+  too small 0.8 ns after the data reached the pads. Replacing the channel's T line by a short,
+  turning self-heating off, Sparse for KLU, trapezoidal for gear, cshunt of 10 aF and all CTLE
+  switches on each moved the stop by up to 3 ns and never removed it.
+- The device that ngspice names ("trouble with xlane.xconv15.xqfn") is only the first HBT in its
+  list, the last one in the netlist. A run under gdb with the floating-point invalid trap enabled
+  (a scratch preload, not kept) stopped at the first NaN: the kit's VBIC equations took a
+  non-integer power of a negative number inside one HBT during a Newton iteration (the replica
+  stage's tuning-pair transistor xreplica.xqm8 in the lane, a sampler's slave track transistor in a
+  smaller front-end deck started the same way). Its normalized base charge had fallen to the
+  model's floor, which needs a base-emitter junction several volts in reverse, an iterate that no
+  accepted time point shows. The model limits forward junction steps but not reverse ones.
+- Such iterates follow the step history. A largest step of 5 or 10 ps failed, and the same lane
+  under a 2 ps largest step ran to its end (19,446 time points, 1,733 s of CPU). The ring part with
+  the first-cut DAC at band 0 code 231 ran through under 2 ps from 0 V (0.9913 GHz, 1,661 s of
+  wall time).
+- Long steps while held and short ones while running did not hold. From 0.5 ns before the release,
+  two sines in quadrature at 900 GHz on RC nodes of their own (1 kohm, 1 fF) held the
+  truncation-error step near 1.4 ps (one sine alone let 50 ps steps through where its third
+  derivative passes zero). With 50 ps held steps the ring part failed 0.3 ns after the steps fell,
+  while still held. With 20 ps held steps it ran at code 231 with the first-cut DAC (0.9919 GHz),
+  but with the rebuilt DAC at code 0 it failed 0.5 ns after the release, with accepted steps of up
+  to 8.8 ps that the sines did not stop.
+- Fix: one transient from 0 V with a 2 ps largest step throughout, paused at the clear release
+  to print the start's CPU time apart from the data's. The ring search measures four codes of a
+  band at once and takes the code between them from the curve through them.
