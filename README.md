@@ -61,15 +61,18 @@ starts (see Start sequence in Block interfaces): supplies from 0 V with the ring
 code once the bias has settled, the clear released at 55 ns, then a 1010 preamble of 16 bits and
 176 bits of PRBS7. It compares the bits at every sampler and at the chain.
 
-The lane runs as one transient from 0 V with a 20 ps largest step while it is held. From just
-before the clear release, two sines in quadrature on RC nodes of their own hold the time step under
-2 ps, because longer steps let a Newton iterate drive an HBT into a region where the kit's VBIC
-equations give NaN (see Lane in Design failures).
+The lane runs as one transient from 0 V with a 2 ps largest step throughout, paused at the clear
+release so that the CPU time of the start is printed apart from the data's. Longer steps let a
+Newton iterate drive an HBT into a region where the kit's VBIC equations give NaN (see Lane in
+Design failures).
 
 The lane now runs through at tt, but it is not error-free yet. The figures below are from one hand
 run of `benches/lane.py 0 219 2` (band 0, code 219, boost 2, schematic, 192 bits sent, 176 compared
 after the preamble). Code 219 was estimated from the rebuilt DAC's range before the search ended;
-the search then chose code 212 (0.9998 GHz predicted), which `make lane` and CI use.
+the search then chose code 212 (0.9998 GHz predicted), which `make lane` and CI use. The lane
+bench under `signoff sim signoff/lane.toml lane --corner tt` at code 212 (schematic, 176 bits
+compared) gave 34 sampler errors, 3 chain errors in 7 bits, 20.58 pJ/bit, a 394 mVppd eye and
+2,604 / 1,115 s of CPU for the start and the data.
 
 | figure | value |
 |---|---|
@@ -108,7 +111,7 @@ ring points at tt were 1.1815, 1.1072, 1.0331 and 0.9659 GHz at codes 0, 85, 170
 | div4 delay from tap to c500 | 347 ps | tt | `benches/capture.py` |
 | tail bias line, unit tail current | 0.996 V, 0.50 mA | tt | `benches/biasdac.py` |
 | DAC worst step, both bands | 0.388 to 0.389 % (tt, ss_hot, ff_cold), not obtained at ss_cold (the static sweep did not converge) | tt, ss_hot, ff_cold | `benches/dac.sp` (deck bench, hand runs) |
-| DAC ictl range, band 0 / band 1 | 168.6 to 334.1 / 252.1 to 498.6 uA (tt), 142.2 to 280.9 / 212.2 to 416.5 uA (ss_cold), 183.2 to 362.7 / 273.8 to 540.7 uA (ff_cold) | tt, ss_cold, ff_cold | `benches/dac.sp` |
+| DAC ictl range, band 0 / band 1 | 168.6 to 334.1 / 252.1 to 498.6 uA (tt), 159.9 to 317.0 / 239.0 to 472.2 uA (ss_hot), 142.2 to 280.9 / 212.2 to 416.5 uA (ss_cold), 183.2 to 362.7 / 273.8 to 540.7 uA (ff_cold) | all four | `benches/dac.sp` |
 | DAC power-up to 1 %, code applied at 20 ns / overshoot | 17.1 / 27.9 / 29.6 / 9.7 ns, at most 0.01 steps over | tt, ss_hot, ss_cold, ff_cold | `benches/dac.sp` |
 | DAC full-scale step to 1 %, one-code step to one step | 20.9 to 26.2 ns, 0.47 to 2.49 ns | all four | `benches/dac.sp` |
 | DAC kick on a one-code change across 127 and 128 | 2.61 / 2.28 / 2.14 / 2.89 steps (one allowed) | tt, ss_hot, ss_cold, ff_cold | `benches/dac.sp` |
