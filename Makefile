@@ -27,7 +27,7 @@ codes: setup
 
 # Run the block deck benches at every corner
 blocks: setup
-	@set -e; for bench in bias dac ring_clear; do \
+	@set -e; for bench in bias dac ring_clear data_path; do \
 	  for corner in tt ss_hot ss_cold ff_cold; do \
 	    echo "signoff sim $$bench at $$corner"; \
 	    signoff sim signoff/lane.toml $$bench --corner $$corner; \

@@ -41,7 +41,9 @@ RST_EN_RISE = CLEAR_RELEASE + 0.2e-9
 RSTB_RELEASE = CLEAR_RELEASE + 1.0e-9
 LINE_DELAY = 2.2e-9
 DATA_START = CLEAR_RELEASE - LINE_DELAY + 0.6e-9
-TAIL = 2.0e-9
+# The chain's align flops put a sampler-0 bit on q0..q3 4 to 8 ns after its decision, so the run
+# goes on 4 ns past the last bit's arrival, and the chain's reads cover the last captures.
+TAIL = 4.0e-9
 SAMPLER_READ_DELAY = 0.7e-9
 SAMPLER_HOLD_FROM = 0.15e-9
 SAMPLER_HOLD_TO = 0.95e-9
@@ -49,11 +51,11 @@ CHAIN_READ_DELAY = 2.0e-9
 EYE_WINDOW_UI = 0.55
 
 # One transient from 0 V with uic, paused at the clear release to report the start's CPU time.
-# ngspice takes one largest step for the whole run, and longer steps than 2 ps let a Newton
-# iterate drive an HBT far into reverse, where the kit's VBIC equations give NaN (Design failures,
-# Lane), so the held lane is slow too.
+# ngspice takes one largest step for the whole run. Steps of 5 ps and more let a Newton iterate
+# drive an HBT far into reverse, where the kit's VBIC equations give NaN (Design failures, Lane),
+# so the held lane is slow too.
 LANE_STEP = "4p"
-LANE_MAX_STEP = os.environ.get("LANE_MAX_STEP", "2p")
+LANE_MAX_STEP = os.environ.get("LANE_MAX_STEP", "3p")
 LANE_OPTIONS = ".options klu method=gear\n"
 
 RING_RUN = 4.6e-9
@@ -387,6 +389,67 @@ def count_chain_errors(t, vectors, bits, vdd, merged, offset, sampler0_edges):
     return measure.align_and_count(chain, sent_bits, skip, LEAST_CHAIN_BITS)
 
 
+def sampling_window(t, vectors, bits, merged, edges, offset, step=0.5e-12):
+    """Shifts of the sampler inputs, early and late, that keep every compared bit right.
+
+    Each bit is decided again from the sign of its sampler's input at its clock edge, with the input
+    moved in time and the alignment kept. This reads the run's own waveforms and includes no
+    sampler aperture or offset.
+    """
+    sampler_of = {}
+    for k in range(16):
+        for edge in edges[k]:
+            sampler_of[int(round(edge * 1e15))] = k
+    inputs = [vectors[f"xlane.d{g}p"] - vectors[f"xlane.d{g}n"] for g in range(4)]
+    compared = [(edge, bits[j + offset]) for j, (edge, _) in enumerate(merged)
+                if PREAMBLE <= j + offset < len(bits)]
+    times = np.array([edge for edge, _ in compared])
+    groups = np.array([sampler_of[int(round(edge * 1e15))] // 4 for edge in times])
+    sent = np.array([bit for _, bit in compared])
+
+    def clean(shift):
+        for g in range(4):
+            chosen = groups == g
+            values = np.interp(times[chosen] - shift, t, inputs[g])
+            if np.any((values > 0) != (sent[chosen] == 1)):
+                return False
+        return True
+
+    if not clean(0.0):
+        return 0.0, 0.0
+    reach = []
+    for sign in (-1, 1):
+        shift = 0.0
+        while shift < UI and clean(sign * (shift + step)):
+            shift += step
+        reach.append(shift)
+    return reach[0], reach[1]
+
+
+def first_sample_phase(t, vectors, edges):
+    """Phase in UI of the first sample after each reset, from the rising data edge at its pins."""
+    rst = vectors["xlane.rstp"] - vectors["xlane.rstn"]
+    resets = measure.crossings(t, rst, 0.0, "rise")
+    resets = resets[resets > DATA_START + LINE_DELAY]
+    rising = [measure.crossings(t, vectors[f"xlane.d{g}p"] - vectors[f"xlane.d{g}n"], 0.0, "rise")
+              for g in range(4)]
+    clocks = sorted((edge, k) for k in range(16) for edge in edges[k])
+    times = np.array([edge for edge, _ in clocks])
+    phases = []
+    for reset in resets:
+        later = np.nonzero(times > reset)[0]
+        if not len(later):
+            break
+        edge, k = clocks[later[0]]
+        data = rising[k // 4]
+        data = data[data < edge]
+        if len(data):
+            phases.append((edge - data[-1]) / UI)
+    if not phases:
+        raise RuntimeError("no reset is followed by a sampler clock edge")
+    return min(phases), max(phases)
+
+
 def eye_plot(t, signal, start, centre, height, path, corner):
     """Eye of the sampler inputs over two UI, centred on the sampling window."""
     import matplotlib
@@ -433,6 +496,16 @@ def report(setup, raw, hbts, bits, stop):
     figure("chain_errors", chain_errors)
     figure("chain_bits", chain_compared)
     figure("chain_alignment", chain_offset)
+
+    # Sampling phase of the first sample after each reset
+    earliest, latest = first_sample_phase(t, vectors, edges)
+    figure("first_sample_phase_min_ui", earliest)
+    figure("first_sample_phase_max_ui", latest)
+
+    # Timing margin of the sampler inputs against their clocks
+    early, late = sampling_window(t, vectors, bits, merged, edges, offset)
+    figure("input_shift_early_ps", early * 1e12)
+    figure("input_shift_late_ps", late * 1e12)
 
     # Energy over the data
     window = (DATA_START + LINE_DELAY, stop - 0.5e-9)

@@ -24,9 +24,52 @@ xrsp sfp vss vss rppd w=4u l=2.17u $ 150 ohm
 xqsn fn vb sfn vss npn13G2 Nx=2 $ unit tail law, k=2, 1 mA
 xrsn sfn vss vss rppd w=4u l=2.17u $ 150 ohm
 
+* data-path replica of the reset path
+* The toggle's clock-to-output and the rxor's xor are copied stage for stage. The delay buffer and
+* the sampler buffers below stand for t_lp + t_cb - 0.5 UI.
+
+* toggle replica: the slave latch's clock pair on the toggle followers rg, as in the toggle,
+* switching into a cascode with its base at vcc in place of the track pair
+xqr1lp r1cp rgp r1e vss npn13G2 Nx=1 $ toggle clock pair device
+xqr1ln r1cn rgn r1e vss npn13G2 Nx=1 $ toggle clock pair device
+xqr1cp r1n vcc r1cp vss npn13G2 Nx=1 $ track device of the toggle, fully on
+xqr1cn r1p vcc r1cn vss npn13G2 Nx=1 $ track device of the toggle, fully on
+xqr1t r1e vb r1et vss npn13G2 Nx=2 $ toggle latch tail, unit tail law, k=2, 1 mA
+xrr1t r1et vss vss rppd w=2u l=0.9u $ toggle latch tail resistor, 150 ohm
+xrr1p vcc r1p vss rppd w=1u l=0.9u $ toggle load, 300 ohm, 0.3 V swing
+xrr1n vcc r1n vss rppd w=1u l=0.9u $ toggle load, 300 ohm, 0.3 V swing
+* the slave's hold pair and the master's track inputs on each output
+* Their emitters sit on vcc, so they stay off and add the latch's capacitance without a floating node.
+xqr1hp r1n r1p vcc vss npn13G2 Nx=1 $ toggle hold pair device
+xqr1hn r1p r1n vcc vss npn13G2 Nx=1 $ toggle hold pair device
+xqr1mp vcc r1p vcc vss npn13G2 Nx=1 $ toggle master track input
+xqr1mn vcc r1n vcc vss npn13G2 Nx=1 $ toggle master track input
+
+* rxor replica: the xor with its second input held, as the rxor sees it at a rising data edge
+xqr2a x2n r1p r2e1 vss npn13G2 Nx=1 $ rxor xor quad device
+xqr2b x2p r1n r2e1 vss npn13G2 Nx=1 $ rxor xor quad device
+xqr2c x2p r1p r2e2 vss npn13G2 Nx=1 $ rxor xor quad device, its tail side off
+xqr2d x2n r1n r2e2 vss npn13G2 Nx=1 $ rxor xor quad device, its tail side off
+xqr2l r2e1 r2hi r2x vss npn13G2 Nx=1 $ rxor lower pair, on
+xqr2m r2e2 r2lo r2x vss npn13G2 Nx=1 $ rxor lower pair, off
+xqr2t r2x vb r2xt vss npn13G2 Nx=2 $ rxor xor tail, unit tail law, k=2, 1 mA
+xrr2t r2xt vss vss rppd w=2u l=0.9u $ rxor xor tail resistor, 150 ohm
+xrr2p vcc x2p vss rppd w=1u l=0.9u $ rxor load, 300 ohm, 0.3 V swing
+xrr2n vcc x2n vss rppd w=1u l=0.9u $ rxor load, 300 ohm, 0.3 V swing
+* held lower-pair levels, the rxor's b followers with b steady
+xqr2f vcc vcc r2hi vss npn13G2 Nx=1 $ rxor b follower, input high
+xrr2f r2hi r2lo vss rppd w=1u l=2.05u $ 600 ohm, 0.3 V below, the low b level
+xqr2s r2lo vb r2se vss npn13G2 Nx=1 $ unit tail, 0.5 mA, as the rxor's follower source
+xrr2s r2se vss vss rppd w=1u l=0.9u $ 300 ohm
+* rst driver and net
+* A follower can't sit in front of the delay buffer at ss_cold, so the xor load carries the
+* capacitance that gives the rst driver's delay.
+xcr2p x2p vss cap_cmim w=5u l=5u $ about 38 fF, first sample at 0.5 UI at tt
+xcr2n x2n vss cap_cmim w=5u l=5u $ about 38 fF, first sample at 0.5 UI at tt
+
 * data-path delay buffer
-xqbp bn ap eb vss npn13G2 Nx=2 $ 3 mA at full switch
-xqbn bp an eb vss npn13G2 Nx=2 $ 3 mA at full switch
+xqbp bn x2p eb vss npn13G2 Nx=2 $ 3 mA at full switch
+xqbn bp x2n eb vss npn13G2 Nx=2 $ 3 mA at full switch
 xrlbp bp vcc vss rppd w=2u l=0.635u $ 100 ohm, 0.3 V swing at 3 mA
 xrlbn bn vcc vss rppd w=2u l=0.635u $ 100 ohm, 0.3 V swing at 3 mA
 xqtb tb vb sb vss npn13G2 Nx=6 $ unit tail law, k=6, 3 mA

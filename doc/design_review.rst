@@ -224,13 +224,14 @@ F9) follow the table, with what was done about each.
        0 V over 1 ns with uic and no ``.ic`` or ``.nodeset``, clr high and the DAC code at 0, the
        code at 20 ns, the clear released at 55 ns, then the preamble. The NaN came from Newton
        iterates that drove an HBT far into reverse, where the kit's VBIC equations take a power of
-       a negative number (Design failures, Lane). Only a 2 ps largest step held through the whole
-       run, so the held lane runs at 2 ps too and the bench prints the CPU time of the start apart
-       from the data's. Long held steps followed by short ones failed in the ring search, so the
-       check against a capped run is the run itself.
-     - Hand run of the lane bench at tt (band 0 code 219, boost 2): the run went through, 3,735 s
-       of CPU (2,554 s held, 1,161 s running), against 15 minutes (``signoff/pending``, lane_cpu).
-       22 sampler errors in 176 bits stand in ``signoff/pending``.
+       a negative number (Design failures, Lane). Steps of 5 and 10 ps failed and 2 and 3 ps held
+       through the whole run, so the held lane runs at 3 ps too and the bench prints the CPU time of
+       the start apart from the data's. Long held steps followed by short ones failed in the ring
+       search. The 3 ps run was checked against a 2 ps run.
+     - The lane bench at tt under ``signoff sim`` (band 0 code 212, boost 2) went through with a
+       2 ps largest step (3,554 s of CPU) and with 3 ps (1,659 s for the start, 924 s for the data),
+       with the same bits and eyes of 367.5 and 366.6 mVppd. The bench now uses 3 ps. Both stand
+       against 15 minutes in ``signoff/pending`` (lane_cpu).
    * - R3-7
      - ring_rst_load was defined in a level file that signoff never reads as a cell, three blocks
        carried unused ports, and the sampler output dipped to 46 % of its swing on an unchanged bit.
@@ -251,6 +252,28 @@ F9) follow the table, with what was done about each.
      - Both tail bases in rxor now turn on through 4 um gates and off through 20 kohm, so the two
        tails overlap for about 0.5 ns and rst never passes through the level state.
      - Lane bench waveforms at the rst_en edge (diagnostic run at tt).
+   * - R3-9
+     - Found in the lane at tt. The data path from the ddist split held no copy of the reset path
+       (13.9 ps to the sampler pins against 25.9 ps to rst), so every sampler clock edge fell within
+       0.1 to 0.2 UI of a data transition, and the first sample after a reset came 0.85 to 0.92 UI
+       after the rising edge (22 errors in 176 bits, band 0 code 219, boost 2).
+     - high
+     - ddist copies the toggle's clock-to-output and the rxor's xor stage for stage between its
+       predriver and delay buffer, and about 38 fF on the xor copy's load stands for the rst driver
+       (Design failures, Lane). ddist draws 2.5 mA more, 17.5 mA against the 14 mA of its first
+       sizing target. The change was read by one fresh reviewer before the lane ran with it
+       (G1 to G7 below).
+     - ``benches/data_path.sp`` (deck bench, hand runs): t_dd - t_rg of 12.45, 14.08, 13.97 and
+       10.51 ps (tt, ss_hot, ss_cold, ff_cold) against 12.5 ps at tt from the lane run. The lane
+       bench at tt under ``signoff sim`` (band 0 code 212, boost 2): 0 errors in 176 bits, first
+       sample after each reset 0.47 to 0.55 UI after the rising data edge, eye 366.6 mVppd.
+   * - R3-10
+     - Found in the lane at tt. The run ended 2 ns after the last bit reached the pads, before the
+       chain had shown the data, and the first capture after rstb held the divider's reset state,
+       so the chain compared 7 bits with 3 errors.
+     - medium
+     - The lane run goes on for 4 ns after the last bit.
+     - The same lane run: 0 errors in 10 bits at the chain.
 
 Findings on the changed plan
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -316,3 +339,64 @@ Findings on the changed plan
      - low
      - Every instance in ``ring.sp``, ``lane.sp`` and the block benches was changed. The stand-in
        ``benches/standin/cml2cmos.sp`` still has vb.
+
+Findings on the data-path replica
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One fresh reviewer read the change of R3-9 (the ddist netlist, the deck bench and the lane bench's
+longer run) against Reset and sampling phase and the ddist row of the plan. It ran no simulation
+(its one allowed deck run stopped because the deck was not yet in its copy), so its figures are
+hand estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Id
+     - Finding
+     - Severity
+     - What was done
+   * - G1
+     - The new deck was not in the reviewer's copy of the change.
+     - high
+     - ``benches/data_path.sp`` is committed with the change.
+   * - G2
+     - The first version added 0.1 UI to aim at the middle of one run's error-free window, which
+       put the first sample after a reset near 0.42 UI, on the phase row's floor. The window's late
+       side comes from later samples of a run landing 0.10 to 0.25 UI after the first, a ring
+       error that one data delay can't serve.
+     - high
+     - The extra 0.1 UI was dropped. The replica aims at 0.50 UI for the first sample (t_dd - t_rg
+       of 12.45 ps against 12.5 ps at tt). The later samples' spacing stays in ``signoff/pending``
+       (review_phase_spacing, review_late_edge).
+   * - G3
+     - The capacitor on the xor copy's load makes part of the replica an RC, which moves by about
+       20 % over the corners, while the rst driver it stands for is a follower into mostly fixed
+       wire capacitance. The delay buffer and sampler buffers are not clkbuf copies.
+     - high
+     - The capacitor went from about 62 to 38 fF when the 0.1 UI was dropped. A follower copy can't
+       sit in front of the delay buffer (a third Vbe at 2.375 V and -40 C). t_dd - t_rg spreads
+       3.6 ps over the corners (data_path hand runs), and whether that tracks t_lp + t_cb is for
+       the ring bench's phase rows, which stand in ``signoff/pending``.
+   * - G4
+     - The copied two-level stacks leave about 0.31 to 0.33 V on their tails at ss_cold, as the
+       toggle and rxor do themselves.
+     - medium
+     - Open with the other two-level tails in ``signoff/pending`` (review_rst_tail_vce).
+   * - G5
+     - The off dummy devices of the toggle copy left their emitter nodes floating.
+     - medium
+     - Their emitters now sit on vcc, so they stay off with no floating node. The deck at ss_hot,
+       which had stopped at its operating point with a singular matrix at those nodes, then ran.
+   * - G6
+     - The deck prints the difference of two delays, not the phase, and leaves out early and late
+       edges, mismatch and 1-UI bits. The falling data delay is about 2.2 ps shorter than the
+       rising one.
+     - medium
+     - The phase rows belong to the ring bench, which stands in ``signoff/pending``. The duty-cycle
+       difference is listed there (review_data_dcd).
+   * - G7
+     - ddist now draws 17.5 mA against its 14 mA line, and the 4 ns tail lengthens the lane run.
+     - low
+     - Recorded under R3-9. The lane at tt now takes 20.96 pJ/bit (20.59 before the change, at
+       code 219) and 2,603 s of CPU with a 3 ps largest step (README).

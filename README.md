@@ -36,7 +36,7 @@ sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is sign
 |---|---|
 | `make lane` | builds the Python environment, then runs the whole lane at the typical corner through `signoff sim` |
 | `make test` | builds the Python environment, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
-| `make blocks` | runs the block deck benches (bias start-up, DAC settling, ring clear) at every corner through `signoff sim` |
+| `make blocks` | runs the block deck benches (bias start-up, DAC settling, ring clear, data path against reset path) at every corner through `signoff sim` |
 | `make codes` | searches the ring and CTLE codes at one corner (`CORNER=tt` by default) and records them in `benches/lane_codes.txt` |
 
 `make channel` regenerates the channel netlist `benches/channel.sp` and `doc/channel_loss.png` from
@@ -61,39 +61,43 @@ starts (see Start sequence in Block interfaces): supplies from 0 V with the ring
 code once the bias has settled, the clear released at 55 ns, then a 1010 preamble of 16 bits and
 176 bits of PRBS7. It compares the bits at every sampler and at the chain.
 
-The lane runs as one transient from 0 V with a 2 ps largest step throughout, paused at the clear
-release so that the CPU time of the start is printed apart from the data's. Longer steps let a
-Newton iterate drive an HBT into a region where the kit's VBIC equations give NaN (see Lane in
-Design failures).
+The lane runs as one transient from 0 V with a 3 ps largest step throughout, paused at the clear
+release so that the CPU time of the start is printed apart from the data's. Steps of 5 ps and more
+let a Newton iterate drive an HBT into a region where the kit's VBIC equations give NaN (see Lane
+in Design failures).
 
-The lane now runs through at tt, but it is not error-free yet. The figures below are from one hand
-run of `benches/lane.py 0 219 2` (band 0, code 219, boost 2, schematic, 192 bits sent, 176 compared
-after the preamble). Code 219 was estimated from the rebuilt DAC's range before the search ended;
-the search then chose code 212 (0.9998 GHz predicted), which `make lane` and CI use. The lane
-bench under `signoff sim signoff/lane.toml lane --corner tt` at code 212 (schematic, 176 bits
-compared) gave 34 sampler errors, 3 chain errors in 7 bits, 20.58 pJ/bit, a 394 mVppd eye and
-2,604 / 1,115 s of CPU for the start and the data.
+The lane is error-free at tt. The figures below are from the lane bench under `signoff sim
+signoff/lane.toml lane --corner tt` (schematic, band 0 code 212 from `benches/lane_codes.txt`,
+boost 2, 192 bits sent, 176 compared at the samplers after the preamble and 10 at the chain), the
+same run that `make lane` and CI make. A run of the same bench with a 2 ps largest step gave the
+same bits, a 367.5 mVppd eye and 2,355 / 1,199 s of CPU, and a hand run at code 219 with 2 ps
+gave the same bits too. 176 bits say nothing about a low error rate.
 
 | figure | value |
 |---|---|
-| sampler errors / bits compared | 22 / 176, spread over samplers 0 to 6, 10, 12 and 15 |
-| chain errors / bits compared | 3 / 7 |
-| eye at the sampler inputs over 0.55 UI / eye width | 393 mVppd / 0.86 UI |
-| energy, vcc / vdd / chain power | 20.59 pJ/bit, 320.5 / 8.0 / 0.05 mW |
-| rst pulses, width | 51, 1.029 to 1.094 UI (mean 1.049) |
-| least capture margin of the 16 chains | 290 ps (hold, sampler 8) |
-| least Vce of a conducting HBT while running | 0.295 V (toggle xqa3) |
+| sampler errors / bits compared | 0 / 176 |
+| chain errors / bits compared | 0 / 10 |
+| eye at the sampler inputs over 0.55 UI / eye width | 366.6 mVppd / 0.86 UI |
+| sampler inputs moved against their clocks with every bit still right, earlier / later | 9.5 / 29.0 ps |
+| first sample after a reset, from the rising data edge at the sampler pins | 0.47 to 0.55 UI |
+| energy, vcc / vdd / chain power | 20.96 pJ/bit, 326.8 / 8.0 / 0.05 mW |
+| rst pulses, width | 51, 1.025 to 1.090 UI (mean 1.045) |
+| least capture margin of the 16 chains | 294 ps (hold, sampler 4) |
+| least Vce of a conducting HBT while running | 0.292 V (toggle xqa3) |
 | least held share of a sampler output, converter glitches | 0.57, 0 |
-| bias lines at the clear release: vbcml / vbfe / ictl node | 0.9946 / 1.003 / 0.8487 V |
-| CPU time, start / data / whole bench | 2,554 / 1,161 / 3,735 s |
+| bias lines at the clear release: vbcml / vbfe / ictl node | 0.9946 / 1.002 / 0.8476 V |
+| CPU time, start / data / whole bench | 1,659 / 924 / 2,603 s |
 
 ![Sampler input eye, lane at tt](doc/lane_eye_tt.png)
 
-The errors fall on several samplers at scattered times while the eye at their inputs is open, so
-the sampling phase after each reset is the suspect, which the phase rows and the ring stage's recall
-window take up. The least Vce is under the 0.4 V floor of the HBT model range. The search's four
-ring points at tt were 1.1815, 1.1072, 1.0331 and 0.9659 GHz at codes 0, 85, 170 and 255 (band 0,
-`make codes`), and the CTLE code was 2 (3.96 dB of ripple from 1 to 8 GHz).
+The input-shift figures re-decide every compared bit from the sign of its sampler's input at its
+clock edge, with the input moved in time. They read the run's own waveforms and include no
+sampler aperture or offset. The window is lopsided because every sample after the first in a run
+lands about 0.1 UI later than a 1 UI spacing from the first (review_phase_spacing in
+`signoff/pending`). The phase of the first sample comes from the data-path replica in ddist
+(R3-9 in the design review). The least Vce is under the 0.4 V floor of the HBT model range. The
+search's four ring points at tt were 1.1815, 1.1072, 1.0331 and 0.9659 GHz at codes 0, 85, 170 and
+255 (band 0, `make codes`), and the CTLE code was 2 (3.96 dB of ripple from 1 to 8 GHz).
 
 ### Blocks
 
@@ -120,12 +124,15 @@ ring points at tt were 1.1815, 1.1072, 1.0331 and 0.9659 GHz at codes 0, 85, 170
 | bias wake: vbfe within 1 % / vbcml moved | 4.4 to 17.0 ns / 0.36 to 0.43 % | all four | `benches/bias.sp` |
 | ring clear from three edges and latched tuning pairs: edges while held, edges after release | 0 held, one edge running (0.989, 0.785, 0.867, 1.218 GHz at 300 uA of ictl) | tt, ss_hot, ss_cold, ff_cold | `benches/ring_clear.sp` (signoff deck bench) |
 | ring clear: phases 0 and 8 of the cleared stage against the others' mean spacing | within 0.6 ps | all four | `benches/ring_clear.sp` |
+| data path against reset path from the ddist input: t_rg / t_dd (rising) / t_dd - t_rg | 28.89 / 41.35 / 12.45 ps (tt), 38.06 / 52.14 / 14.08 ps (ss_hot), 31.73 / 45.70 / 13.97 ps (ss_cold), 22.87 / 33.38 / 10.51 ps (ff_cold) | all four | `benches/data_path.sp` (deck bench, hand runs) |
+| data path, falling against rising delay | 2.1 to 2.4 ps shorter | all four | `benches/data_path.sp` |
 
 The Python block benches (`frontend.py`, `sampler.py`, `ring_char.py`, `capture.py`,
 `biasdac.py`) were run once each while the blocks were designed and are not part of CI. The deck
-benches `bias.sp`, `dac.sp` and `ring_clear.sp` are listed in `signoff/lane.toml`, and `make blocks`
-runs them at every corner. The DAC figures above come from hand runs of `dac.sp` with the same
-cells. `signoff run` leaves them out, because no row of the specification uses their
+benches `bias.sp`, `dac.sp`, `ring_clear.sp` and `data_path.sp` are listed in `signoff/lane.toml`,
+and `make blocks` runs them at every corner. The DAC and data path figures above come from hand
+runs of `dac.sp` and `data_path.sp` (`signoff sim`) with the same cells. `data_path.sp` must show
+t_dd - t_rg equal to t_lp + t_cb - 0.5 UI, which is 12.5 ps at tt in the lane run. `signoff run` leaves them out, because no row of the specification uses their
 figures, so they are not part of CI either.
 
 

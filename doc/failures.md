@@ -208,3 +208,43 @@ released at 30 ns, 64 bits) found the cause. Figures are schematic.
 - Fix: one transient from 0 V with a 2 ps largest step throughout, paused at the clear release
   to print the start's CPU time apart from the data's. The ring search measures four codes of a
   band at once and takes the code between them from the curve through them.
+- Once the lane was error-free (next section), a 3 ps largest step ran through at tt too, in a hand
+  run and under `signoff sim`, with the same bits as the 2 ps runs and an eye within 1 mV. It cut
+  the lane's CPU time from 3,554 to 2,583 s, so the bench now uses 3 ps. It has been run at tt
+  only.
+
+### Sampling at the data transitions
+The first lane run at tt that went through (band 0 code 219, boost 2, 176 bits compared) had 22
+sampler errors with an open eye at the sampler inputs (393 mVppd over 0.55 UI). Its waveforms
+showed why. Every sampler clock edge fell within 0.1 to 0.2 UI of a data transition at the sampler
+pins. The first sample after a reset came 0.85 to 0.92 UI after the rising data edge, against the
+0.50 UI of Reset and sampling phase (architecture), and the later ones just after the next
+transition.
+- From the ddist split, the reset path took 25.9 ps to rst (toggle follower 2.1, toggle
+  clock-to-output 12.4, rxor xor 6.1, rst driver and net 5.4 ps), and rst to the first sampler clock
+  took 43.75 ps (t_lp + t_cb). The data path took 13.9 ps to the sampler pins (delay buffer 5.1,
+  sampler buffer 8.8 ps). It held no copy of the reset path, so the data reached the samplers about
+  0.4 UI too early.
+- Re-deciding every sample of that run from its saved sampler-input waveform, shifted later in
+  time, gave no error for shifts of 15 to 52.5 ps and the largest least input (302 mV) at 25 ps.
+  This is an analysis of one run's waveforms, not a simulation.
+- Fix: ddist copies the toggle's clock-to-output and the rxor's xor stage for stage between its
+  predriver and its delay buffer. A follower copy of the rst driver would put a third Vbe in front
+  of the delay buffer, which does not fit 2.375 V at -40 C, so about 38 fF on the xor copy's load
+  stands for the rst driver. The deck bench `benches/data_path.sp` prints t_rg, t_dd and their
+  difference, which must equal t_lp + t_cb - 0.5 UI (12.5 ps at tt from the lane run). A first
+  try with 0.1 UI more than that, aimed at the middle of the error-free window, was dropped. It put
+  the first sample after each reset near 0.42 UI, the phase row's floor, and the window is wide on
+  its late side only because the later samples of a run land 0.10 to 0.25 UI after the first
+  (review_phase_spacing in `signoff/pending`).
+
+### The chain read the divider's reset state
+The same run gave 3 chain errors in 7 bits. The chain's align flops put a sampler-0 bit on q0 to q3
+4 to 8 ns after its decision, and the run ended 2 ns after the last bit reached the pads, so only
+three c250 captures were read. The first held the divider's state from before rstb, and only about
+four data bits reached the chain. The run now goes on for 4 ns after the last bit.
+
+With the replica and the longer run, the lane at tt is error-free (lane bench under `signoff sim`,
+band 0 code 212, boost 2, schematic): 0 errors in 176 bits at the samplers and 0 in 10 at the
+chain, with the first sample after each reset 0.47 to 0.55 UI after the rising data edge. A hand
+run at code 219 and a run with a 2 ps largest step gave the same bits.
