@@ -427,7 +427,12 @@ def sampling_window(t, vectors, bits, merged, edges, offset, step=0.5e-12):
 
 
 def first_sample_phase(t, vectors, edges):
-    """Phase in UI of the first sample after each reset, from the rising data edge at its pins."""
+    """Phase in UI of the first sample after each reset, from the rising data edge at its pins.
+
+    The rising edge is the one nearest the reset, and the first sample is the first sampler clock
+    edge a quarter UI or more after rst rises, because the stage that holds the edge fires about
+    half a UI after rst. A free-running edge that happens to fall just after rst is passed over.
+    """
     rst = vectors["xlane.rstp"] - vectors["xlane.rstn"]
     resets = measure.crossings(t, rst, 0.0, "rise")
     resets = resets[resets > DATA_START + LINE_DELAY]
@@ -437,14 +442,16 @@ def first_sample_phase(t, vectors, edges):
     times = np.array([edge for edge, _ in clocks])
     phases = []
     for reset in resets:
-        later = np.nonzero(times > reset)[0]
+        later = np.nonzero(times >= reset + 0.25 * UI)[0]
         if not len(later):
             break
         edge, k = clocks[later[0]]
         data = rising[k // 4]
-        data = data[data < edge]
-        if len(data):
-            phases.append((edge - data[-1]) / UI)
+        if not len(data):
+            continue
+        nearest = data[np.argmin(np.abs(data - reset))]
+        if abs(nearest - reset) < 0.5 * UI:
+            phases.append((edge - nearest) / UI)
     if not phases:
         raise RuntimeError("no reset is followed by a sampler clock edge")
     return min(phases), max(phases)

@@ -231,7 +231,9 @@ F9) follow the table, with what was done about each.
      - The lane bench at tt under ``signoff sim`` (band 0 code 212, boost 2) went through with a
        2 ps largest step (3,554 s of CPU) and with 3 ps (1,659 s for the start, 924 s for the data),
        with the same bits and eyes of 367.5 and 366.6 mVppd. The bench now uses 3 ps. Both stand
-       against 15 minutes in ``signoff/pending`` (lane_cpu).
+       against 15 minutes in ``signoff/pending`` (lane_cpu). The start, tried once at ss_cold and
+       ff_cold at the ends of band 0 (hand runs), went through with the bias lines and ictl
+       settled at the clear release (Design failures, Lane).
    * - R3-7
      - ring_rst_load was defined in a level file that signoff never reads as a cell, three blocks
        carried unused ports, and the sampler output dipped to 46 % of its swing on an unchanged bit.

@@ -248,3 +248,14 @@ With the replica and the longer run, the lane at tt is error-free (lane bench un
 band 0 code 212, boost 2, schematic): 0 errors in 176 bits at the samplers and 0 in 10 at the
 chain, with the first sample after each reset 0.47 to 0.55 UI after the rising data edge. A hand
 run at code 219 and a run with a 2 ps largest step gave the same bits.
+
+### Start at ss_cold and ff_cold
+The lane bench's start was tried once at ss_cold and once at ff_cold (hand runs, 3 ps largest
+step, boost 2). These corners have no searched codes yet, so the codes were the ends of band 0
+(code 0 at ss_cold, code 255 at ff_cold), and their bits say nothing about the lane there. Both
+runs went through from 0 V to the end with no NaN. At the clear release vbcml was 1.0715 and
+1.0295 V, vbfe 1.0786 and 1.0309 V, and the ictl node 0.8744 and 0.9123 V, each within 0.3 mV of
+its value at the end. They took 1,597 and 1,625 s of CPU for the start and 1,305 and 1,354 s for
+the data. With those codes the samplers had 23 errors in 176 bits at ss_cold and 61 in 132 at
+ff_cold, where band 0 runs too fast for 1 GHz (review_ring_range). At ss_cold the toggle's latch
+tails and ddist's copy of them dipped to 0.20 V of Vce while the data ran (review_rst_tail_vce).
