@@ -389,6 +389,11 @@ def count_chain_errors(t, vectors, bits, vdd, merged, offset, sampler0_edges):
     return measure.align_and_count(chain, sent_bits, skip, LEAST_CHAIN_BITS)
 
 
+def sampler_inputs(vectors):
+    """Differential input of each ddist output, d0 to d3, each feeding four samplers."""
+    return [vectors[f"xlane.d{g}p"] - vectors[f"xlane.d{g}n"] for g in range(4)]
+
+
 def sampling_window(t, vectors, bits, merged, edges, offset, step=0.5e-12):
     """Shifts of the sampler inputs, early and late, that keep every compared bit right.
 
@@ -400,7 +405,7 @@ def sampling_window(t, vectors, bits, merged, edges, offset, step=0.5e-12):
     for k in range(16):
         for edge in edges[k]:
             sampler_of[int(round(edge * 1e15))] = k
-    inputs = [vectors[f"xlane.d{g}p"] - vectors[f"xlane.d{g}n"] for g in range(4)]
+    inputs = sampler_inputs(vectors)
     compared = [(edge, bits[j + offset]) for j, (edge, _) in enumerate(merged)
                 if PREAMBLE <= j + offset < len(bits)]
     times = np.array([edge for edge, _ in compared])
@@ -436,8 +441,7 @@ def first_sample_phase(t, vectors, edges):
     rst = vectors["xlane.rstp"] - vectors["xlane.rstn"]
     resets = measure.crossings(t, rst, 0.0, "rise")
     resets = resets[resets > DATA_START + LINE_DELAY]
-    rising = [measure.crossings(t, vectors[f"xlane.d{g}p"] - vectors[f"xlane.d{g}n"], 0.0, "rise")
-              for g in range(4)]
+    rising = [measure.crossings(t, signal, 0.0, "rise") for signal in sampler_inputs(vectors)]
     clocks = sorted((edge, k) for k in range(16) for edge in edges[k])
     times = np.array([edge for edge, _ in clocks])
     phases = []
@@ -565,7 +569,7 @@ def report(setup, raw, hbts, bits, stop):
     figure("converter_glitches", glitches)
 
     # Eye at the sampler inputs over the PRBS
-    signal = vectors["xlane.d0p"] - vectors["xlane.d0n"]
+    signal = sampler_inputs(vectors)[0]
     start = DATA_START + PREAMBLE * UI
     height, width, centre = measure.eye_opening(t, signal, bits[PREAMBLE:], start, EYE_WINDOW_UI)
     figure("eye_height_mv", height * 1e3)

@@ -90,6 +90,9 @@ gave the same bits too. 176 bits say nothing about a low error rate.
 
 ![Sampler input eye, lane at tt](doc/lane_eye_tt.png)
 
+The energy meets its 25 pJ/bit row but not the 15 pJ/bit stretch row, which gates nothing and is
+therefore not in `signoff/pending` (same run).
+
 The input-shift figures re-decide every compared bit from the sign of its sampler's input at its
 clock edge, with the input moved in time. They read the run's own waveforms and include no
 sampler aperture or offset. The window is lopsided because every sample after the first in a run
