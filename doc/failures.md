@@ -237,6 +237,9 @@ transition.
   the first sample after each reset near 0.42 UI, the phase row's floor, and the window is wide on
   its late side only because the later samples of a run land 0.10 to 0.25 UI after the first
   (review_phase_spacing in `signoff/pending`).
+- The first version of the toggle copy left its off dummy devices' emitters floating, and
+  `data_path.sp` at ss_hot stopped at its operating point with a singular matrix at those nodes.
+  Their emitters now sit on vcc, and the deck runs at every corner.
 
 ### The chain read the divider's reset state
 The same run gave 3 chain errors in 7 bits. The chain's align flops put a sampler-0 bit on q0 to q3
@@ -259,3 +262,8 @@ its value at the end. They took 1,597 and 1,625 s of CPU for the start and 1,305
 the data. With those codes the samplers had 23 errors in 176 bits at ss_cold and 61 in 132 at
 ff_cold, where band 0 runs too fast for 1 GHz (review_ring_range). At ss_cold the toggle's latch
 tails and ddist's copy of them dipped to 0.20 V of Vce while the data ran (review_rst_tail_vce).
+- The lane bench's first-sample phase took the first sampler clock edge after rst rose. In these
+  runs, with the ring off 1 GHz, a free-running edge sometimes fell just after rst, and the figure
+  read up to 13 UI. The bench now takes the data edge nearest each reset and the first clock edge a
+  quarter UI or more after rst, since the stage that holds the edge fires about half a UI after rst.
+  The tt figures did not change.
