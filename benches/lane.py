@@ -26,17 +26,17 @@ LEAST_BITS = 127
 LEAST_CHAIN_BITS = 7
 EDGE = 15e-12
 DRIVE_SWING = 0.8
+DRIVE_RESISTANCE = 50
 IREF = 100e-6
 CONTROL_RESISTANCE = 500
 CONTROL_EDGE = 50e-12
 LEAVES = ["term", "ctle", "la", "ddist", "toggle", "ring_stage", "rst_load", "rxor", "clkbuf",
           "sampler", "cml2cmos", "div4", "demux4", "demux4_load", "dac", "ringbias", "bias"]
 
-# Start sequence, as the chip starts: supplies from zero with the ring cleared and the DAC code at
-# zero, the code once the bias has settled, the clear once ictl has settled, then the preamble.
-SUPPLY_RAMP = 1e-9
-CODES_APPLIED = 20e-9
-CLEAR_RELEASE = 55e-9
+# Start sequence. The transient begins at the held lane's operating point (supplies up, codes
+# applied, the ring cleared). The driver end of each channel line starts from the transient op's
+# state, and its echoes reach the pads until about 4.5 ns, so the clear is released at 5 ns.
+CLEAR_RELEASE = 5.0e-9
 RST_EN_RISE = CLEAR_RELEASE + 0.2e-9
 RSTB_RELEASE = CLEAR_RELEASE + 1.0e-9
 LINE_DELAY = 2.2e-9
@@ -50,14 +50,21 @@ SAMPLER_HOLD_TO = 0.95e-9
 CHAIN_READ_DELAY = 2.0e-9
 EYE_WINDOW_UI = 0.55
 
-# One transient from 0 V with uic, paused at the clear release to report the start's CPU time.
-# ngspice takes one largest step for the whole run. Steps of 5 ps and more let a Newton iterate
-# drive an HBT far into reverse, where the kit's VBIC equations give NaN (Design failures, Lane),
-# so the held lane is slow too.
+# The lane's operating point does not converge by Newton, gmin or source stepping, so ngspice
+# finds it by its transient op (optran): a transient of its own from 0 V with every source at its
+# held value, 50 ps steps and no output. The transient proper keeps its 3 ps largest step, because
+# steps of 5 ps and more let a Newton iterate drive an HBT far into reverse, where the kit's VBIC
+# equations give NaN (Design failures, Lane). The last optran field is a ramp time, not a flag,
+# and must stay 0, because ngspice rejects a ramp longer than the span and scales no source by it
+# during the transient op.
+HELD_STEP = "50p"
+HELD_SPAN = "60n"
+LANE_OPTRAN = f"optran 0 0 0 {HELD_STEP} {HELD_SPAN} 0\n"
 LANE_STEP = "4p"
 LANE_MAX_STEP = os.environ.get("LANE_MAX_STEP", "3p")
 LANE_OPTIONS = ".options klu method=gear\n"
 
+RING_RELEASE = 2.0e-9
 RING_RUN = 4.6e-9
 RING_SETTLE = 2.0e-9
 CTLE_FREQUENCIES = [1e9, 2e9, 3e9, 4e9, 5e9, 6e9, 7e9, 8e9]
@@ -104,37 +111,28 @@ class Setup:
 
 # ---- Bench pieces ----
 
-def ramp_points(value):
-    """A raised-cosine rise from 0 to value over the supply ramp."""
-    share = np.linspace(0.0, 1.0, 50)
-    return [(SUPPLY_RAMP * x, value * (0.5 - 0.5 * np.cos(np.pi * x))) for x in share]
-
-
 def supplies(setup):
-    """Both supplies and the reference current, rising from zero over the supply ramp."""
-    def ramp(value):
-        return pwl(ramp_points(value))
-    return (f"vcc vcc 0 {ramp(setup.vcc)}\n"
-            f"vdd vdd 0 {ramp(setup.vdd)}\n"
-            f"vchain vdd_chain 0 {ramp(setup.vdd)}\n"
-            f"vload vdd_load 0 {ramp(setup.vdd)}\n"
-            f"iref vcc iref {ramp(IREF)}\n"
+    """Both supplies and the reference current."""
+    return (f"vcc vcc 0 {setup.vcc}\n"
+            f"vdd vdd 0 {setup.vdd}\n"
+            f"vchain vdd_chain 0 {setup.vdd}\n"
+            f"vload vdd_load 0 {setup.vdd}\n"
+            f"iref vcc iref {IREF}\n"
             f"rirefpar vcc iref 10meg\n")
 
 
 def control_inputs(setup, levels):
     """CMOS control pins, each from a bench source through a source resistance.
 
-    A level is 0 or 1, or (start, end, time) for a pin that switches once. Every high level rises
-    with vdd.
+    A level is 0 or 1, or (start, end, time) for a pin that switches once.
     """
     lines = []
     for name, value in levels.items():
-        start, end, at = value if isinstance(value, tuple) else (value, value, None)
-        points = ramp_points(start * setup.vdd)
-        if at is not None:
-            points += [(at, start * setup.vdd), (at + CONTROL_EDGE, end * setup.vdd)]
-        source = pwl(points)
+        if isinstance(value, tuple):
+            start, end, at = value
+            source = pwl([(0.0, start * setup.vdd), (at, start * setup.vdd), (at + CONTROL_EDGE, end * setup.vdd)])
+        else:
+            source = f"{value * setup.vdd}"
         lines.append(f"vctl_{name} ctl_{name} 0 {source}\nrctl_{name} ctl_{name} {name} {CONTROL_RESISTANCE}")
     return "\n".join(lines) + "\n"
 
@@ -146,8 +144,33 @@ def code_levels(band, code, boost):
     return levels
 
 
+def line_far_ends():
+    """Far-end node and impedance of each T line in the channel netlist, p side first."""
+    text = (ROOT / "benches" / "channel.sp").read_text()
+    lines = re.findall(r"^t\S*\s+\S+\s+\S+\s+(\S+)\s+\S+\s+z0=([0-9.eE+-]+)", text, re.MULTILINE | re.IGNORECASE)
+    if len(lines) != 2:
+        raise RuntimeError(f"channel.sp holds {len(lines)} T lines, not one a side")
+    return [(f"xchannel.{node}", float(impedance)) for node, impedance in lines]
+
+
+def line_hold(setup):
+    """Current sources that stand in for the channel's T lines during the transient op.
+
+    The transient op holds time at 0, so each T line keeps the 0 V history it starts with and
+    loads the pad side with its own impedance to ground. A current of 2 Vdrv / (Rdrv + z0) into
+    the far end gives the pad side the wave that the idle driver launches, which is also the wave
+    that the line sends when the transient starts. The source falls to zero at the first time point.
+    """
+    idle = {"p": setup.vcc - DRIVE_SWING, "n": setup.vcc}
+    lines = []
+    for side, (node, impedance) in zip("pn", line_far_ends()):
+        current = 2 * idle[side] / (DRIVE_RESISTANCE + impedance)
+        lines.append(f"ihold_{side} 0 {node} pwl(0 {current:.9g} 1e-15 0)\n")
+    return "".join(lines)
+
+
 def driver(setup, bits):
-    """Bench CML driver, 50 ohm a side, idle at a steady zero from the supply ramp on.
+    """Bench CML driver, 50 ohm a side, idle at a steady zero from time 0.
 
     bits are sent from DATA_START. The idle zeros before them are part of the source.
     """
@@ -156,15 +179,11 @@ def driver(setup, bits):
     sent = np.concatenate([np.zeros(idle, dtype=np.uint8), bits])
     high, low = setup.vcc, setup.vcc - DRIVE_SWING
     times, values = stimulus.nrz_points(sent, UI, EDGE, high=high, low=low, start=start)
-    if times[1] <= SUPPLY_RAMP:
-        raise ValueError("the first data edge falls inside the supply ramp")
 
-    # Both sides rise with vcc
     lines = []
     for side, levels in (("p", values), ("n", high + low - values)):
-        points = ramp_points(levels[0]) + list(zip(times[1:], levels[1:]))
-        lines.append(f"vdrv{side} drv{side} 0 {pwl(points)}\n"
-                     f"rdrv{side} drv{side} ch{side} 50\n")
+        lines.append(f"vdrv{side} drv{side} 0 {stimulus.pwl_text(times, levels)}\n"
+                     f"rdrv{side} drv{side} ch{side} {DRIVE_RESISTANCE}\n")
     return "".join(lines)
 
 
@@ -173,18 +192,15 @@ def driver(setup, bits):
 def ring_part(setup, band, code):
     """Bias, dac, rxor with rst held, the ring and its 16 samplers, with static bench inputs."""
     levels = code_levels(band, code, 0)
-    levels.update({f"d{k}": (0, (code >> k) & 1, CODES_APPLIED) for k in range(8)})
     levels["en"] = 0
     vcc = setup.vcc
-    def ramp(value):
-        return pwl(ramp_points(value))
     return (supplies(setup) + control_inputs(setup, levels)
             + "xbias iref pd idac vbfe vbcml vdd vcc 0 bias\n"
             + "xdac idac band d0 d1 d2 d3 d4 d5 d6 d7 ictl vdd 0 dac\n"
-            + f"vap sap 0 {ramp(vcc)}\nrap sap ap 150\n"
-            + f"van san 0 {ramp(vcc - 0.3)}\nran san an 150\n"
-            + f"vbp sbp 0 {ramp(vcc)}\nrbp sbp bp 150\n"
-            + f"vbn sbn 0 {ramp(vcc - 0.3)}\nrbn sbn bn 150\n"
+            + f"vap sap 0 {vcc}\nrap sap ap 150\n"
+            + f"van san 0 {vcc - 0.3}\nran san an 150\n"
+            + f"vbp sbp 0 {vcc}\nrbp sbp bp 150\n"
+            + f"vbn sbn 0 {vcc - 0.3}\nrbn sbn bn 150\n"
             + "xrxor ap an bp bn en rstp rstn vbcml vcc vdd 0 rxor\n"
             + "xring ictl vctl rstp rstn clr vbcml vcc vdd 0 "
             + " ".join(f"ck{k}p ck{k}n" for k in range(16)) + " "
@@ -197,21 +213,21 @@ def ring_part(setup, band, code):
 def ring_frequency(setup, band, code):
     """Free-running frequency of the transistor ring, with bias, dac and rxor, at one code.
 
-    The ring starts as in the lane: cleared from the supply ramp until the bias and ictl settle.
+    The ring starts as in the lane: cleared at its operating point, then released.
     """
-    circuit = ring_part(setup, band, code) + control_inputs(setup, {"clr": (1, 0, CLEAR_RELEASE)})
+    circuit = ring_part(setup, band, code) + control_inputs(setup, {"clr": (1, 0, RING_RELEASE)})
 
-    stop = CLEAR_RELEASE + RING_RUN
+    stop = RING_RELEASE + RING_RUN
     raw, _, _ = transient(setup, f"ring at band {band} code {code}", setup.folder / f"ring_b{band}_c{code}",
-                          circuit, stop, ["v(ph0p)", "v(ph0n)"])
+                          circuit, stop, ["v(ph0p)", "v(ph0n)"], RING_RELEASE)
     time_axis, vectors = rawfile.read(raw, ["ph0p", "ph0n"])
     phase = vectors["ph0p"] - vectors["ph0n"]
     edges = np.sort(np.concatenate([measure.crossings(time_axis, phase, 0.0, "rise"),
                                     measure.crossings(time_axis, phase, 0.0, "fall")]))
-    edges = edges[edges > CLEAR_RELEASE + RING_SETTLE]
+    edges = edges[edges > RING_RELEASE + RING_SETTLE]
     if len(edges) < 4:
         raise RuntimeError(f"ring at band {band} code {code}: {len(edges)} stage edges after "
-                           f"{(CLEAR_RELEASE + RING_SETTLE) * 1e9} ns")
+                           f"{(RING_RELEASE + RING_SETTLE) * 1e9} ns")
     return (len(edges) - 1) / (2 * (edges[-1] - edges[0]))
 
 
@@ -308,14 +324,15 @@ def saved(vectors):
     return "".join(".save " + " ".join(vectors[k:k + 8]) + "\n" for k in range(0, len(vectors), 8))
 
 
-def transient(setup, title, folder, circuit, stop, saves):
-    """Run circuit from 0 V to stop, pausing at the clear release.
+def transient(setup, title, folder, circuit, stop, saves, release=CLEAR_RELEASE):
+    """Run circuit from its held operating point to stop, pausing at the clear release.
 
-    Returns the raw file and the CPU time before and after the release.
+    Returns the raw file and the CPU time before and after the release. The time before it includes
+    the transient op.
     """
-    deck = (circuit + saved(saves) + LANE_OPTIONS + ".control\nset filetype=binary\n"
-            + f"stop when time = {CLEAR_RELEASE:.4e}\n"
-            + f"tran {LANE_STEP} {stop:.4e} 0 {LANE_MAX_STEP} uic\n"
+    deck = (circuit + saved(saves) + LANE_OPTIONS + ".control\nset filetype=binary\n" + LANE_OPTRAN
+            + f"stop when time = {release:.4e}\n"
+            + f"tran {LANE_STEP} {stop:.4e} 0 {LANE_MAX_STEP}\n"
             + "rusage trantime\nresume\nrusage trantime\nwrite run.raw\n.endc\n")
     log = spice.run(setup.deck(title, deck), folder, "run", timeout=5400)
     times = [float(x) for x in re.findall(r"Transient analysis time = ([0-9.eE+-]+)", log)]
@@ -325,9 +342,8 @@ def transient(setup, title, folder, circuit, stop, saves):
 
 
 def lane_run(setup, band, code, boost, bits):
-    """The whole lane from its supplies, then from the bench driver through the channel."""
+    """The whole lane from its held operating point, then from the bench driver through the channel."""
     levels = code_levels(band, code, boost)
-    levels.update({f"d{k}": (0, (code >> k) & 1, CODES_APPLIED) for k in range(8)})
     levels.update({"rst_en": (0, 1, RST_EN_RISE), "clr": (1, 0, CLEAR_RELEASE),
                    "rstb": (0, 1, RSTB_RELEASE)})
     stop = DATA_START + len(bits) * UI + LINE_DELAY + TAIL
@@ -336,7 +352,7 @@ def lane_run(setup, band, code, boost, bits):
 
     circuit = (supplies(setup) + control_inputs(setup, levels) + driver(setup, bits)
                + f".include {ROOT / 'benches' / 'channel.sp'}\n"
-               + "xchannel chp chn pad_p pad_n 0 channel\n"
+               + "xchannel chp chn pad_p pad_n 0 channel\n" + line_hold(setup)
                + LANE_INSTANCE + "\n")
 
     started = time.time()

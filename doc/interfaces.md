@@ -84,9 +84,11 @@ collector, sized so that the source sees at most 1.5 V of Vce at vcc = 2.625 V a
 | lane (level) | pad_p pad_n iref band d0 to d7 b0 b1 b2 pd rst_en clr rstb s0 to s15 q0 to q3 clk250 vcc vdd vdd_chain vdd_load vss |
 
 ## Start sequence
-The lane starts from its supplies in this order. The lane bench follows it, and the logic will.
+The lane starts from its supplies in this order, and the logic will follow it. The lane bench
+starts from the held state that the first four rows reach (codes applied, ictl settled, clr high),
+found as an operating point, releases clr 5 ns later and keeps the spacing of the last row.
 
-| step | time after the supplies (lane bench) | what holds |
+| step | time after the supplies | what holds |
 |---|---|---|
 | supplies and iref rise | 0 to 1 ns | clr high, rst_en low, rstb low, pd low, d[7:0] at 0 |
 | bias lines settle | by 20 ns | vbcml and vbfe within 1 % |
