@@ -79,34 +79,39 @@ ctap1 tap1 0 40f
 ctap5 tap5 0 40f
 
 * start with three edges in the ring and every tuning pair latched
-.ic v(ph0p)={vcc} v(ph0n)={vcc-0.3} v(xring.xstage0.ap)={vcc} v(xring.xstage0.an)={vcc-0.3}
-+ v(xring.xstage0.mp)={vcc} v(xring.xstage0.mn)={vcc-0.3} v(xring.xstage0.lp)={vcc-0.3} v(xring.xstage0.ln)={vcc}
-.ic v(ph1p)={vcc} v(ph1n)={vcc-0.3} v(xring.xstage1.ap)={vcc} v(xring.xstage1.an)={vcc-0.3}
-+ v(xring.xstage1.mp)={vcc} v(xring.xstage1.mn)={vcc-0.3} v(xring.xstage1.lp)={vcc} v(xring.xstage1.ln)={vcc-0.3}
-.ic v(ph2p)={vcc} v(ph2n)={vcc-0.3} v(xring.xstage2.ap)={vcc} v(xring.xstage2.an)={vcc-0.3}
-+ v(xring.xstage2.mp)={vcc} v(xring.xstage2.mn)={vcc-0.3} v(xring.xstage2.lp)={vcc} v(xring.xstage2.ln)={vcc-0.3}
-.ic v(ph3p)={vcc-0.3} v(ph3n)={vcc} v(xring.xstage3.ap)={vcc-0.3} v(xring.xstage3.an)={vcc}
-+ v(xring.xstage3.mp)={vcc-0.3} v(xring.xstage3.mn)={vcc} v(xring.xstage3.lp)={vcc} v(xring.xstage3.ln)={vcc-0.3}
-.ic v(ph4p)={vcc-0.3} v(ph4n)={vcc} v(xring.xstage4.ap)={vcc-0.3} v(xring.xstage4.an)={vcc}
-+ v(xring.xstage4.mp)={vcc-0.3} v(xring.xstage4.mn)={vcc} v(xring.xstage4.lp)={vcc-0.3} v(xring.xstage4.ln)={vcc}
-.ic v(ph5p)={vcc-0.3} v(ph5n)={vcc} v(xring.xstage5.ap)={vcc-0.3} v(xring.xstage5.an)={vcc}
-+ v(xring.xstage5.mp)={vcc-0.3} v(xring.xstage5.mn)={vcc} v(xring.xstage5.lp)={vcc-0.3} v(xring.xstage5.ln)={vcc}
-.ic v(ph6p)={vcc} v(ph6n)={vcc-0.3} v(xring.xstage6.ap)={vcc} v(xring.xstage6.an)={vcc-0.3}
-+ v(xring.xstage6.mp)={vcc} v(xring.xstage6.mn)={vcc-0.3} v(xring.xstage6.lp)={vcc-0.3} v(xring.xstage6.ln)={vcc}
-.ic v(ph7p)={vcc} v(ph7n)={vcc-0.3} v(xring.xstage7.ap)={vcc} v(xring.xstage7.an)={vcc-0.3}
-+ v(xring.xstage7.mp)={vcc} v(xring.xstage7.mn)={vcc-0.3} v(xring.xstage7.lp)={vcc} v(xring.xstage7.ln)={vcc-0.3}
+.ic v(ph0p)={vcc} v(ph0n)={vcc-0.3} v(xring.xstage0.d1p)={vcc} v(xring.xstage0.d1n)={vcc-0.3} v(xring.xstage0.cp)={vcc} v(xring.xstage0.cn)={vcc-0.3}
++ v(xring.xstage0.bp)={vcc} v(xring.xstage0.bn)={vcc-0.3} v(xring.xstage0.lp)={vcc-0.3} v(xring.xstage0.ln)={vcc}
+.ic v(ph1p)={vcc} v(ph1n)={vcc-0.3} v(xring.xstage1.d1p)={vcc} v(xring.xstage1.d1n)={vcc-0.3} v(xring.xstage1.cp)={vcc} v(xring.xstage1.cn)={vcc-0.3}
++ v(xring.xstage1.bp)={vcc} v(xring.xstage1.bn)={vcc-0.3} v(xring.xstage1.lp)={vcc} v(xring.xstage1.ln)={vcc-0.3}
+.ic v(ph2p)={vcc} v(ph2n)={vcc-0.3} v(xring.xstage2.d1p)={vcc} v(xring.xstage2.d1n)={vcc-0.3} v(xring.xstage2.cp)={vcc} v(xring.xstage2.cn)={vcc-0.3}
++ v(xring.xstage2.bp)={vcc} v(xring.xstage2.bn)={vcc-0.3} v(xring.xstage2.lp)={vcc} v(xring.xstage2.ln)={vcc-0.3}
+.ic v(ph3p)={vcc-0.3} v(ph3n)={vcc} v(xring.xstage3.d1p)={vcc-0.3} v(xring.xstage3.d1n)={vcc} v(xring.xstage3.cp)={vcc-0.3} v(xring.xstage3.cn)={vcc}
++ v(xring.xstage3.bp)={vcc-0.3} v(xring.xstage3.bn)={vcc} v(xring.xstage3.lp)={vcc} v(xring.xstage3.ln)={vcc-0.3}
+.ic v(ph4p)={vcc-0.3} v(ph4n)={vcc} v(xring.xstage4.d1p)={vcc-0.3} v(xring.xstage4.d1n)={vcc} v(xring.xstage4.cp)={vcc-0.3} v(xring.xstage4.cn)={vcc}
++ v(xring.xstage4.bp)={vcc-0.3} v(xring.xstage4.bn)={vcc} v(xring.xstage4.lp)={vcc-0.3} v(xring.xstage4.ln)={vcc}
+.ic v(ph5p)={vcc-0.3} v(ph5n)={vcc} v(xring.xstage5.d1p)={vcc-0.3} v(xring.xstage5.d1n)={vcc} v(xring.xstage5.cp)={vcc-0.3} v(xring.xstage5.cn)={vcc}
++ v(xring.xstage5.bp)={vcc-0.3} v(xring.xstage5.bn)={vcc} v(xring.xstage5.lp)={vcc-0.3} v(xring.xstage5.ln)={vcc}
+.ic v(ph6p)={vcc} v(ph6n)={vcc-0.3} v(xring.xstage6.d1p)={vcc} v(xring.xstage6.d1n)={vcc-0.3} v(xring.xstage6.cp)={vcc} v(xring.xstage6.cn)={vcc-0.3}
++ v(xring.xstage6.bp)={vcc} v(xring.xstage6.bn)={vcc-0.3} v(xring.xstage6.lp)={vcc-0.3} v(xring.xstage6.ln)={vcc}
+.ic v(ph7p)={vcc} v(ph7n)={vcc-0.3} v(xring.xstage7.d1p)={vcc} v(xring.xstage7.d1n)={vcc-0.3} v(xring.xstage7.cp)={vcc} v(xring.xstage7.cn)={vcc-0.3}
++ v(xring.xstage7.bp)={vcc} v(xring.xstage7.bn)={vcc-0.3} v(xring.xstage7.lp)={vcc} v(xring.xstage7.ln)={vcc-0.3}
 
 .save v(ph0p) v(ph0n) v(ph1p) v(ph1n) v(ph2p) v(ph2n) v(ph3p) v(ph3n) v(ph4p) v(ph4n)
 + v(ph5p) v(ph5n) v(ph6p) v(ph6n) v(ph7p) v(ph7n)
-+ v(vbref) v(eref) v(vb) v(vctl) v(rstp) v(rstn) v(clr) v(vdd)
-.save v(xring.xstage0.an) v(xring.xstage0.ap) v(xring.xstage0.clc) v(xring.xstage0.clrb)
-+ v(xring.xstage0.ea) v(xring.xstage0.eb) v(xring.xstage0.eca) v(xring.xstage0.ecm)
++ v(vbref) v(eref) v(vb) v(vctl) v(rstp) v(rstn) v(clr) v(vdd) v(vcc)
+.save v(xring.xstage0.bn) v(xring.xstage0.bp) v(xring.xstage0.clc) v(xring.xstage0.clrb)
++ v(xring.xstage0.cn) v(xring.xstage0.cp) v(xring.xstage0.d1e) v(xring.xstage0.d1k)
++ v(xring.xstage0.d1n) v(xring.xstage0.d1p) v(xring.xstage0.d1s) v(xring.xstage0.d1t)
++ v(xring.xstage0.d1u) v(xring.xstage0.d1v) v(xring.xstage0.d2e) v(xring.xstage0.d2k)
++ v(xring.xstage0.d2s) v(xring.xstage0.d2t) v(xring.xstage0.d2u) v(xring.xstage0.d2v)
++ v(xring.xstage0.eda) v(xring.xstage0.eh) v(xring.xstage0.eh1) v(xring.xstage0.eh2)
 + v(xring.xstage0.el) v(xring.xstage0.el1) v(xring.xstage0.el2) v(xring.xstage0.em)
-+ v(xring.xstage0.em1) v(xring.xstage0.em2) v(xring.xstage0.ln) v(xring.xstage0.lp)
-+ v(xring.xstage0.mn) v(xring.xstage0.mp) v(xring.xstage0.tac) v(xring.xstage0.tae)
-+ v(xring.xstage0.tbc) v(xring.xstage0.tbe) v(xring.xstage0.tcc) v(xring.xstage0.tce)
-+ v(xring.xstage0.tle) v(xring.xstage0.tmc) v(xring.xstage0.tmce) v(xring.xstage0.tme)
-+ v(xring.xstage0.vbc) v(xring.xstage0.vbm)
++ v(xring.xstage0.em1) v(xring.xstage0.em2) v(xring.xstage0.fnc) v(xring.xstage0.fns)
++ v(xring.xstage0.fpc) v(xring.xstage0.fps) v(xring.xstage0.ldan) v(xring.xstage0.ldap)
++ v(xring.xstage0.ldcn) v(xring.xstage0.ldcp) v(xring.xstage0.ldn) v(xring.xstage0.ldp)
++ v(xring.xstage0.ln) v(xring.xstage0.lp) v(xring.xstage0.tde) v(xring.xstage0.the)
++ v(xring.xstage0.tle) v(xring.xstage0.tme) v(xring.xstage0.twc) v(xring.xstage0.vbc)
++ v(xring.xstage0.vbm) v(xring.xstage0.vbt)
 
 * The .ic start spends about a minute in gmin stepping with the default solver and gmin ladder.
 .option klu gminfactor=100
@@ -120,7 +125,7 @@ let ta = time[0, last - 1]
 
 * windows: the last 2 ns of the hold, the held state, 6 to 9 ns, and the run from 5.5 ns
 * The run window leaves out the release itself, where the clear device passes 1 % of its current
-* with its collector already near mn.
+* with its collector already near ckon.
 let hold2 = (ta ge 3e-9) * (ta lt 5e-9)
 let after = (ta ge 6e-9) * (ta lt 9e-9)
 let held = (time ge 4.5e-9) * (time lt 4.95e-9)
@@ -197,14 +202,14 @@ end
 
 * Vce of the cleared stage's HBTs, conducting within 120 mV of the unit tail's Vbe
 let vth = mean(v(vbref) - v(eref)) - 0.12
-set collectors = ( xring.xstage0.an xring.xstage0.ap xring.xstage0.tac xring.xstage0.an xring.xstage0.ap xring.xstage0.eca xring.xstage0.tcc xring.xstage0.ln xring.xstage0.lp xring.xstage0.ln xring.xstage0.lp xring.xstage0.el1 xring.xstage0.el2 xring.xstage0.el xring.xstage0.mn xring.xstage0.mp xring.xstage0.mn xring.xstage0.mp xring.xstage0.em1 xring.xstage0.em2 xring.xstage0.em xring.xstage0.clc xring.xstage0.mn xring.xstage0.mp xring.xstage0.ecm xring.xstage0.tmc ph0n ph0p xring.xstage0.tbc )
-set bases = ( ph7n ph7p vb xring.xstage0.ap xring.xstage0.an xring.xstage0.eca vctl ph7n ph7p xring.xstage0.lp xring.xstage0.ln rstn rstp vb xring.xstage0.ap xring.xstage0.an xring.xstage0.lp xring.xstage0.ln rstn rstp xring.xstage0.vbm xring.xstage0.vbc xring.xstage0.mp xring.xstage0.mn xring.xstage0.ecm vctl xring.xstage0.mp xring.xstage0.mn vb )
-set emitters = ( xring.xstage0.ea xring.xstage0.ea xring.xstage0.tae xring.xstage0.eca xring.xstage0.eca xring.xstage0.tcc xring.xstage0.tce xring.xstage0.el1 xring.xstage0.el1 xring.xstage0.el2 xring.xstage0.el2 xring.xstage0.el xring.xstage0.el xring.xstage0.tle xring.xstage0.em1 xring.xstage0.em1 xring.xstage0.em2 xring.xstage0.em2 xring.xstage0.em xring.xstage0.em xring.xstage0.tme xring.xstage0.tme xring.xstage0.ecm xring.xstage0.ecm xring.xstage0.tmc xring.xstage0.tmce xring.xstage0.eb xring.xstage0.eb xring.xstage0.tbe )
+set collectors = ( xring.xstage0.d1n xring.xstage0.d1p xring.xstage0.d1t xring.xstage0.d1n xring.xstage0.d1p xring.xstage0.d1k xring.xstage0.d1u xring.xstage0.cn xring.xstage0.cp xring.xstage0.d2t xring.xstage0.cn xring.xstage0.cp xring.xstage0.d2k xring.xstage0.d2u xring.xstage0.ln xring.xstage0.lp xring.xstage0.ln xring.xstage0.lp xring.xstage0.el1 xring.xstage0.el2 xring.xstage0.el xring.xstage0.ldan xring.xstage0.ldap xring.xstage0.eda xring.xstage0.ldcn xring.xstage0.ldcp vcc vcc xring.xstage0.fpc xring.xstage0.fnc xring.xstage0.bn xring.xstage0.bp xring.xstage0.bn xring.xstage0.bp xring.xstage0.eh1 xring.xstage0.eh2 xring.xstage0.eh ph0n ph0p ph0n ph0p xring.xstage0.em1 xring.xstage0.em2 xring.xstage0.em xring.xstage0.clc xring.xstage0.twc )
+set bases = ( ph7n ph7p vb xring.xstage0.d1p xring.xstage0.d1n xring.xstage0.d1k vctl xring.xstage0.d1p xring.xstage0.d1n vb xring.xstage0.cp xring.xstage0.cn xring.xstage0.d2k vctl ph7n ph7p xring.xstage0.lp xring.xstage0.ln xring.xstage0.ldn xring.xstage0.ldp vb rstp rstn vb vcc vcc xring.xstage0.ldcp xring.xstage0.ldcn vb vb ph0p ph0n xring.xstage0.lp xring.xstage0.ln xring.xstage0.ldn xring.xstage0.ldp vb xring.xstage0.cp xring.xstage0.cn xring.xstage0.bp xring.xstage0.bn rstn rstp xring.xstage0.vbm xring.xstage0.vbc xring.xstage0.vbt )
+set emitters = ( xring.xstage0.d1e xring.xstage0.d1e xring.xstage0.d1s xring.xstage0.d1k xring.xstage0.d1k xring.xstage0.d1u xring.xstage0.d1v xring.xstage0.d2e xring.xstage0.d2e xring.xstage0.d2s xring.xstage0.d2k xring.xstage0.d2k xring.xstage0.d2u xring.xstage0.d2v xring.xstage0.el1 xring.xstage0.el1 xring.xstage0.el2 xring.xstage0.el2 xring.xstage0.el xring.xstage0.el xring.xstage0.tle xring.xstage0.eda xring.xstage0.eda xring.xstage0.tde xring.xstage0.ldan xring.xstage0.ldap xring.xstage0.ldp xring.xstage0.ldn xring.xstage0.fps xring.xstage0.fns xring.xstage0.eh1 xring.xstage0.eh1 xring.xstage0.eh2 xring.xstage0.eh2 xring.xstage0.eh xring.xstage0.eh xring.xstage0.the xring.xstage0.em1 xring.xstage0.em1 xring.xstage0.em2 xring.xstage0.em2 xring.xstage0.em xring.xstage0.em xring.xstage0.tme xring.xstage0.tme xring.xstage0.tme )
 let held_vce_min_v = 9
 let held_vce_max_v = 0
 let run_vce_min_v = 9
 let run_vce_max_v = 0
-foreach d 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28
+foreach d 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45
   let vce = v($collectors[$d]) - v($emitters[$d])
   let on = (v($bases[$d]) - v($emitters[$d])) gt vth
   let mask = on * held

@@ -26,7 +26,7 @@ xrsn sfn vss vss rppd w=4u l=2.17u $ 150 ohm
 
 * data-path replica of the reset path
 * The toggle's clock-to-output and the rxor's xor are copied stage for stage. The delay buffer and
-* the sampler buffers below stand for t_lp + t_cb - 0.5 UI.
+* the sampler buffers below stand for e1 + t_cb - 0.5 UI.
 
 * toggle replica: the slave latch's clock pair on the toggle followers rg, as in the toggle,
 * switching into a cascode with its base at vcc in place of the track pair
@@ -64,8 +64,8 @@ xrr2s r2se vss vss rppd w=1u l=0.9u $ 300 ohm
 * rst driver and net
 * A follower can't sit in front of the delay buffer at ss_cold, so the xor load carries the
 * capacitance that gives the rst driver's delay.
-xcr2p x2p vss cap_cmim w=5u l=5u $ about 38 fF, first sample at 0.5 UI at tt
-xcr2n x2n vss cap_cmim w=5u l=5u $ about 38 fF, first sample at 0.5 UI at tt
+xcr2p x2p vss cap_cmim w=6.3u l=6.3u $ about 60 fF, first sample at 0.5 UI at tt
+xcr2n x2n vss cap_cmim w=6.3u l=6.3u $ about 60 fF, first sample at 0.5 UI at tt
 
 * data-path delay buffer
 xqbp bn x2p eb vss npn13G2 Nx=2 $ 3 mA at full switch

@@ -1,67 +1,122 @@
 * Gated ring stage
 .subckt ring_stage ckip ckin ckop ckon rstp rstn clr vctl vb vcc vdd vss
 
-* delay cell
-xqa1 an ckip ea vss npn13G2 Nx=1
-xqa2 ap ckin ea vss npn13G2 Nx=1
+* first delay element
+xqd1a d1n ckip d1e vss npn13G2 Nx=1
+xqd1b d1p ckin d1e vss npn13G2 Nx=1
 * 300 ohm above the tail keeps its Vce below 1.6 V at 2.625 V and 125 C
-xrat ea tac vss rppd w=1u l=0.9u
-xqat tac vb tae vss npn13G2 Nx=1
-xrae tae vss vss rppd w=1u l=0.9u
-* 350 ohm keeps the swing below 0.3 V at full ictl, so the tuning pair stays out of saturation at 125 C
-xrap vcc ap vss rppd w=1u l=1.09u
-xran vcc an vss rppd w=1u l=1.09u
-* 46 fF sets half the stage delay here
-xcap ap vss cap_cmim w=5.54u l=5.54u
-xcan an vss cap_cmim w=5.54u l=5.54u
+xrd1e d1e d1t vss rppd w=1u l=0.9u
+xqd1t d1t vb d1s vss npn13G2 Nx=1
+xrd1s d1s vss vss rppd w=1u l=0.9u
+* 350 ohm keeps the tuning pair out of saturation at full ictl
+xrd1p vcc d1p vss rppd w=1u l=1.09u
+xrd1n vcc d1n vss rppd w=1u l=1.09u
+* 14 fF, small enough that band 0 reaches 1.05 GHz at ss_hot
+xcd1p d1p vss cap_cmim w=3u l=3u
+xcd1n d1n vss cap_cmim w=3u l=3u
 
-* delay tuning pair
-* The tail on vctl carries ictl. Delay grows with it, and the cell latches once it reaches the 0.5 mA main tail.
-xqa3 an ap eca vss npn13G2 Nx=1
-xqa4 ap an eca vss npn13G2 Nx=1
-* A diode above the tail drops a Vbe at any ictl, so the tail stays below 1.6 V Vce at low ictl.
-xqdca eca eca tcc vss npn13G2 Nx=2
-xqca tcc vctl tce vss npn13G2 Nx=2
-xrce tce vss vss rppd w=2u l=0.9u
+* first tuning pair
+* The tail on vctl carries ictl. A diode above it drops one Vbe at any ictl.
+xqd1x d1n d1p d1k vss npn13G2 Nx=1
+xqd1y d1p d1n d1k vss npn13G2 Nx=1
+xqd1z d1k d1k d1u vss npn13G2 Nx=2
+xqd1u d1u vctl d1v vss npn13G2 Nx=2
+xrd1v d1v vss vss rppd w=2u l=0.9u
 
-* reset latch, transparent while rstn is high
+* second delay element, same as the first
+xqd2a cn d1p d2e vss npn13G2 Nx=1
+xqd2b cp d1n d2e vss npn13G2 Nx=1
+xrd2e d2e d2t vss rppd w=1u l=0.9u
+xqd2t d2t vb d2s vss npn13G2 Nx=1
+xrd2s d2s vss vss rppd w=1u l=0.9u
+xrd2p vcc cp vss rppd w=1u l=1.09u
+xrd2n vcc cn vss rppd w=1u l=1.09u
+xcd2p cp vss cap_cmim w=3u l=3u
+xcd2n cn vss cap_cmim w=3u l=3u
+
+* second tuning pair
+xqd2x cn cp d2k vss npn13G2 Nx=1
+xqd2y cp cn d2k vss npn13G2 Nx=1
+xqd2z d2k d2k d2u vss npn13G2 Nx=2
+xqd2u d2u vctl d2v vss npn13G2 Nx=2
+xrd2v d2v vss vss rppd w=2u l=0.9u
+
+* input latch, transparent while ld is low
 xql1 ln ckip el1 vss npn13G2 Nx=1
 xql2 lp ckin el1 vss npn13G2 Nx=1
 xql3 ln lp el2 vss npn13G2 Nx=1
 xql4 lp ln el2 vss npn13G2 Nx=1
-xql5 el1 rstn el vss npn13G2 Nx=1
-xql6 el2 rstp el vss npn13G2 Nx=1
+* The latch closes on ld, not rst, so that it keeps the old value until the hold mux has left it
+* when rst falls. On rst a narrow pulse let the latch's new value through the output mux's b side.
+xql5 el1 ldn el vss npn13G2 Nx=2
+xql6 el2 ldp el vss npn13G2 Nx=2
 xqlt el vb tle vss npn13G2 Nx=1
 xrle tle vss vss rppd w=1u l=0.9u
+* 600 ohm, 0.3 V of swing into the hold mux
 xrlp vcc lp vss rppd w=1u l=2.05u
 xrln vcc ln vss rppd w=1u l=2.05u
 
-* mux, delay cell while rstn is high and latch while rstp is high
-xqm1 mn ap em1 vss npn13G2 Nx=1
-xqm2 mp an em1 vss npn13G2 Nx=1
-xqm3 mn lp em2 vss npn13G2 Nx=1
-xqm4 mp ln em2 vss npn13G2 Nx=1
-xqm5 em1 rstn em vss npn13G2 Nx=1
-xqm6 em2 rstp em vss npn13G2 Nx=1
-* The clear takes this tail's current while clr is high. A clear added on top of it pulled mn low
-* enough to saturate qm1 and qm7.
-xqmt em vbm tme vss npn13G2 Nx=1
-xrme tme vss vss rppd w=1u l=0.9u
-* same load as the delay cell
-xrmp vcc mp vss rppd w=1u l=1.09u
-xrmn vcc mn vss rppd w=1u l=1.09u
-* 14 fF, so that with the clear path and its twin the mux and buffer make half the stage delay
-xcmp mp vss cap_cmim w=3.06u l=3.06u
-xcmn mn vss cap_cmim w=3.06u l=3.06u
+* load delay, ld follows rst one gate later
+* Its pair sits on rst at the lower level, so its tail has no resistor above it.
+xqda ldan rstp eda vss npn13G2 Nx=2
+xqdb ldap rstn eda vss npn13G2 Nx=2
+xqdt eda vb tde vss npn13G2 Nx=1
+xrde tde vss vss rppd w=1u l=0.9u
+* Cascodes with their bases on vcc hold the pair near one Vbe of Vce. With its collectors on
+* the loads, a pair on the lower level saw 1.95 V while switching at ss_cold.
+xqca ldcn vcc ldan vss npn13G2 Nx=1
+xqcb ldcp vcc ldap vss npn13G2 Nx=1
+* 350 ohm, 0.18 V of swing is enough for the selects and settles fast
+xrdp vcc ldcp vss rppd w=1u l=1.09u
+xrdn vcc ldcn vss rppd w=1u l=1.09u
 
-* clear, pulls mn low while clr is high
+* ld followers
+* Nx=2 at 0.25 mA sits about 30 mV higher than a unit follower, which lifts the hold mux tail.
+xqfp vcc ldcp ldp vss npn13G2 Nx=2
+xqfn vcc ldcn ldn vss npn13G2 Nx=2
+* 1.5 kohm keeps the 0.25 mA sources within 0.4 to 1.5 V of Vce at every corner
+xrfp ldp fpc vss rppd w=1u l=5.5u
+xrfn ldn fnc vss rppd w=1u l=5.5u
+xqsp fpc vb fps vss npn13G2 Nx=1
+xqsn fnc vb fns vss npn13G2 Nx=1
+* 670 ohm, half the unit current
+xrsp fps vss vss rppd w=1u l=2.33u
+xrsn fns vss vss rppd w=1u l=2.33u
+
+* hold mux, the stage output while ld is low and the latch while ld is high
+xqh1 bn ckop eh1 vss npn13G2 Nx=1
+xqh2 bp ckon eh1 vss npn13G2 Nx=1
+xqh3 bn lp eh2 vss npn13G2 Nx=1
+xqh4 bp ln eh2 vss npn13G2 Nx=1
+xqh5 eh1 ldn eh vss npn13G2 Nx=2
+xqh6 eh2 ldp eh vss npn13G2 Nx=2
+* 1 mA and 300 ohm loads keep the hold loop fast enough to pull back an output that has started to move
+xqht eh vb the vss npn13G2 Nx=2
+xrhe the vss vss rppd w=2u l=0.9u
+xrhp vcc bp vss rppd w=1u l=0.9u
+xrhn vcc bn vss rppd w=1u l=0.9u
+
+* output mux, c while rstn is high and b while rstp is high
+* Nx=2 data pairs carry the 1 mA at the unit density.
+xqm1 ckon cp em1 vss npn13G2 Nx=2
+xqm2 ckop cn em1 vss npn13G2 Nx=2
+xqm3 ckon bp em2 vss npn13G2 Nx=2
+xqm4 ckop bn em2 vss npn13G2 Nx=2
+* Nx=4 selects on rst and a Nx=1 tail at 1 mA lift the tail's Vce at ss_cold by about 30 mV.
+xqm5 em1 rstn em vss npn13G2 Nx=4
+xqm6 em2 rstp em vss npn13G2 Nx=4
+xqmt em vbm tme vss npn13G2 Nx=1
+xrme tme vss vss rppd w=2u l=0.9u
+* 300 ohm, 0.3 V of swing under the next stage, the hold mux, clkbuf and tap
+xrmp vcc ckop vss rppd w=1u l=0.9u
+xrmn vcc ckon vss rppd w=1u l=0.9u
+
+* clear, pulls ckon low while clr is high
+* The clear takes the output mux tail's current. 1 kohm keeps its Vce within 0.4 to 1.6 V at 1 mA.
 xqcl clc vbc tme vss npn13G2 Nx=1
-* 2 kohm drops about 1 V at 0.5 mA, which keeps the clear device within 0.4 to 1.6 V of Vce and
-* hides its collector from mn
-xrcl mn clc vss rppd w=1u l=7.47u
-* off twin with the clear's base network, so that mp carries the same load as mn
-* A twin with its base on vss left mp 0.3 ps slower than mn.
-xrtw mp twc vss rppd w=1u l=7.47u
+xrcl ckon clc vss rppd w=1u l=3.58u
+* off twin with the clear's base network, so that ckop carries the same load as ckon
+xrtw ckop twc vss rppd w=1u l=3.58u
 xqtw twc vbt tme vss npn13G2 Nx=1
 xmdt vbt vdd tme vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmnt vb vss vbt vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -71,9 +126,8 @@ xmpt vb vdd vbt vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 xmpi clrb clr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmni clrb clr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* switch the mux tail base
-* The 4u pmos holds the base within a few mV while rst moves em. With 1u the tail dipped 15 % at
-* each rst edge and the latch path slowed by 2 %.
+* switch the output mux tail base
+* The 4u pmos holds the base within a few mV while rst moves em.
 xmnm vb clrb vbm vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmpm vb clr vbm vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmdm vbm clr tme vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -82,23 +136,4 @@ xmdm vbm clr tme vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 xmnc vb clr vbc vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmpc vb clrb vbc vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmdc vbc clrb tme vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-* mux tuning pair
-* Tuning the mux with the delay cell keeps the latch path near half the stage delay.
-xqm7 mn mp ecm vss npn13G2 Nx=1
-xqm8 mp mn ecm vss npn13G2 Nx=1
-xqdcm ecm ecm tmc vss npn13G2 Nx=2
-xqcm tmc vctl tmce vss npn13G2 Nx=2
-xrcme tmce vss vss rppd w=2u l=0.9u
-
-* output buffer
-xqb1 ckon mp eb vss npn13G2 Nx=1
-xqb2 ckop mn eb vss npn13G2 Nx=1
-* 150 ohm above the 1 mA tail, as in the delay cell
-xrbt eb tbc vss rppd w=2u l=0.9u
-xqbt tbc vb tbe vss npn13G2 Nx=2
-xrbe tbe vss vss rppd w=2u l=0.9u
-* 340 ohm holds 0.3 V of swing under the next stage, clkbuf and tap loads
-xrbp vcc ckop vss rppd w=1u l=1.05u
-xrbn vcc ckon vss rppd w=1u l=1.05u
 .ends ring_stage

@@ -51,6 +51,50 @@ corner named, from the bench named.
 - A data edge 0.3 UI late is not corrected at the stage that holds the edge, because that stage's
   latch already holds the new value. The correction starts at the next stage. This is open.
 
+### Stage with load delay and hold loop
+These come from scratch pulse decks on the ring of `circuits/ring.sp` (clkbufs, taps, 30 fF
+sampler loads, rst from 3 mA followers), schematic, at the corner named.
+- The single RC node of the earlier stage had moved 43 to 57 % when rst rose, so the stage fired
+  half corrected (e1 = 0.686 - 0.43 p at tt). The stage now holds its output in a loop of a hold
+  mux and the output mux, and loads a latched copy of its input one gate after rst.
+- A load delay built as a tuned element with 10 fF, behind 600 ohm hold mux loads, put ld 0.29 UI
+  and b 0.55 UI after rst, so e1 was 0.70 to 0.79 UI at tt. The load delay is now one untuned gate
+  and the hold mux runs at 1 mA into 300 ohm, which gives e1 near 0.49 UI at tt.
+- With 46 fF on each delay node the ring ran at 0.84 GHz at ss_hot with band 0 at its lowest
+  ictl. 14 fF gives 1.06 GHz there, but at ff_cold the ring then stays above 1.1 GHz at the top of
+  band 1 and the tuning pairs latch at 900 uA. This is open.
+- Driving the latch, the load delay and the output mux selects from rst with Nx=2 and Nx=4 devices
+  loaded rst so much that its differential took about 0.7 UI to settle at ss_hot. The output mux
+  then went on passing c for 0.2 to 0.3 UI after rst, so an edge that had started to move was not
+  pulled back and e1 fell 0.4 UI for every UI of p at ss_hot. A local rst receiver with followers
+  (0.5 mA and 1 mA more a stage) cleaned the edges but added its own delay before the mux switched,
+  and e1 went to 0.66 UI at tt with the same slope, so it was dropped. Nx=1 and Nx=2 selects on rst
+  let early edges through (p of 0.85 UI fired early at tt). The latch now closes on ld, which
+  leaves the load delay and the output mux on rst (6 device units a side a stage).
+- A hold mux at 0.5 mA into 600 ohm made e1 fall 0.3 UI for every UI of p at tt, because the hold
+  loop was too slow to pull back an output that had started to move. At 1 mA into 300 ohm it falls
+  about 0.2 UI.
+- With a narrow pulse (0.91 UI) the latch, which then closed on rst, became transparent while the
+  hold mux still passed it, and its new value reached the next stage's output through the output
+  mux's b side, so s1 fell 0.07 UI short at ss_cold. The latch now closes on ld, which removes that
+  path, but s1 is still short (below).
+- The load delay pair, on rst at the lower level with its collectors on the loads, reached 1.95 V
+  of Vce while switching at ss_cold, and 600 ohm in series did not help. Cascodes with their bases
+  on vcc now hold it near one Vbe.
+- The pulse decks at ss_cold stopped twice on a time step too small in a select tail (xqlt, then
+  xqdt) at 10.36 ns, where those tails dip to 0.30 V of Vce. The tails on rst stay under the 0.4 V
+  floor at ss_cold because rst's high level is one 1 mA-per-Nx follower below vcc. This is open.
+- Open: e1 still falls with p (0.527 to 0.408 UI for edges 0.25 UI early to 0.27 UI late at tt, 0.78
+  to 0.55 UI at ss_hot), and s1 is 0.004 to 0.06 UI short of the free-running delay, because c
+  goes on moving through the output mux while rst rises, and the hold loop through the heavily
+  loaded output node is too slow to pull it back before ld.
+- With the new stage as the replica, `benches/data_path.sp` printed t_rg of -425 ps at ss_hot and
+  -162 ps at ff_cold. The replica's operating point there is not the state that its input asks
+  for, so it flips about 0.1 ns into the run and rxor sends two start-up rst pulses, and the
+  deck's fifth and eighth rst crossings are no longer those of the fifth and eighth data edges. A
+  scratch copy of the deck that skips the first 1.5 ns gives t_dd - t_rg = 13.60 ps at ss_hot and
+  11.94 ps at ff_cold. The deck needs a time window on its measures. This is open.
+
 ## Ring clear (`benches/ring_clear.sp`)
 - A 1 mA clear source on top of the mux, with 800 ohm in series, drove mn 0.70 V below vcc while
   the ring drained with the delay path pointing at mn, and qm1 and qm7 conducted at 0.15 V of Vce
@@ -267,3 +311,38 @@ tails and ddist's copy of them dipped to 0.20 V of Vce while the data ran (revie
   read up to 13 UI. The bench now takes the data edge nearest each reset and the first clock edge a
   quarter UI or more after rst, since the stage that holds the edge fires about half a UI after rst.
   The tt figures did not change.
+
+### Start from the held operating point
+The held start from 0 V cost 1,048 of the lane's 1,639 CPU-s at tt, because ngspice keeps one
+largest step (3 ps) for the whole run. The lane bench now finds the held lane's operating point
+with ngspice's operating point by transient and runs the data from it. The runs below are hand
+runs of `benches/lane.py` at tt (band 0 code 212, boost 2, schematic), on a machine loaded with
+six other simulations, so their CPU times are high.
+- Newton, gmin and source stepping in front of the transient op (`optran 1 1 1`, `0 0 1` and
+  `0 1 0`) failed with singular matrices, NaN and a time step too small at the bias block's
+  reference device. `optran 0 0 0 50p 60n 0` skips them and runs its own 60 ns transient at 50 ps
+  steps with every source at its held value. Its last field is a ramp time in seconds, not a flag,
+  so `optran 0 0 0 50p 60n 1` is rejected (ramp longer than the span), and no source is ramped by
+  it during the transient op.
+- The transient op holds time at 0, so the channel's T line kept its 0 V history and looked like
+  its own impedance to ground at both ends. The pads started at 1.19 V instead of 2.08 and 2.51 V,
+  jumped in the first 0.1 ns and were still creeping after 10 ns, and the eye followed the length
+  of the held lead-in (395.4 mVppd with the clear released at 8 ns, 379.3 at 12 ns). A bench
+  current of 2 Vdrv / (Rdrv + z0) into each line's far end, falling to zero at the first time
+  point, now gives the pads the wave that the idle driver launches. The pads are then within 1 mV
+  of their final value from 4.5 ns, and the clear is released at 5 ns.
+- An `op` before the `tran` in one session did not help: the `tran` found its operating point
+  again from scratch.
+- The held lane's operating point and the 5 ns lead-in now take 232 CPU-s against 1,659 s, and a
+  ring point of the code search 159 CPU-s against 1,084 s. The data of the full run gave the same
+  bits and eye as the run from 0 V (0 / 176, 0 / 10, 366.4 mVppd against 366.6 mVppd).
+- With the new ring stage the lane's code search at tt found 1 GHz in neither band (band 1 code 255
+  at 1.0206 GHz, `make codes`), because the stage's delay capacitors were cut to 14 fF to reach
+  1 GHz at ss_hot. The ringbias reference resistor went from 150 to 165 ohm, which gives each
+  tuning tail about 1.1 ictl, and the search then chose band 1 code 239. The lane at tt is
+  error-free there (README, Lane).
+- The code search from the held operating point stopped at ss_hot, ss_cold and ff_cold with the
+  new ring stage: the transient operating point failed on a time step too small at a sampler tail
+  (ss_hot, ss_cold) and at stage 0's tuning tail (ff_cold). Only tt has been run from the held
+  operating point. The ring bench, with kit capacitors in place of the samplers, started at tt,
+  ss_hot and ss_cold and needed 10 ps steps at ff_cold. This is open (lane_start_corners).
