@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 export TMPDIR ?= /tmp
 
-.PHONY: setup lane codes blocks unit signoff test pending channel clean
+.PHONY: setup lane codes blocks ring-sweep unit signoff test pending channel clean
 
 # Build the Python environment
 setup: $(VENV)/.done
@@ -33,6 +33,19 @@ blocks: setup
 	    signoff sim signoff/lane.toml $$bench --corner $$corner; \
 	  done; \
 	done
+
+# Run the ring bench's full edge sweep at every corner and record it in doc/ring_sweep.md
+# A corner that fails is recorded as it failed, so the loop goes on past it.
+ring-sweep: setup
+	@mkdir -p build/ring_sweep; for corner in tt ss_hot ss_cold ff_cold; do \
+	  echo "signoff sim ring, 56 cases, at $$corner"; \
+	  md5sum circuits/ring_stage.sp > build/ring_sweep/$$corner.log; \
+	  signoff sim signoff/lane.toml ring --corner $$corner --samples 0 --at cases=56 \
+	    --out build/ring_sweep/$$corner >> build/ring_sweep/$$corner.log 2>&1; \
+	  echo "signoff sim ring at $$corner exited with $$?" >> build/ring_sweep/$$corner.log; \
+	  tail -n 3 build/ring_sweep/$$corner.log; \
+	done
+	$(PY) benches/ring_post.py --record doc/ring_sweep.md build/ring_sweep
 
 # Regenerate the channel netlist and its plot
 channel: setup
