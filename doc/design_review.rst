@@ -208,13 +208,13 @@ F9) follow the table, with what was done about each.
    * - R3-4
      - Range. 1 GHz lies outside band 0 at ss_hot and ff_cold, and band 1 latches the tuning pairs.
      - high
-     - Open, with the ring stage's range repair.
+     - Carried into the fourth review (R3-4 there).
      - ``signoff/pending`` (review_ring_range).
    * - R3-5
      - Recall window. A data edge 0.3 UI late is not corrected at the stage that holds it.
      - high
-     - Open, with the ring stage's range repair.
-     - ``signoff/pending`` (review_late_edge).
+     - Taken into R4-1 of the fourth review.
+     - ``signoff/pending`` (review_recall_window).
    * - R3-6
      - The lane bench started from a first guess built from four parts, two of which timed out, and
        a power-up run stopped on a NaN in an HBT's self-heating. A print step of 4 ps capped every
@@ -402,3 +402,192 @@ hand estimates.
      - low
      - Recorded under R3-9. The lane at tt now takes 20.96 pJ/bit (20.59 before the change, at
        code 219) and 2,603 s of CPU with a 3 ps largest step (README).
+
+Fourth review
+-------------
+
+The lane at tt was run on a clean clone, its netlists were read, and a pulse deck on the project's
+own ring (rst from pulse sources through 3 mA followers, 75 resets at the lane's spacings, tt and
+ss_cold) gave the cases R4-1 and R4-2. R3-4 and R3-5 are carried here. p is how long the ring's
+edge had been at the input of the stage that fires first when rst rises, e1 the time from rst
+rising to that stage's output crossing and s1 the spacing from there to the next stage's, all in
+UI. The new stage changed the architecture, so its plan (Gated ring stage, Window budget) was read
+by one fresh reviewer before it was built. That reviewer's findings (S1 to S12) follow the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R4-1
+     - The stage that rst resets corrected half of an edge's offset: e1 = 0.686 - 0.43 p at tt
+       (slope -0.52 at ss_cold), so an edge 0.3 UI early sampled at 0.60 to 0.63 UI, and past p of
+       0.55 nothing was corrected (this takes in R3-5, late edges). The delay cell's single RC node
+       had moved 43 to 57 % when rst rose.
+     - high
+     - A new ring stage (Gated ring stage): two tuned delay elements, an input latch, a load delay
+       of one gate behind rst with its own followers, a hold mux and an output mux. While rst is
+       high and ld is low the two muxes hold every stage output in a regenerative loop, and at ld
+       the stage whose input had changed loads it from the latch. ddist's data-path replica was
+       retuned to the new reset delay. At tt the window reaches 0.25 UI early to 0.27 UI late with
+       e1 within 0.06 UI of on time, against the target of 0.04 UI over 0.3 UI. At ss_hot it does
+       not close, because c goes on moving through the heavily loaded output mux while rst rises
+       (S2, S4). Stands in ``signoff/pending`` (review_recall_window).
+     - Stage pulse decks on the ring (scratch, schematic): e1 from 0.527 to 0.408 UI for offsets of
+       -0.245 to +0.270 UI at tt, 0.780 to 0.547 UI for -0.104 to +0.289 UI at ss_hot. The lane
+       bench at tt (band 1 code 239, boost 2): 0 errors in 176 bits, first sample 0.44 to 0.51 UI,
+       inputs can move 14.0 ps earlier and 27.5 ps later.
+   * - R4-2
+     - A pulse wider than one stage delay held the next stage until rst fell: s1 exceeded the
+       free-running delay by 0.109 UI at 1.08 to 1.10 UI of pulse, and the lane's 1.025 to 1.09 UI
+       pulses put every later sample 0.07 to 0.11 UI late.
+     - high
+     - With the new stage the next stage runs on its own delay path once rst falls, so a wide
+       pulse no longer holds it. s1 is now short by about 0.05 UI at the lane's widths, because the
+       edge that the firing stage sends out through b is steeper than a free-running edge. The lane
+       bench does not print s1 yet. Stands in ``signoff/pending`` (review_later_samples).
+     - Stage pulse decks: s1 minus the free-running delay -0.078 to +0.022 UI for pulses of 0.91 to
+       1.16 UI at tt, -0.057 to +0.103 UI at ss_cold. Lane at tt: rst pulses 0.979 to 1.040 UI.
+   * - R3-4
+     - Frequency range. 1 GHz lay outside band 0 at ss_hot (0.958 to 0.812 GHz) and ff_cold (1.459
+       to 1.183 GHz), band 1 latched the tuning pairs, and the stage's whole range (1.63:1 at tt)
+       was short of the corner spread.
+     - high
+     - Not fixed. The stage's delay capacitors went from 46 to 14 fF and ringbias gives each tuning
+       tail 1.1 ictl, so 1 GHz lies in band 0 at ss_hot and in band 1 at tt, but neither band
+       reaches 1 GHz at ff_cold, and tt, ss_cold and the 27 C crossings have 2 to 5 % to spare at
+       the slow end. A coarse band inside the stage (S7) is the next step. Stands in
+       ``signoff/pending`` (review_ring_range).
+     - Band ends at every corner and at the crossings in Gated ring stage, Frequency range (stage
+       decks, ringbias at 150 ohm). The lane's search at tt with 165 ohm: 1.4081 to 1.2048 GHz
+       (band 0), 1.3072 to 0.9790 GHz (band 1).
+   * - R4-3
+     - The clear bench's ring ran 1.8 % slower than the lane's own setup at the same ictl, because
+       its stand-in bias line sags under the stages' base current, and the code search restarted
+       the 55 ns start for every code.
+     - medium
+     - The ring bench (``benches/ring.sp``) drives the lane's own bias, dac, ringbias, ring with its
+       taps, rst_load, rxor with its replica, toggle and ddist, with the samplers' input capacitance
+       as kit capacitors, from the held operating point. It is listed in ``signoff/lane.toml`` but
+       takes about 31 CPU-minutes a corner for its 24 cases, its one-run code search steps the DAC
+       code too soon for ictl to settle, and its operating point fails at ff_cold with 50 ps steps.
+       Stands in ``signoff/pending`` (ring_bench).
+     - Hand runs of an earlier version with one operating point per code, against the lane's code
+       search on the same stage at tt, band 0: 1.4177 against 1.41653 GHz at code 0 (+0.083 %) and
+       1.23141 against 1.22946 GHz at code 255 (+0.159 %), so the 0.1 % target is not met at code
+       255.
+   * - R4-4
+     - 1,048 of the lane's 1,639 CPU-s at tt stepped a held lane at 3 ps.
+     - medium
+     - The lane bench finds the held lane's operating point by ngspice's transient op
+       (``optran 0 0 0 50p 60n 0``) with the clear held and the codes applied, then releases the
+       clear 5 ns into its transient. Bench currents into the channel's far ends give the pads the
+       idle driver's wave during the transient op (Design failures, Lane).
+     - Hand run of the lane bench at tt on the earlier stage (band 0 code 212): 0 / 176, 0 / 10,
+       366.4 mVppd, 20.97 pJ/bit, the same bits and eye as the start from 0 V, with 232 CPU-s for the
+       start against 1,659 s. The lane at tt with the new stage: 205 CPU-s for the start and 1,228 s
+       for the data on a loaded machine (``signoff sim``). The start failed at the other corners
+       (lane_start_corners in ``signoff/pending``).
+   * - R4-5
+     - ``make lane`` ended with ``Error 1`` because ``signoff sim`` exits non-zero while
+       model_agreement has no figure.
+     - low
+     - The README's Quick start says what ``make lane`` prints and why it exits non-zero until the
+       model prints eye_width_err_pct.
+     - README, Quick start.
+
+Findings on the stage with a hold loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reviewer made five scratch runs of its own (the planned output mux and hold mux with the real
+rxor and the stage's real loads at tt, ss_hot and ff_cold, and operating points at ss_cold and at
+2.625 V and 125 C). Its figures marked as estimates were not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Id
+     - Finding
+     - Severity
+     - What was done
+   * - S1
+     - The late-edge bound left out the output mux's data delay t_m. With the measured t_m the
+       held stage's c crossed 8.2, 3.8 and 0.6 ps before rst (ss_hot, tt, ff_cold) for an edge
+       0.3 UI late, and the hold loop left runts of 32, 25 and 19 % of the swing.
+     - high
+     - Agreed. The late limit was measured on the ring instead: an output that had started to move
+       is pulled back only if c had not come within about 0.1 UI of crossing, which puts the limit
+       near p = 0.9 at tt and 0.85 at ss_hot (stage pulse decks). The runt is not a bench figure.
+   * - S2
+     - With measured gate delays (t_m 0.33, t_b 0.15 UI at ss_hot) the window of the budget was
+       empty by 0.16 UI at ss_hot and 0.08 UI at tt.
+     - high
+     - Partly. The separate gate for clkbuf and tap that would have cut t_m was not added, because
+       its 1 mA a stage would have taken the energy past its row (S11). The hold mux runs at 1 mA
+       into 300 ohm to speed the loop, and e1 was moved to centre the window at tt. At tt edges
+       from 0.25 UI early to 0.27 UI late are recalled with e1 within 0.06 UI of on time; at ss_hot
+       the window does not close (Gated ring stage, Recall window).
+   * - S3
+     - e1 = 0.50 UI could not be built (at least 0.77 UI at ss_hot, 0.67 at tt, est.), so the
+       sampling phase would move with it.
+     - high
+     - e1 is what the stage gives (0.485 UI on time at tt), and ddist's data-path replica was
+       retuned to e1 + t_cb - 0.5 UI (13.30 ps against 13.25 ps at tt, ``data_path.sp``).
+   * - S4
+     - Most of e1 is untuned gate delay, so it does not track the UI over corners (0.77 to 0.63 UI,
+       est.).
+     - high
+     - Agreed, not fixed. The load delay is one untuned gate. On-time e1 is 0.485 UI at tt and about
+       0.70 UI at ss_hot, so the first sample at ss_hot lands about 0.2 UI late. No copy of the
+       hold and output muxes was put into the data-path replica. Stands in ``signoff/pending``
+       (phase rows).
+   * - S5
+     - With an early edge the stage that fired just before rst could revert and fire twice.
+     - high
+     - Checked on the ring: for p from 0.1 to 0.9 UI no phase crossed more than once in the 3 UI
+       after rst (stage pulse decks at tt and ss_hot).
+   * - S6
+     - At mid-swing the hold loop goes metastable past ld, and the next stage's latch takes the same
+       mid-swing value.
+     - medium
+     - Partly. The input latch closes on ld, not on rst, so it has one more gate delay to resolve,
+       and edges with p of 0.03 UI were still recalled at ss_cold. The metastable width was not
+       measured; it stands in ``signoff/pending``.
+   * - S7
+     - The range does not reach 1 GHz with 5 % to spare at every corner without a coarse band.
+     - high
+     - Confirmed, not fixed (R3-4).
+   * - S8
+     - The rst-driven tails and the hold mux tail sit under the 0.4 V Vce floor at ss_cold.
+     - medium
+     - Partly. The latch and hold mux selects take ld from Nx=2 followers at 0.25 mA, which sit
+       higher, and their tails stay at or above 0.40 V. The output mux and load delay tails on rst
+       dip to 0.34 and 0.30 V at ss_cold, because rst's high level is set by rxor's driver. Stands
+       in ``signoff/pending`` (review_rst_tail_vce).
+   * - S9
+     - ld had no level, and its followers were in neither e1 nor the current count.
+     - medium
+     - ld has its own followers (2 x 0.25 mA), counted in the stage current and in e1.
+   * - S10
+     - rst now carries more pairs a stage, its edges are slow (21.8 / 20.1 ps from 20 to 80 % at
+       ss_hot), and the dummy no longer matched a stage.
+     - medium
+     - ``rst_load`` now holds the load delay pair with its cascodes and loads and the output mux
+       select pair, the two rst inputs of the new stage. rxor's driver was not resized, and its b
+       capacitors were left because the replica's load outside the stage is unchanged. Stands in
+       ``signoff/pending`` (review_rst_driver).
+   * - S11
+     - The stage current rises by about 2.25 mA, which leaves no room for the fix of S2.
+     - low
+     - Measured: 5.24 mA a stage at tt with 460 uA of ictl, against 3.11 mA for the earlier stage at
+       306 uA, about 48 mW more for nine stages.
+   * - S12
+     - clr had no place, and the earlier clear saturates on the output mux.
+     - low
+     - The clear takes the output mux's 1 mA tail through 1 kohm on ckon, with a twin on ckop.
+       ``ring_clear.sp`` holds the ring with no edge and releases exactly one at all four corners.

@@ -38,6 +38,13 @@ sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is sign
 | `make test` | builds the Python environment, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
 | `make blocks` | runs the block deck benches (bias start-up, DAC settling, ring clear, data path against reset path) at every corner through `signoff sim` |
 | `make codes` | searches the ring and CTLE codes at one corner (`CORNER=tt` by default) and records them in `benches/lane_codes.txt` |
+| `make ring-sweep` | runs the ring bench's full edge sweep at every corner through signoff sim and records it in doc/ring_sweep.md |
+
+`make lane` prints the lane's figures and then stops with `Error 1`. The lane bench has no
+`eye_width_err_pct` yet, because that figure compares the lane with the model, which is not built,
+so `signoff sim` reports the model agreement row as unmeasured and exits non-zero. Every other
+figure of the run is valid. Once the model prints the comparison, `make lane` ends with 0 when the
+lane's rows at tt hold.
 
 `make channel` regenerates the channel netlist `benches/channel.sp` and `doc/channel_loss.png` from
 `model/channel.py`.
@@ -56,51 +63,62 @@ the whole lane in transistors: bench driver, channel, every block of the data an
 16 samplers with their converters, the divider and the full 1:4 chain on sampler 0 with equal loads
 on the other 15. It takes the ring's band and code and the CTLE code for its corner from
 `benches/lane_codes.txt`, which `make codes` writes: a search over short runs of the transistor
-ring, and the CTLE's ac run against the channel model's loss. It then starts the lane as the chip
-starts (see Start sequence in Block interfaces): supplies from 0 V with the ring cleared, the DAC
-code once the bias has settled, the clear released at 55 ns, then a 1010 preamble of 16 bits and
-176 bits of PRBS7. It compares the bits at every sampler and at the chain.
+ring, and the CTLE's ac run against the channel model's loss. It starts the lane held: supplies
+up, the codes applied and the ring cleared. ngspice finds that operating point by its own
+transient (`optran`), because Newton, gmin and source stepping fail on the whole lane. The
+transient that follows releases the clear at 5 ns, then sends a 1010 preamble of 16 bits and 176
+bits of PRBS7, and the bench compares the bits at every sampler and at the chain.
 
-The lane runs as one transient from 0 V with a 3 ps largest step throughout, paused at the clear
-release so that the CPU time of the start is printed apart from the data's. Steps of 5 ps and more
-let a Newton iterate drive an HBT into a region where the kit's VBIC equations give NaN (see Lane
-in Design failures).
+The transient keeps a 3 ps largest step, and pauses at the clear release so that the CPU time of
+the start is printed apart from the data's. Steps of 5 ps and more let a Newton iterate drive an
+HBT into a region where the kit's VBIC equations give NaN. The operating point by transient holds
+time at 0, so the channel's T line would start with no history and pull the pads to 1.19 V. Two
+bench currents into the line's far ends stand in for the idle driver's wave until the first time
+point (see Lane in Design failures).
 
-The lane is error-free at tt. The figures below are from the lane bench under `signoff sim
-signoff/lane.toml lane --corner tt` (schematic, band 0 code 212 from `benches/lane_codes.txt`,
+The lane is error-free at tt with the ring stage that holds its output while rst is high (Gated
+ring stage in `doc/ring_stage.md`). The figures below are from the lane bench under `signoff sim
+signoff/lane.toml lane --corner tt` (schematic, band 1 code 239 from `benches/lane_codes.txt`,
 boost 2, 192 bits sent, 176 compared at the samplers after the preamble and 10 at the chain), the
-same run that `make lane` and CI make. A run of the same bench with a 2 ps largest step gave the
-same bits, a 367.5 mVppd eye and 2,355 / 1,199 s of CPU, and a hand run at code 219 with 2 ps
-gave the same bits too. 176 bits say nothing about a low error rate.
+same bench that `make lane` and CI run. It ran on a machine loaded with other simulations, so its
+CPU times are high. 176 bits say nothing about a low error rate.
 
 | figure | value |
 |---|---|
 | sampler errors / bits compared | 0 / 176 |
 | chain errors / bits compared | 0 / 10 |
-| eye at the sampler inputs over 0.55 UI / eye width | 366.6 mVppd / 0.86 UI |
-| sampler inputs moved against their clocks with every bit still right, earlier / later | 9.5 / 29.0 ps |
-| first sample after a reset, from the rising data edge at the sampler pins | 0.47 to 0.55 UI |
-| energy, vcc / vdd / chain power | 20.96 pJ/bit, 326.8 / 8.0 / 0.05 mW |
-| rst pulses, width | 51, 1.025 to 1.090 UI (mean 1.045) |
-| least capture margin of the 16 chains | 294 ps (hold, sampler 4) |
-| least Vce of a conducting HBT while running | 0.292 V (toggle xqa3) |
-| least held share of a sampler output, converter glitches | 0.57, 0 |
-| bias lines at the clear release: vbcml / vbfe / ictl node | 0.9946 / 1.002 / 0.8476 V |
-| CPU time, start / data / whole bench | 1,659 / 924 / 2,603 s |
+| eye at the sampler inputs over 0.55 UI / eye width | 315 mVppd / 0.84 UI |
+| sampler inputs moved against their clocks with every bit still right, earlier / later | 14.0 / 27.5 ps |
+| first sample after a reset, from the rising data edge at the sampler pins | 0.44 to 0.51 UI |
+| energy, vcc / vdd / chain power | 24.25 pJ/bit, 379 / 8.0 / 0.05 mW |
+| rst pulses, width | 51, 0.979 to 1.040 UI (mean 0.997) |
+| least capture margin of the 16 chains | 257.5 ps |
+| least Vce of a conducting HBT while running | 0.287 V (toggle xqa4) |
+| least held share of a sampler output, converter glitches | 0.58, 0 |
+| bias lines at the clear release: vbcml / vbfe / ictl node | 0.9946 / 1.005 / 0.8955 V |
+| CPU time, start / data / whole bench | 205 / 1,228 / 1,581 s |
 
 ![Sampler input eye, lane at tt](doc/lane_eye_tt.png)
 
+The eye plot is from the run of the earlier ring stage (366.6 mVppd, band 0 code 212) and was not
+redrawn for this run. `make lane` redraws it.
+
 The energy meets its 25 pJ/bit row but not the 15 pJ/bit stretch row, which gates nothing and is
-therefore not in `signoff/pending` (same run).
+therefore not in `signoff/pending` (same run). The new ring stage draws 5.24 mA against 3.11 mA for
+the earlier one, which accounts for most of the rise from 20.96 pJ/bit.
 
 The input-shift figures re-decide every compared bit from the sign of its sampler's input at its
 clock edge, with the input moved in time. They read the run's own waveforms and include no
-sampler aperture or offset. The window is lopsided because every sample after the first in a run
-lands about 0.1 UI later than a 1 UI spacing from the first (review_phase_spacing in
-`signoff/pending`). The phase of the first sample comes from the data-path replica in ddist
-(R3-9 in the design review). The least Vce is under the 0.4 V floor of the HBT model range. The
-search's four ring points at tt were 1.1815, 1.1072, 1.0331 and 0.9659 GHz at codes 0, 85, 170 and
-255 (band 0, `make codes`), and the CTLE code was 2 (3.96 dB of ripple from 1 to 8 GHz).
+sampler aperture or offset. The phase of the first sample comes from the data-path replica in ddist
+(R3-9 in the design review), retuned to the new stage's reset delay. The least Vce is under the
+0.4 V floor of the HBT model range. The search's eight ring points at tt were 1.4081, 1.3420,
+1.2728 and 1.2048 GHz at codes 0, 85, 170 and 255 of band 0 and 1.3072, 1.2044, 1.0925 and
+0.9790 GHz in band 1 (`make codes`), so 1 GHz lies in band 1 with 2.1 % to spare at its slow end,
+and the CTLE code was 2 (3.96 dB of ripple from 1 to 8 GHz).
+
+The same bench on the earlier stage (band 0 code 212), started from the held operating point in a
+hand run, gave 0 / 176 and 0 / 10, a 366.4 mVppd eye and 20.97 pJ/bit, the same bits and eye as its
+start from 0 V, with 232 CPU-s for the start against 1,659 s.
 
 ### Blocks
 
@@ -112,8 +130,11 @@ search's four ring points at tt were 1.1815, 1.1072, 1.0331 and 0.9659 GHz at co
 | limiting amplifier gain, bandwidth, limited swing | 27.4 dB, 22.6 GHz, 664 mVppd | tt | `benches/frontend.py --part la` |
 | eye at the sampler inputs over 0.55 UI, PRBS7 (127 bits) through the channel | 493 mVppd (491 at ss_cold) | tt | `benches/frontend.py --part eye` |
 | sampler clock-to-q, aperture, sensitivity | 11 ps, 1.6 ps, 7 mV | tt | `benches/sampler.py` |
-| ring frequency over ictl 50 to 430 uA | 1.286 to 0.788 GHz | tt | `benches/ring_char.py` |
-| rst width, data edge to rst (t_rg), latch-and-mux path (t_lp) | 1.04 to 1.06 UI, 0.39 UI, 0.47 to 0.52 UI | tt | `benches/ring_char.py` |
+| ring frequency over ictl 50 to 430 uA, earlier ring stage | 1.286 to 0.788 GHz | tt | `benches/ring_char.py` |
+| rst width, data edge to rst (t_rg), latch-and-mux path (t_lp), earlier ring stage | 1.04 to 1.06 UI, 0.39 UI, 0.47 to 0.52 UI | tt | `benches/ring_char.py` |
+| ring stage: reset delay e1 of an on-time edge, edges recalled, e1 over that range | 0.485 UI, 0.25 UI early to 0.27 UI late, 0.408 to 0.527 UI (tt); about 0.70 UI, window not closed (ss_hot) | tt, ss_hot | stage pulse decks, Gated ring stage in `doc/ring_stage.md` |
+| ring stage: next spacing s1 minus the free-running delay, pulses 0.91 to 1.16 UI | -0.078 to +0.022 UI (tt), -0.057 to +0.103 UI (ss_cold) | tt, ss_cold | stage pulse decks, `doc/ring_stage.md` |
+| ring stage current | 5.24 mA with 460 uA of ictl | tt | single-stage current deck, `doc/ring_stage.md` |
 | cml2cmos delay, duty cycle | 163 ps, 50.9 % | tt | `benches/capture.py` |
 | div4 delay from tap to c500 | 347 ps | tt | `benches/capture.py` |
 | tail bias line, unit tail current | 0.996 V, 0.50 mA | tt | `benches/biasdac.py` |
@@ -125,18 +146,21 @@ search's four ring points at tt were 1.1815, 1.1072, 1.0331 and 0.9659 GHz at co
 | bias start, 1 ns supply ramp: vbcml within 1 % / overshoot | 10.05 ns / 0.40 % (tt), 19.55 ns / 0.00 % (ss_hot), 19.55 ns / 0.05 % (ss_cold), 12.65 ns / 1.14 % (ff_cold) | all four | `benches/bias.sp` (signoff deck bench) |
 | bias start, 1 us supply ramp: overshoot | 0.11 to 0.22 %, within 1 % at the end of the ramp | all four | `benches/bias.sp` |
 | bias wake: vbfe within 1 % / vbcml moved | 4.4 to 17.0 ns / 0.36 to 0.43 % | all four | `benches/bias.sp` |
-| ring clear from three edges and latched tuning pairs: edges while held, edges after release | 0 held, one edge running (0.989, 0.785, 0.867, 1.218 GHz at 300 uA of ictl) | tt, ss_hot, ss_cold, ff_cold | `benches/ring_clear.sp` (signoff deck bench) |
-| ring clear: phases 0 and 8 of the cleared stage against the others' mean spacing | within 0.6 ps | all four | `benches/ring_clear.sp` |
-| data path against reset path from the ddist input: t_rg / t_dd (rising) / t_dd - t_rg | 28.89 / 41.35 / 12.45 ps (tt), 38.06 / 52.14 / 14.08 ps (ss_hot), 31.73 / 45.70 / 13.97 ps (ss_cold), 22.87 / 33.38 / 10.51 ps (ff_cold) | all four | `benches/data_path.sp` (deck bench, hand runs) |
-| data path, falling against rising delay | 2.1 to 2.4 ps shorter | all four | `benches/data_path.sp` |
+| ring clear from three edges and latched tuning pairs: edges while held, edges after release | 0 held, one edge running (1.2354, 0.936, 1.114, 1.561 GHz), ringbias at its earlier 150 ohm | tt, ss_hot, ss_cold, ff_cold | `benches/ring_clear.sp` (signoff deck bench) |
+| ring clear: phases 0 and 8 of the cleared stage against the others' mean spacing | within 0.37 ps | all four | `benches/ring_clear.sp` |
+| data path against reset path from the ddist input: t_dd - t_rg | 13.30 ps (tt), 14.62 ps (ss_cold); at ss_hot and ff_cold the deck counts two start-up rst pulses and prints no valid figure | tt, ss_cold | `benches/data_path.sp` (deck bench, hand runs) |
+| data path, falling against rising delay, before the replica was retuned | 2.1 to 2.4 ps shorter | all four | `benches/data_path.sp` |
 
 The Python block benches (`frontend.py`, `sampler.py`, `ring_char.py`, `capture.py`,
 `biasdac.py`) were run once each while the blocks were designed and are not part of CI. The deck
 benches `bias.sp`, `dac.sp`, `ring_clear.sp` and `data_path.sp` are listed in `signoff/lane.toml`,
 and `make blocks` runs them at every corner. The DAC and data path figures above come from hand
 runs of `dac.sp` and `data_path.sp` (`signoff sim`) with the same cells. `data_path.sp` must show
-t_dd - t_rg equal to t_lp + t_cb - 0.5 UI, which is 12.5 ps at tt in the lane run. `signoff run` leaves them out, because no row of the specification uses their
-figures, so they are not part of CI either.
+t_dd - t_rg equal to e1 + t_cb - 0.5 UI, which is 13.25 ps at tt (30.3 ps of e1 and 14.2 ps of
+clkbuf delay, stage pulse decks). `signoff run` leaves them out, because no row of the
+specification uses their figures, so they are not part of CI either. The ring bench
+(`benches/ring.sp`) is listed too and runs in CI, but it does not finish within its limit yet
+(`signoff/pending`).
 
 
 ## Layout of the repository
