@@ -26,7 +26,8 @@ First review
      - The replica stage's rst pins are tied to the delay-path level inside ``rxor``'s path, and a
        dummy stage-input load on the rst net keeps the eight ring stages matched.
      - The lane bench prints every rst width (``rst_width_min_ui``, ``rst_width_max_ui``). The ring
-       bench's sweep of the edge over +-0.5 UI is not built yet.
+       bench (``benches/ring.sp``) is built but does not finish within its limit yet, and its sweep
+       covers +-0.3 UI, not +-0.5 UI (``signoff/pending``, ring_bench).
    * - DR2
      - Sampler data through emitter followers left the clock pair of the sampler no Vce at
        vcc = 2.375 V and -40 C.
@@ -70,7 +71,8 @@ First review
      - A divider input on one ring stage alone added about 0.034 UI to that stage.
      - medium
      - Every ring stage carries one ``cml2cmos`` input. Two feed ``div4`` and six are equal loads.
-     - The ring bench's phase-spacing figure (pending).
+     - The ring bench's phase-spacing figure (``phase_spacing_dev_ui``). The bench does not finish
+       within its limit yet (``signoff/pending``, ring_bench).
    * - DR8
      - The rst net (about 300 fF a side) driven from 4 mA settled in 30 to 46 ps and never settled
        in the 1010 preamble.

@@ -96,7 +96,7 @@ CPU times are high. 176 bits say nothing about a low error rate.
 | least Vce of a conducting HBT while running | 0.287 V (toggle xqa4) |
 | least held share of a sampler output, converter glitches | 0.58, 0 |
 | bias lines at the clear release: vbcml / vbfe / ictl node | 0.9946 / 1.005 / 0.8955 V |
-| CPU time, start / data / whole bench | 205 / 1,228 / 1,581 s |
+| CPU time, start / data / whole bench | 205 / 1,228 / 1,581 s (204 / 1,185 / 1,564.5 s in a clean-clone CI run) |
 
 ![Sampler input eye, lane at tt](doc/lane_eye_tt.png)
 
