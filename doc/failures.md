@@ -346,3 +346,24 @@ six other simulations, so their CPU times are high.
   (ss_hot, ss_cold) and at stage 0's tuning tail (ff_cold). Only tt has been run from the held
   operating point. The ring bench, with kit capacitors in place of the samplers, started at tt,
   ss_hot and ss_cold and needed 10 ps steps at ff_cold. This is open (lane_start_corners).
+
+## Ring bench (`benches/ring.sp`)
+Hand runs and `signoff sim` runs of the deck at the corners named, schematic.
+- The operating point with the ring cleared did not converge at any corner by Newton, gmin or
+  source stepping, with KLU or Sparse, nodesets or rshunt; the first Newton iterate gave "The
+  temperature limiting function received NaN". Bias, dac and ringbias converge alone, and so do
+  ddist, toggle and rxor, but not together. The deck now starts from the transient op as the lane
+  bench does. That start fails at ff_cold with 50 ps steps (a time step too small in ddist's
+  replica) and passed there with 10 ps steps in a hand run, at about 390 CPU-s. This is open.
+- With 16 real samplers the ring ran at about 28 CPU-s a ns, so the 56 cases took about 65
+  CPU-minutes a corner. Kit capacitors of the samplers' measured input charge (50 fF on each clock
+  pin, 2.9 fF on each data pin) and four resets a case in place of eight bring the 24 cases to about
+  31 CPU-minutes at tt, still twice the bench's limit. This is open.
+- The search measured both ends of a band in one run, stepping the DAC code 2 ns before the second
+  measurement. ictl needs 20 to 26 ns to settle after a full-scale step, so code 255 read
+  1.1725 GHz at tt where a run from its own operating point read 1.0234 GHz. One operating point a
+  code is the fix, at about 100 CPU-s more a code. This is open.
+- In ngspice's control language `>` in a `let` is taken as an output redirect, so a comparison wrote
+  a file and gave no value; the deck uses `gt` and `lt`. `alter @vcd$bit[pwl]` failed silently,
+  because `$bit[pwl]` is read as an index, so the deck names each source in full. Environment
+  variables could not be read from the deck, so the case set is a deck parameter.
