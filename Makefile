@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 export TMPDIR ?= /tmp
 
-.PHONY: setup lane codes blocks ring-sweep unit signoff test pending channel clean
+.PHONY: setup lane codes blocks ring-sweep ring-bands unit signoff test pending channel clean
 
 # Build the Python environment
 setup: $(VENV)/.done
@@ -34,18 +34,28 @@ blocks: setup
 	  done; \
 	done
 
-# Run the ring bench's full edge sweep at every corner and record it in doc/ring_sweep.md
-# A corner that fails is recorded as it failed, so the loop goes on past it.
+# Run the ring bench at every corner, the corners side by side, and record it in doc/ring_sweep.md
+# Each word of $(2) is one run's --at setting. A run that fails is recorded as it failed.
+define ring_runs
+	@mkdir -p build/ring_$(1); for corner in tt ss_hot ss_cold ff_cold; do \
+	  ( for at in $(2); do \
+	      run=build/ring_$(1)/$$corner-$$(echo $$at | tr '=' '_'); \
+	      echo "signoff sim ring at $$corner with $$at"; \
+	      md5sum circuits/ring_stage.sp > $$run.log; \
+	      signoff sim signoff/lane.toml ring --corner $$corner --samples 0 --at $$at --out $$run >> $$run.log 2>&1; \
+	      echo "signoff sim ring at $$corner with $$at exited with $$?" >> $$run.log; \
+	    done ) & \
+	done; wait
+	$(PY) benches/ring_post.py --record doc/ring_sweep.md build/ring_$(1) $(1)
+endef
+
+# Run every edge offset at every ring position, one offset a run
 ring-sweep: setup
-	@mkdir -p build/ring_sweep; for corner in tt ss_hot ss_cold ff_cold; do \
-	  echo "signoff sim ring, 56 cases, at $$corner"; \
-	  md5sum circuits/ring_stage.sp > build/ring_sweep/$$corner.log; \
-	  signoff sim signoff/lane.toml ring --corner $$corner --samples 0 --at cases=56 \
-	    --out build/ring_sweep/$$corner >> build/ring_sweep/$$corner.log 2>&1; \
-	  echo "signoff sim ring at $$corner exited with $$?" >> build/ring_sweep/$$corner.log; \
-	  tail -n 3 build/ring_sweep/$$corner.log; \
-	done
-	$(PY) benches/ring_post.py --record doc/ring_sweep.md build/ring_sweep
+	$(call ring_runs,sweep,sweep=1 sweep=2 sweep=3 sweep=4 sweep=5 sweep=6 sweep=7)
+
+# Measure both ends of both bands
+ring-bands: setup
+	$(call ring_runs,bands,cases=0)
 
 # Regenerate the channel netlist and its plot
 channel: setup

@@ -447,6 +447,13 @@ def sampling_window(t, vectors, bits, merged, edges, offset, step=0.5e-12):
     return reach[0], reach[1]
 
 
+def data_resets(t, vectors):
+    """Rising rst crossings once the data has reached the pads."""
+    rst = vectors["xlane.rstp"] - vectors["xlane.rstn"]
+    resets = measure.crossings(t, rst, 0.0, "rise")
+    return resets[resets > DATA_START + LINE_DELAY]
+
+
 def first_sample_phase(t, vectors, edges):
     """Phase in UI of the first sample after each reset, from the rising data edge at its pins.
 
@@ -454,9 +461,7 @@ def first_sample_phase(t, vectors, edges):
     edge a quarter UI or more after rst rises, because the stage that holds the edge fires about
     half a UI after rst. A free-running edge that happens to fall just after rst is passed over.
     """
-    rst = vectors["xlane.rstp"] - vectors["xlane.rstn"]
-    resets = measure.crossings(t, rst, 0.0, "rise")
-    resets = resets[resets > DATA_START + LINE_DELAY]
+    resets = data_resets(t, vectors)
     rising = [measure.crossings(t, signal, 0.0, "rise") for signal in sampler_inputs(vectors)]
     clocks = sorted((edge, k) for k in range(16) for edge in edges[k])
     times = np.array([edge for edge, _ in clocks])
@@ -475,6 +480,74 @@ def first_sample_phase(t, vectors, edges):
     if not phases:
         raise RuntimeError("no reset is followed by a sampler clock edge")
     return min(phases), max(phases)
+
+
+def merged_clocks(edges):
+    """Every sampler clock edge in time order, with its phase."""
+    if len(edges) != 16:
+        raise ValueError(f"{len(edges)} sampler clocks, not 16")
+    clocks = [np.asarray(edge, dtype=float) for edge in edges]
+    if any(clock.ndim != 1 or not np.isfinite(clock).all() or (np.diff(clock) <= 0).any() for clock in clocks):
+        raise ValueError("sampler clock edges must be finite times in increasing order")
+    times = np.concatenate(clocks)
+    phases = np.concatenate([np.full(len(clock), k) for k, clock in enumerate(clocks)])
+    order = np.argsort(times, kind="stable")
+    return times[order], phases[order], clocks
+
+
+def checked_resets(resets):
+    resets = np.asarray(resets, dtype=float)
+    if resets.ndim != 1 or not len(resets):
+        raise ValueError("no reset to measure from")
+    if not np.isfinite(resets).all() or (np.diff(resets) <= 0).any():
+        raise ValueError("reset times must be finite and increasing")
+    return resets
+
+
+def later_sample_spacing(edges, resets):
+    """Spacing s1 in UI from the first sample after each reset to the next phase's edge.
+
+    The first sample is found as in first_sample_phase. A reset whose next phase has no edge before
+    the following reset is passed over, and the count of those is returned with the spacings.
+    """
+    times, phases, clocks = merged_clocks(edges)
+    resets = checked_resets(resets)
+    ends = np.append(resets[1:], np.inf)
+    spacings, passed = [], 0
+    for reset, end in zip(resets, ends):
+        first = np.flatnonzero(times >= reset + 0.25 * UI)
+        if not len(first):
+            passed += 1
+            continue
+        start, k = times[first[0]], phases[first[0]]
+        following = clocks[(k + 1) % 16]
+        following = following[following > start]
+        if not len(following) or following[0] >= end:
+            passed += 1
+            continue
+        spacings.append((following[0] - start) / UI)
+    if not spacings:
+        raise RuntimeError(f"none of {len(resets)} resets is followed by two sampler phases before the next")
+    return np.array(spacings), passed
+
+
+def free_stage_delay(edges, resets, settle_ui=3.0, least=20):
+    """Median spacing in UI of consecutive phases that run free between two resets.
+
+    Both edges of a pair must lie settle_ui or more after the latest reset and before the next one.
+    The stretch after the last reset is left out, because the data has ended there.
+    """
+    times, phases, _ = merged_clocks(edges)
+    resets = checked_resets(resets)
+    latest = np.searchsorted(resets, times, side="right") - 1
+    settled = times >= resets[np.maximum(latest, 0)] + settle_ui * UI
+    between = (latest >= 0) & (latest < len(resets) - 1) & settled
+    pairs = (between[:-1] & between[1:] & (latest[:-1] == latest[1:])
+             & (phases[1:] == (phases[:-1] + 1) % 16))
+    spacings = (times[1:] - times[:-1])[pairs] / UI
+    if len(spacings) < least:
+        raise RuntimeError(f"{len(spacings)} free-running phase spacings between resets, fewer than {least}")
+    return float(np.median(spacings)), len(spacings)
 
 
 def eye_plot(t, signal, start, centre, height, path, corner):
@@ -528,6 +601,16 @@ def report(setup, raw, hbts, bits, stop):
     earliest, latest = first_sample_phase(t, vectors, edges)
     figure("first_sample_phase_min_ui", earliest)
     figure("first_sample_phase_max_ui", latest)
+
+    # Later samples against the free-running stage delay
+    resets = data_resets(t, vectors)
+    spacings, passed = later_sample_spacing(edges, resets)
+    free, free_count = free_stage_delay(edges, resets)
+    say(f"later samples: {len(spacings)} of {len(resets)} resets measured, {passed} passed over, "
+        f"free-running delay from {free_count} spacings")
+    figure("later_sample_offset_min_ui", float(np.min(spacings) - free))
+    figure("later_sample_offset_max_ui", float(np.max(spacings) - free))
+    figure("free_stage_delay_ui", free)
 
     # Timing margin of the sampler inputs against their clocks
     early, late = sampling_window(t, vectors, bits, merged, edges, offset)

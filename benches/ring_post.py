@@ -15,14 +15,14 @@ from benchlib import measure, rawfile, ringphase  # noqa: E402
 
 # Schedule of benches/ring.sp, which must match its control section
 UI = 62.5e-12
-FREE_START = 2.2e-9
-FREE_STOP = 4.8e-9
-ENABLE = 4.9e-9
-FIRST_CASE = 5.2e-9
-GAPS = (2, 3, 4, 5, 6, 7, 8, 9)
+FREE_START = 0.8e-9
+FREE_STOP = 2.8e-9
+ENABLE = 2.9e-9
+FIRST_CASE = 3.2e-9
 RUN = 13
 TARGET = 1e9
-OFFSET_SETS = {8: (0.0,), 24: (-0.3, 0.0, 0.3), 56: (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)}
+SWEEP_OFFSETS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
+SIGN_OFF_OFFSETS = (0.3, -0.3, 0.2, -0.2, 0.1, -0.1, 0.0, -0.3)
 
 
 def deck_parameter(name, default):
@@ -34,11 +34,17 @@ def deck_parameter(name, default):
     return int(value)
 
 
-CASES = deck_parameter("cases", 24)
-TRAIN = deck_parameter("train", 4)
-if CASES not in OFFSET_SETS:
-    raise SystemExit(f"[ring] failed: cases must be one of {sorted(OFFSET_SETS)}, not {CASES}")
-OFFSETS = OFFSET_SETS[CASES]
+CASES = deck_parameter("cases", 8)
+SWEEP = deck_parameter("sweep", 0)
+TRAIN = deck_parameter("train", 3)
+if CASES not in (0, 8) or not 0 <= SWEEP <= len(SWEEP_OFFSETS):
+    raise SystemExit(f"[ring] failed: cases must be 0 or 8 and sweep 0 to 7, not {CASES} and {SWEEP}")
+if CASES == 0:
+    OFFSETS = ()
+elif SWEEP == 0:
+    OFFSETS = SIGN_OFF_OFFSETS
+else:
+    OFFSETS = (SWEEP_OFFSETS[SWEEP - 1],) * 8
 
 
 def say(text):
@@ -57,18 +63,21 @@ def offset_name(offset):
 def cases():
     """Source time of each moved data edge, with its offset and gap."""
     start = FIRST_CASE
-    for offset in OFFSETS:
-        for gap in GAPS:
-            yield start + (2 * (TRAIN - 1) + gap + offset) * UI, offset, gap
-            start += (2 * TRAIN + gap + RUN - 1) * UI
+    for number, offset in enumerate(OFFSETS):
+        gap = 2 + number % 8
+        yield start + (2 * (TRAIN - 1) + gap + offset) * UI, offset, gap
+        start += (2 * TRAIN + gap + RUN - 1) * UI
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if not OFFSETS:
+        say("band ends only, no cases")
+        return
     names = ([f"ph{k}{s}" for k in range(8) for s in "pn"] + [f"ck{k}{s}" for k in range(16) for s in "pn"]
              + [f"d{g}{s}" for g in range(4) for s in "pn"] + ["rstp", "rstn"])
     t, vectors = rawfile.read(folder / "cases.raw", names)
-    say(f"read {len(t)} time points to {t[-1] * 1e9:.2f} ns, {CASES} cases of {TRAIN} resets")
+    say(f"read {len(t)} time points to {t[-1] * 1e9:.2f} ns, {CASES} cases of {TRAIN} resets, sweep {SWEEP}")
 
     # Crossings at the stage outputs, clock pins, data pins and rst net
     def diff(name):
@@ -85,8 +94,7 @@ def main():
 
     # Free run before rst_en rises
     figures = []
-    frequency = ringphase.free_running_frequency(np.sort(np.concatenate([stage_rises[0], stage_falls[0]])),
-                                                 FREE_START, FREE_STOP)
+    frequency = ringphase.ring_frequency(stage_rises, stage_falls, FREE_START, FREE_STOP)
     stage_delay = 1.0 / (16.0 * frequency)
     say(f"free run {frequency / 1e9:.4f} GHz, stage delay {stage_delay / UI:.4f} UI")
     figures.append(("ring_ghz", frequency / 1e9))
@@ -98,7 +106,7 @@ def main():
     # rst pulses
     enabled = t > ENABLE + 0.1e-9
     widths = measure.pulse_widths_ui(t[enabled], rst[enabled], UI)
-    expected = len(OFFSETS) * len(GAPS) * (TRAIN + 1)
+    expected = len(OFFSETS) * (TRAIN + 1)
     if len(widths) != expected:
         raise RuntimeError(f"{len(widths)} rst pulses, {expected} expected")
     figures.append(("rst_pulses", len(widths)))
@@ -107,7 +115,7 @@ def main():
 
     # Each case from its moved edge
     phases, phase_labels, excess = [], [], []
-    first = {offset: [] for offset in OFFSETS}
+    first = {offset: [] for offset in sorted(set(OFFSETS))}
     for source_time, offset, gap in cases():
         pins = [ringphase.first_after(rises, source_time, source_time + 1.5 * UI, "data edge at the sampler pins")
                 for rises in data_rises]
@@ -135,7 +143,7 @@ def main():
     figures.append(("phase_min_stage", low_stage))
     figures.append(("phase_max_offset_ui", high_offset))
     figures.append(("phase_max_stage", high_stage))
-    for offset in OFFSETS:
+    for offset in first:
         figures.append((f"e1_{offset_name(offset)}_min_ui", min(first[offset])))
         figures.append((f"e1_{offset_name(offset)}_max_ui", max(first[offset])))
     figures.append(("s1_excess_min_ui", min(excess)))
@@ -146,51 +154,92 @@ def main():
 
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-RESULTS_START = "<!-- sweep results -->"
-RESULTS_END = "<!-- end of sweep results -->"
+RECORDS = {"sweep": "Bench ring, every offset at every position (sweep=1 to 7)",
+           "bands": "Bench ring, band ends only (cases=0)"}
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
-def record(document, folder):
-    """Put the figures of each corner's sweep, read from its run logs, into the results table of document."""
-    runs, values, names = [], {}, []
+def read_run(summary):
+    """Figures, status, CPU seconds and stage digest of one run, from its summary log and ngspice log."""
+    logs = sorted(summary.with_suffix("").glob("spec/ring/*/*.log"))
+    text = "\n".join(log.read_text(errors="replace") for log in [summary] + logs)
+    printed = {}
+    for name, value in FIGURE.findall(text):
+        printed.setdefault(name, float(value))
+    cpu = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", text, re.MULTILINE)
+    # Rows that a case set does not measure are reported as missing, so a failure is looked for in
+    # the run's own lines and not in the row verdicts.
+    failure = re.search(r"^(?!row ).*(error|failed|not finished|timed out|no value).*$", text,
+                        re.MULTILINE | re.IGNORECASE)
+    digest = re.search(r"^([0-9a-f]{32})\s+circuits/ring_stage.sp", text, re.MULTILINE)
+    return (printed, failure.group(0).split("; see")[0].strip() if failure else None,
+            max(float(x) for x in cpu) if cpu else None, digest.group(1) if digest else "not logged")
+
+
+def merge(runs):
+    """One corner's figures over its runs: least of each min, largest of each max, with their labels."""
+    merged = {}
+    for printed in runs:
+        for name, value in printed.items():
+            if name not in merged:
+                merged[name] = value
+            elif "min" in name and not name.startswith("phase_min_") or name == "phase_min_ui":
+                merged[name] = min(merged[name], value)
+            elif "max" in name and not name.startswith("phase_max_") or name == "phase_max_ui":
+                merged[name] = max(merged[name], value)
+    for extreme, pick in (("phase_min", min), ("phase_max", max)):
+        having = [printed for printed in runs if f"{extreme}_ui" in printed]
+        if having:
+            best = pick(having, key=lambda printed: printed[f"{extreme}_ui"])
+            for label in ("offset_ui", "stage"):
+                if f"{extreme}_{label}" in best:
+                    merged[f"{extreme}_{label}"] = best[f"{extreme}_{label}"]
+    return merged
+
+
+def record(document, folder, kind):
+    """Put the figures of each corner's runs, read from their logs, into the results table of kind in document."""
+    if kind not in RECORDS:
+        raise ValueError(f"record kind must be one of {sorted(RECORDS)}, not {kind}")
+    start_marker, end_marker = f"<!-- {kind} results -->", f"<!-- end of {kind} results -->"
+    rows, values, names = [], {}, []
     for corner in CORNERS:
-        summary = Path(folder) / f"{corner}.log"
-        if not summary.exists():
+        summaries = sorted(Path(folder).glob(f"{corner}-*.log"))
+        if not summaries:
             continue
-        logs = sorted((Path(folder) / corner).glob("spec/ring/*/*.log"))
-        text = "\n".join(log.read_text(errors="replace") for log in [summary] + logs)
-        printed = {}
-        for name, value in re.findall(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$", text, re.MULTILINE):
-            printed.setdefault(name, value)
+        runs = [read_run(summary) for summary in summaries]
+        failures = [f"{summary.stem}: {failure}" for summary, (_, failure, _, _) in zip(summaries, runs) if failure]
+        cpu = [seconds for _, _, seconds, _ in runs]
+        status = "failed: " + "; ".join(failures) if failures else f"ran, {len(runs)} run(s)"
+        cpu_text = f"{sum(cpu):.0f} s" if all(seconds is not None for seconds in cpu) else "not given for every run"
+        digests = sorted({digest for _, _, _, digest in runs})
+        merged = merge([printed for printed, _, _, _ in runs])
+        for name in merged:
             if name not in names:
                 names.append(name)
-        values[corner] = printed
-        cpu = re.findall(r"^Transient analysis time = ([0-9.eE+-]+)", text, re.MULTILINE)
-        cpu_text = " + ".join(f"{float(x):.0f}" for x in cpu) + " s" if cpu else "not given"
-        failure = re.search(r"^.*(error|failed|not finished|timed out|no value).*$", text, re.MULTILINE | re.IGNORECASE)
-        status = f"failed: {failure.group(0).split('; see')[0].strip()}" if failure else "ran"
-        digest = re.search(r"^([0-9a-f]{32})\s+circuits/ring_stage.sp", text, re.MULTILINE)
-        runs.append((corner, status, cpu_text, digest.group(1) if digest else "not logged"))
-        say(f"recorded {len(printed)} figures at {corner}: {status}")
-    if not runs:
-        raise RuntimeError(f"no sweep log in {folder}")
+        values[corner] = merged
+        rows.append((corner, ", ".join(digests), status, cpu_text))
+        say(f"recorded {len(merged)} figures at {corner} from {len(runs)} run(s): {status}")
+    if not rows:
+        raise RuntimeError(f"no run log in {folder}")
 
-    corners = [corner for corner, _, _, _ in runs]
-    lines = [RESULTS_START, "", "Bench ring, 56 cases, schematic.", "",
-             "| corner | ring_stage netlist md5 at the start | result | CPU time, search + cases |",
+    corners = [corner for corner, _, _, _ in rows]
+    lines = [start_marker, "", f"{RECORDS[kind]}, schematic.", "",
+             "| corner | ring_stage netlist md5 at the start | result | ngspice analysis time |",
              "|---|---|---|---|"]
-    lines += [f"| {corner} | {digest} | {status} | {cpu} |" for corner, status, cpu, digest in runs]
+    lines += [f"| {corner} | {digest} | {status} | {cpu} |" for corner, digest, status, cpu in rows]
     lines += ["", "| figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
     for name in names:
-        lines.append(f"| {name} | " + " | ".join(values[c].get(name, "none") for c in corners) + " |")
-    lines += ["", RESULTS_END]
+        lines.append(f"| {name} | " + " | ".join(f"{values[c][name]:.5g}" if name in values[c] else "none"
+                                                for c in corners) + " |")
+    lines += ["", end_marker]
 
     document = Path(document)
     text = document.read_text()
-    if RESULTS_START not in text or RESULTS_END not in text:
-        raise RuntimeError(f"{document} has no results markers")
-    head, rest = text.split(RESULTS_START, 1)
-    tail = rest.split(RESULTS_END, 1)[1]
+    if start_marker not in text or end_marker not in text:
+        raise RuntimeError(f"{document} has no {kind} results markers")
+    head, rest = text.split(start_marker, 1)
+    tail = rest.split(end_marker, 1)[1]
     document.write_text(head + "\n".join(lines) + tail)
     say(f"wrote {document}")
 
@@ -198,7 +247,7 @@ def record(document, folder):
 if __name__ == "__main__":
     try:
         if sys.argv[1:2] == ["--record"]:
-            record(*sys.argv[2:4])
+            record(*sys.argv[2:5])
         else:
             main()
     except (ValueError, RuntimeError, rawfile.RawFileError, OSError) as error:

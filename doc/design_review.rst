@@ -442,7 +442,10 @@ by one fresh reviewer before it was built. That reviewer's findings (S1 to S12) 
      - Stage pulse decks on the ring (scratch, schematic): e1 from 0.527 to 0.408 UI for offsets of
        -0.245 to +0.270 UI at tt, 0.780 to 0.547 UI for -0.104 to +0.289 UI at ss_hot. The lane
        bench at tt (band 1 code 239, boost 2): 0 errors in 176 bits, first sample 0.44 to 0.51 UI,
-       inputs can move 14.0 ps earlier and 27.5 ps later.
+       inputs can move 14.0 ps earlier and 27.5 ps later. Ring bench (``signoff sim``, sign-off
+       set): e1 0.503 to 0.366 UI for offsets of -0.3 to +0.3 UI at tt (0.450 on time), 0.712 to
+       0.538 UI at ss_hot (0.614 on time); phase 0.311 to 0.571 UI at tt and 0.614 to 0.850 UI at
+       ss_hot.
    * - R4-2
      - A pulse wider than one stage delay held the next stage until rst fell: s1 exceeded the
        free-running delay by 0.109 UI at 1.08 to 1.10 UI of pulse, and the lane's 1.025 to 1.09 UI
@@ -451,9 +454,14 @@ by one fresh reviewer before it was built. That reviewer's findings (S1 to S12) 
      - With the new stage the next stage runs on its own delay path once rst falls, so a wide
        pulse no longer holds it. s1 is now short by about 0.05 UI at the lane's widths, because the
        edge that the firing stage sends out through b is steeper than a free-running edge. The lane
-       bench does not print s1 yet. Stands in ``signoff/pending`` (review_later_samples).
+       bench prints it as later_sample_offset_min_ui and later_sample_offset_max_ui. Stands in
+       ``signoff/pending`` (review_later_samples).
      - Stage pulse decks: s1 minus the free-running delay -0.078 to +0.022 UI for pulses of 0.91 to
        1.16 UI at tt, -0.057 to +0.103 UI at ss_cold. Lane at tt: rst pulses 0.979 to 1.040 UI.
+       Ring bench (sign-off set): s1 minus the free-running delay -0.082 to -0.043 UI at tt,
+       -0.071 to -0.036 UI at ss_hot and -0.078 to -0.046 UI at ss_cold, with pulses of 0.979 to
+       1.030, 0.997 to 1.061 and 0.990 to 1.046 UI. The lane bench's spacing measure on the raw
+       file of a clean-clone CI run at tt (band 1 code 239): -0.100 to -0.058 UI over 50 resets.
    * - R3-4
      - Frequency range. 1 GHz lay outside band 0 at ss_hot (0.958 to 0.812 GHz) and ff_cold (1.459
        to 1.183 GHz), band 1 latched the tuning pairs, and the stage's whole range (1.63:1 at tt)
@@ -466,22 +474,27 @@ by one fresh reviewer before it was built. That reviewer's findings (S1 to S12) 
        ``signoff/pending`` (review_ring_range).
      - Band ends at every corner and at the crossings in Gated ring stage, Frequency range (stage
        decks, ringbias at 150 ohm). The lane's search at tt with 165 ohm: 1.4081 to 1.2048 GHz
-       (band 0), 1.3072 to 0.9790 GHz (band 1).
+       (band 0), 1.3072 to 0.9790 GHz (band 1). The ring bench at every corner (``make
+       ring-bands``): 1 GHz lies in band 1 with 2.0 and 3.6 % to spare at the slow end at tt and
+       ss_cold, in band 0 with 2.1 % at ss_hot, and in neither band at ff_cold (1.5812 to
+       1.0887 GHz for band 1).
    * - R4-3
      - The clear bench's ring ran 1.8 % slower than the lane's own setup at the same ictl, because
        its stand-in bias line sags under the stages' base current, and the code search restarted
        the 55 ns start for every code.
      - medium
      - The ring bench (``benches/ring.sp``) drives the lane's own bias, dac, ringbias, ring with its
-       taps, rst_load, rxor with its replica, toggle and ddist, with the samplers' input capacitance
-       as kit capacitors, from the held operating point. It is listed in ``signoff/lane.toml`` but
-       takes about 31 CPU-minutes a corner for its 24 cases, its one-run code search steps the DAC
-       code too soon for ictl to settle, and its operating point fails at ff_cold with 50 ps steps.
-       Stands in ``signoff/pending`` (ring_bench).
-     - Hand runs of an earlier version with one operating point per code, against the lane's code
-       search on the same stage at tt, band 0: 1.4177 against 1.41653 GHz at code 0 (+0.083 %) and
-       1.23141 against 1.22946 GHz at code 255 (+0.159 %), so the 0.1 % target is not met at code
-       255.
+       taps, rst_load, rxor with its replica, toggle and ddist, with the samplers' and the divider's
+       input capacitance as kit capacitors, from the held operating point. It measures band 1 at
+       codes 0 and 255, each from its own operating point, takes the code on the line through them,
+       and runs eight cases (every offset and every ring position once) at that code from a third
+       operating point, all with a 3 ps largest step. Its figures and run times are in Ring bench.
+       The agreement at band 0 code 255 misses 0.1 % (ring_bench in ``signoff/pending``).
+     - Ring bench at tt, band ends only (``make ring-bands``), against the lane's code search on
+       the same stage: band 0 code 0 1.4074 against 1.4081 GHz (-0.05 %), code 255 1.2016 against
+       1.2048 GHz (-0.27 %), band 1 code 0 1.3063 against 1.3072 GHz (-0.07 %), code 255 0.98003
+       against 0.9790 GHz (+0.11 %). The start now holds at all four corners (Design failures,
+       Ring bench).
    * - R4-4
      - 1,048 of the lane's 1,639 CPU-s at tt stepped a held lane at 3 ps.
      - medium
@@ -593,3 +606,62 @@ rxor and the stage's real loads at tt, ss_hot and ff_cold, and operating points 
      - low
      - The clear takes the output mux's 1 mA tail through 1 kohm on ckon, with a twin on ckop.
        ``ring_clear.sp`` holds the ring with no edge and releases exactly one at all four corners.
+
+Findings on a wider reset pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Loading rxor's b inputs with 88 fF in place of 32 fF widens rst from about 1.0 to 1.16 UI and was
+tried as the R4-2 fix of ending rst later. One fresh reviewer read the change, the stage, the ring
+bench and its figures at 32, 56, 72 and 88 fF (tt) and 72 fF (ss_hot) before it landed, and ran
+no simulation. Its estimates are marked. The change did not land, and rxor keeps 32 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Id
+     - Finding
+     - Severity
+     - What was done
+   * - W1
+     - Not a fix for R4-2. At 88 fF s1 - T runs from -0.031 to +0.051 UI at tt, a spread twice that
+       at 32 fF, and e1 + s1 stays near 1.46 to 1.48 UI, so the next stage is released by rst
+       falling rather than by its own delay path. The steeper edge through b is still there, and
+       s2 may be short in turn (est.).
+     - high
+     - Agreed. The load stays at 32 fF and R4-2 stays open (review_later_samples). s2 is not a
+       bench figure yet.
+   * - W2
+     - The largest phase gets worse: 0.571 to 0.580 UI at tt against the 0.58 row and the 0.54
+       target, and 0.850 to 0.864 UI at ss_hot with 72 fF. The least phase rises only because s1
+       then follows e1.
+     - high
+     - Agreed, so the change did not land.
+   * - W3
+     - The added delay is an untuned RC of about 10 ps on a 300 ohm node (est.), and the release
+       point depends on the untuned e1, so one capacitor set at tt will not hold 0.02 UI over the
+       corners; ss_cold may reach +0.05 to +0.15 UI (est., from the stage pulse decks).
+     - high
+     - Agreed. The ss_cold run of the change is recorded in Design failures, Gated ring.
+   * - W4
+     - A wider pulse shortens rst's low time to 0.45 to 0.58 UI when an edge comes 0.3 UI early,
+       a reset can come before the released stage has fired when two edges move together, the
+       pulse width spreads with the pattern (0.05 to 0.084 UI), and start-up pulses grow likelier.
+     - medium
+     - Noted for any later change of the pulse end. The ring bench has no case with two edges
+       moved towards each other.
+   * - W5
+     - Any such change rewrites the architecture's "1 UI wide" budget and departs from the
+       specification's one-UI pulse, which must be recorded as a deviation.
+     - medium
+     - Not needed while the pulse stays at one stage delay.
+   * - W6
+     - The rxor comment, S10 and the spacing table would be out of date.
+     - low
+     - Not needed, the change did not land.
+   * - W7
+     - Runs before such a change lands: the ring bench at ss_hot and ss_cold with the value chosen,
+       a sweep of early edges at every position, a case of two edges 1.4 to 1.7 UI apart at
+       ss_hot, the lane at tt, and the clear and data-path decks at every corner.
+     - low
+     - Taken as the list for the next attempt at R4-2.

@@ -29,6 +29,25 @@ def free_running_frequency(edges, start, stop):
     return (len(edges) - 1) / (2.0 * (edges[-1] - edges[0]))
 
 
+def ring_frequency(rises, falls, start, stop):
+    """Frequency from the period of every stage output, each direction on its own, between start and stop.
+
+    A stage's rise-to-rise and fall-to-fall spacings hold no duty-cycle error, so every spacing
+    whose two crossings lie in the window counts once.
+    """
+    if len(rises) != len(falls) or not len(rises):
+        raise ValueError(f"{len(rises)} stages of rising crossings but {len(falls)} of falling ones")
+    periods = []
+    for stage in range(len(rises)):
+        for direction, edges in (("rise", rises[stage]), ("fall", falls[stage])):
+            edges = _times(edges, f"stage {stage} {direction} crossings")
+            edges = edges[(edges >= start) & (edges <= stop)]
+            periods.extend(np.diff(edges))
+    if len(periods) < 4:
+        raise ValueError(f"{len(periods)} stage periods between {start:.4e} and {stop:.4e} s, 4 or more needed")
+    return 1.0 / float(np.mean(periods))
+
+
 def first_response(reset, rises, falls, ui):
     """The stage output crossing that comes first after a reset rises, and the one after it.
 

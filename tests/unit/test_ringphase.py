@@ -24,6 +24,24 @@ def test_frequency_window_and_too_few_edges():
         ringphase.free_running_frequency([1e-9, np.nan, 3e-9, 4e-9], 0, 5e-9)
 
 
+def test_ring_frequency_cancels_duty_cycle():
+    period = 0.98e-9
+    rises = [np.arange(6) * period + k * UI for k in range(8)]
+    falls = [r + 0.6 * period for r in rises]
+    assert ringphase.ring_frequency(rises, falls, 0.5e-9, 4.5e-9) == pytest.approx(1 / period, rel=1e-9)
+
+
+def test_ring_frequency_window_and_garbled_input():
+    rises = [np.arange(6) * 1e-9 for _ in range(2)]
+    falls = [r + 0.5e-9 for r in rises]
+    with pytest.raises(ValueError):
+        ringphase.ring_frequency(rises, falls, 0.2e-9, 1.4e-9)
+    with pytest.raises(ValueError):
+        ringphase.ring_frequency(rises, falls[:1], 0, 6e-9)
+    with pytest.raises(ValueError):
+        ringphase.ring_frequency([np.array([1e-9, np.nan, 3e-9])] * 2, falls, 0, 6e-9)
+
+
 # First stage after a reset
 
 def test_first_response_picks_the_earliest_crossing():

@@ -38,7 +38,8 @@ sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is sign
 | `make test` | builds the Python environment, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
 | `make blocks` | runs the block deck benches (bias start-up, DAC settling, ring clear, data path against reset path) at every corner through `signoff sim` |
 | `make codes` | searches the ring and CTLE codes at one corner (`CORNER=tt` by default) and records them in `benches/lane_codes.txt` |
-| `make ring-sweep` | runs the ring bench's full edge sweep at every corner through signoff sim and records it in doc/ring_sweep.md |
+| `make ring-sweep` | runs the ring bench's full edge sweep (every offset at every ring position) at every corner through `signoff sim` and records it in `doc/ring_sweep.md` |
+| `make ring-bands` | measures both ends of both ring bands at every corner with the ring bench and records them in `doc/ring_sweep.md` |
 
 `make lane` prints the lane's figures and then stops with `Error 1`. The lane bench has no
 `eye_width_err_pct` yet, because that figure compares the lane with the model, which is not built,
@@ -92,11 +93,16 @@ CPU times are high. 176 bits say nothing about a low error rate.
 | first sample after a reset, from the rising data edge at the sampler pins | 0.44 to 0.51 UI |
 | energy, vcc / vdd / chain power | 24.25 pJ/bit, 379 / 8.0 / 0.05 mW |
 | rst pulses, width | 51, 0.979 to 1.040 UI (mean 0.997) |
+| next sample after a reset against the free-running stage delay (s1 - T), free-running delay | -0.100 to -0.058 UI, 1.0022 UI (50 resets) |
 | least capture margin of the 16 chains | 257.5 ps |
 | least Vce of a conducting HBT while running | 0.287 V (toggle xqa4) |
 | least held share of a sampler output, converter glitches | 0.58, 0 |
 | bias lines at the clear release: vbcml / vbfe / ictl node | 0.9946 / 1.005 / 0.8955 V |
 | CPU time, start / data / whole bench | 205 / 1,228 / 1,581 s (204 / 1,185 / 1,564.5 s in a clean-clone CI run) |
+
+The s1 figures are the lane bench's own measure (later_sample_offset_min_ui,
+later_sample_offset_max_ui, free_stage_delay_ui), applied to the raw file of the clean-clone CI
+run of the same lane circuit. The later samples land early because of the short s1 (review R4-2).
 
 ![Sampler input eye, lane at tt](doc/lane_eye_tt.png)
 
@@ -135,6 +141,11 @@ start from 0 V, with 232 CPU-s for the start against 1,659 s.
 | ring stage: reset delay e1 of an on-time edge, edges recalled, e1 over that range | 0.485 UI, 0.25 UI early to 0.27 UI late, 0.408 to 0.527 UI (tt); about 0.70 UI, window not closed (ss_hot) | tt, ss_hot | stage pulse decks, Gated ring stage in `doc/ring_stage.md` |
 | ring stage: next spacing s1 minus the free-running delay, pulses 0.91 to 1.16 UI | -0.078 to +0.022 UI (tt), -0.057 to +0.103 UI (ss_cold) | tt, ss_cold | stage pulse decks, `doc/ring_stage.md` |
 | ring stage current | 5.24 mA with 460 uA of ictl | tt | single-stage current deck, `doc/ring_stage.md` |
+| ring bench, sign-off set: band and code found, frequency there | band 1 code 239, 1.0021 GHz (tt); band 0 code 216, 1.0008 GHz (ss_hot); band 1 code 220, 1.0014 GHz (ss_cold); band 1 code 255, 1.0895 GHz, 1 GHz out of reach (ff_cold) | all four | `benches/ring.sp` (signoff deck bench, `signoff sim`) |
+| ring bench, sign-off set: least / largest sampling phase | 0.311 / 0.571 UI (tt), 0.614 / 0.850 UI (ss_hot), 0.385 / 0.600 UI (ss_cold), -0.779 / 0.433 UI with the ring 9 % fast (ff_cold) | all four | `benches/ring.sp` |
+| ring bench, sign-off set: e1 for edges 0.3 UI early / on time / 0.3 UI late | 0.503 / 0.450 / 0.366 UI (tt), 0.712 / 0.614 / 0.538 UI (ss_hot), 0.542 / 0.484 / 0.408 UI (ss_cold) | tt, ss_hot, ss_cold | `benches/ring.sp` |
+| ring bench, sign-off set: s1 minus the free-running delay | -0.082 to -0.043 UI (tt), -0.071 to -0.036 UI (ss_hot), -0.078 to -0.046 UI (ss_cold), -0.070 to +0.017 UI (ff_cold) | all four | `benches/ring.sp` |
+| ring band ends, band 0 / band 1 (codes 0 to 255) | 1.4074 to 1.2016 / 1.3063 to 0.9800 GHz (tt), 1.1150 to 0.9795 / 1.0483 to 0.8383 GHz (ss_hot), 1.3053 to 1.1414 / 1.2259 to 0.9642 GHz (ss_cold), 1.7288 to 1.4263 / 1.5812 to 1.0887 GHz (ff_cold) | all four | `make ring-bands` (ring bench, `--at cases=0`) |
 | cml2cmos delay, duty cycle | 163 ps, 50.9 % | tt | `benches/capture.py` |
 | div4 delay from tap to c500 | 347 ps | tt | `benches/capture.py` |
 | tail bias line, unit tail current | 0.996 V, 0.50 mA | tt | `benches/biasdac.py` |
@@ -159,8 +170,10 @@ runs of `dac.sp` and `data_path.sp` (`signoff sim`) with the same cells. `data_p
 t_dd - t_rg equal to e1 + t_cb - 0.5 UI, which is 13.25 ps at tt (30.3 ps of e1 and 14.2 ps of
 clkbuf delay, stage pulse decks). `signoff run` leaves them out, because no row of the
 specification uses their figures, so they are not part of CI either. The ring bench
-(`benches/ring.sp`) is listed too and runs in CI, but it does not finish within its limit yet
-(`signoff/pending`).
+(`benches/ring.sp`, `doc/ring_sweep.md`) carries the phase and frequency rows and runs in CI at
+every corner and for the mismatch samples. Its ring figures above come from `signoff sim` runs of
+it at each corner, run side by side with the band-end runs (eight runs on eight cores), in 675,
+642, 799 and 804 CPU-s at tt, ss_hot, ss_cold and ff_cold.
 
 
 ## Layout of the repository

@@ -88,6 +88,19 @@ sampler loads, rst from 3 mA followers), schematic, at the corner named.
   to 0.55 UI at ss_hot), and s1 is 0.004 to 0.06 UI short of the free-running delay, because c
   goes on moving through the output mux while rst rises, and the hold loop through the heavily
   loaded output node is too slow to pull it back before ld.
+- The ring bench (eight cases, schematic) gives s1 0.04 to 0.08 UI short of the free-running delay
+  at tt and 0.035 to 0.071 UI short at ss_hot, and the lane bench's measure on a CI run's raw file
+  at tt 0.058 to 0.100 UI short, so every later sample lands early and the twelfth sample after an
+  edge 0.3 UI late reaches 0.312 UI at tt. Widening rst by loading rxor's b inputs with 56, 72
+  and 88 fF in place of 32 fF (rst 1.07, 1.12 and 1.16 UI wide at tt) moved s1 - T to -0.072 to
+  -0.005, -0.056 to +0.022 and -0.031 to +0.051 UI, and the least phase at tt to 0.364, 0.407
+  and 0.442 UI, while the largest went from 0.571 to 0.580 UI. With 72 fF at ss_hot the largest
+  phase went from 0.850 to 0.864 UI, and with 88 fF at ss_cold (rst 1.14 to 1.25 UI) s1 - T was
+  -0.018 to +0.072 UI and the phase 0.500 to 0.629 UI. The stage after the reset one is then released by rst
+  falling, about W - e1 after the firing stage, so s1 follows e1 and its spread grows, and the
+  added delay is an untuned RC on the replica's 300 ohm output. A fresh review (Fourth review,
+  wider pulse) judged it no fix for R4-2, so the load stays at 32 fF. The steeper edge that the
+  firing stage sends through b is still the cause. This is open.
 - With the new stage as the replica, `benches/data_path.sp` printed t_rg of -425 ps at ss_hot and
   -162 ps at ff_cold. The replica's operating point there is not the state that its input asks
   for, so it flips about 0.1 ns into the run and rxor sends two start-up rst pulses, and the
@@ -353,16 +366,72 @@ Hand runs and `signoff sim` runs of the deck at the corners named, schematic.
   source stepping, with KLU or Sparse, nodesets or rshunt; the first Newton iterate gave "The
   temperature limiting function received NaN". Bias, dac and ringbias converge alone, and so do
   ddist, toggle and rxor, but not together. The deck now starts from the transient op as the lane
-  bench does. That start fails at ff_cold with 50 ps steps (a time step too small in ddist's
-  replica) and passed there with 10 ps steps in a hand run, at about 390 CPU-s. This is open.
+  bench does.
+- That start failed at ff_cold with 50 ps steps and passed there with 10 ps steps, at about
+  390 CPU-s. The same span run as `tran 50p 60n 0 50p uic` (hand run of the generated deck, band
+  1 code 0) showed why. The transient op steps every supply to its full value at time 0, and the
+  step after the first time point (0.5 ps) did not converge down to 6e-23 s, with 100 iterations
+  too. ddist's replica cascode xqr1cp, whose base is on vcc, was 1.35 V forward at its emitter and
+  1.21 V at its collector, the xor copy xqr2a to xqr2d were 1.25 V forward from base to collector
+  into their 60 fF loads, and every ring stage's cascode was 1.44 V forward. The last two Newton
+  iterates drew 994 A and 189 A from vcc and lifted the thermal nodes of xqr2a to xqr2d from
+  0.015 K to 23 K. With 10 ps steps the first step is 0.1 ps instead of 0.5 ps. On the chip
+  every node follows its supply within tens of ps, so this is the bench's start and no fault of a
+  block.
+- The ramp argument of optran does not help. In ngspice 45 it scales only the current sources, by a
+  raised cosine that does not stop at the ramp time, so with a 10 ns ramp over 60 ns iref ran
+  through three cycles and ended at zero while the supplies still stepped (checked on an RC deck).
+  The supplies now reach their nets through 1 mohm onto 3 uF, and the la stand-in is set as its
+  drop below vcc, so both rise with a 3 ns time constant. With 1 uF (1 ns) the start still failed
+  at ff_cold, because the tails then came up within a few 50 ps steps (the output mux tail
+  emitters fell 0.55 V in 150 ps at 1.9 ns).
+- The toggle comes up balanced to about 1e-11 V, because its two latches are matched and the data
+  stand-in is still. Rounding then picks its state once vbfe has lifted its loop gain well above
+  one, and it snaps within one 50 ps step. In a uic run of the held start at tt, tgp - tgn went
+  from 0.1 uV to 10 mV over the three steps to 8.46 ns, and the next step failed. With 1 uF at tt
+  the transient op ended in NaN between 5.30 and 5.45 ns, where the toggle left its balance, and
+  its state differed between corners (tgp low at tt, high at ff_cold). A current of 3.3 uA out of
+  tgn (1 mV) stands for the toggle's mismatch during the transient op. The toggle then leaves the
+  balance early and slowly (1 mV at 4 ns, 63 mV at 8 ns at tt) and comes up with tgp high. The
+  current falls to zero over the transient's first 10 ps. A fall within 1 fs forces a first step
+  of 1e-17 s, and at ss_hot that step did not converge, in the earlier deck with its stepped
+  supplies too.
+- The 3 ns rise delays ictl, which settles last, by about 10 ns. From the new start the ring at
+  band 1 code 239 (tt, five periods after the clr release, rst_en low) ran at 1.00513, 1.00368
+  and 1.00361 GHz for spans of 60, 80 and 100 ns, so the span is now 80 ns, within 0.007 % of
+  100 ns. The earlier start gave 1.00372 GHz from 60 ns.
+- With `optran 0 0 0 50p 80n 0` the held start passed at tt, ss_hot, ss_cold and ff_cold at band 1
+  code 239, in 72 to 75 CPU-s a run including the deck's load (hand runs of decks built from the
+  bench). With a 60 ns span it also passed there at codes 0 and 255 and with 40 and 60 ps steps,
+  and under `signoff sim` every operating point of the bench passed at tt, ss_hot and ff_cold.
+  With 80 ns the whole bench ran through at ss_cold under `signoff sim`, in 692 CPU-s of analysis.
 - With 16 real samplers the ring ran at about 28 CPU-s a ns, so the 56 cases took about 65
   CPU-minutes a corner. Kit capacitors of the samplers' measured input charge (50 fF on each clock
-  pin, 2.9 fF on each data pin) and four resets a case in place of eight bring the 24 cases to about
-  31 CPU-minutes at tt, still twice the bench's limit. This is open.
+  pin, 2.9 fF on each data pin) and four resets a case in place of eight brought the 24 cases to
+  about 31 CPU-minutes at tt, still twice the bench's limit.
+- A profile of the held start and 3 ns of running ring at tt (hand runs of the generated deck) put
+  about 80 % of the CPU time in device evaluation, of which the DAC took about 30 % and the divider
+  about 15 %, and each held operating point cost about 80 CPU-s. The divider is now its input
+  capacitance (10 fF on each tap), the sign-off set is eight cases of three resets that run every
+  offset and every ring position once, and the full cross is `make ring-sweep`. The bench then
+  took 571 CPU-s at tt and 541 CPU-s at ss_hot with about five runs on the machine, on the
+  earlier 60 ns start.
+- With every core busy the same deck took 823 to 835 CPU-s at tt, and ss_cold ran out of its 15
+  minutes in its cases run (about 150 CPU-s for each search point against 110 at tt). CPU time
+  here grows by about 45 % under full load, so the bench's limit is now 25 minutes. With the 80 ns
+  start and eight runs on eight cores it took 675, 642, 799 and 804 CPU-s at tt, ss_hot, ss_cold
+  and ff_cold. The ten-minute aim is not met. This is open.
 - The search measured both ends of a band in one run, stepping the DAC code 2 ns before the second
   measurement. ictl needs 20 to 26 ns to settle after a full-scale step, so code 255 read
-  1.1725 GHz at tt where a run from its own operating point read 1.0234 GHz. One operating point a
-  code is the fix, at about 100 CPU-s more a code. This is open.
+  1.1725 GHz at tt where a run from its own operating point read 1.0234 GHz. Each search point now
+  has its own operating point.
+- A 5 ps largest step ran the ring 1.1 % slow at band 1 code 0 at tt (1.2915 against 1.3062 GHz
+  with 3 ps) and 0.2 % slow at code 255, which moved the chosen code by one. With 10 and 20 ps an
+  HBT of rst_load (xring.xdummy.xqm3) went to NaN 0.17 ns after the clr release. The bench keeps
+  3 ps.
+- `compose v values 0.3 -0.3` gives one value, 0, because the minus is read as a subtraction, and
+  the eight cases then ran at the wrong offsets. Negative values are now written in parentheses.
+  signoff voids a run on the warnings that the short vector then gave, which is how it showed.
 - In ngspice's control language `>` in a `let` is taken as an output redirect, so a comparison wrote
   a file and gave no value; the deck uses `gt` and `lt`. `alter @vcd$bit[pwl]` failed silently,
   because `$bit[pwl]` is read as an index, so the deck names each source in full. Environment

@@ -45,8 +45,10 @@ The figures below come from scratch pulse decks on the ring of `circuits/ring.sp
 clkbufs, taps and 30 fF on every clock output. rst is driven through 3 mA followers with 15 ps
 edges, as rxor drives it, and each deck sends a train of single pulses whose positions step the
 offset. Every figure is schematic. The pulse decks are scratch decks and are not kept in the
-repository; the ring bench (`benches/ring.sp`) is meant to carry these figures once it fits its
-limit.
+repository. The ring bench (`benches/ring.sp`) measures e1, s1 and the sampling phase on the
+lane's own rst path at every corner, and its figures are in Ring bench (`doc/ring_sweep.md`). It
+gives e1 of 0.503, 0.450 and 0.366 UI at tt and 0.712, 0.614 and 0.538 UI at ss_hot for edges
+0.3 UI early, on time and 0.3 UI late, and s1 0.04 to 0.08 UI short of the free-running delay.
 
 ### Gate delays
 
@@ -155,6 +157,23 @@ ratio 1 GHz lay outside both bands at tt in the lane's code search (band 1 code 
 end, and one code step there is 0.133 %. The other corners were not run at 165 ohm: the lane's
 code search from the held operating point stopped at ss_hot, ss_cold and ff_cold on a time step
 too small in its transient operating point (Design failures, Lane).
+
+### Band ends on the lane's own setup
+
+The ring bench measures every band end from its own held operating point on the lane's bias,
+DAC, ringbias and loads (`make ring-bands`, Ring bench in `doc/ring_sweep.md`, schematic). Its
+figures at tt agree with the lane's own code search above within 0.05 to 0.27 %.
+
+| corner | band 0 ends (GHz) | band 1 ends (GHz) | where 1 GHz lies, spare at the fast / slow end |
+|---|---|---|---|
+| tt | 1.4074 to 1.2016 | 1.3063 to 0.9800 | band 1, 30.6 % / 2.0 % (short) |
+| ss_hot | 1.1150 to 0.9795 | 1.0483 to 0.8383 | band 0, 11.5 % / 2.1 % (short), or band 1, 4.8 % (short) / 16.2 % |
+| ss_cold | 1.3053 to 1.1414 | 1.2259 to 0.9642 | band 1, 22.6 % / 3.6 % (short) |
+| ff_cold | 1.7288 to 1.4263 | 1.5812 to 1.0887 | in neither band, 8.9 % fast at band 1 code 255 |
+
+No corner meets 5 % at both ends. The spread from the slow end of band 1 at ss_hot to the fast end
+of band 0 at ff_cold is 2.06:1, and the fast corners need far more tuning current than the slow
+ones, so the stage still needs a coarse band.
 
 ## Device limits
 
