@@ -413,8 +413,10 @@ own ring (rst from pulse sources through 3 mA followers, 75 resets at the lane's
 ss_cold) gave the cases R4-1 and R4-2. R3-4 and R3-5 are carried here. p is how long the ring's
 edge had been at the input of the stage that fires first when rst rises, e1 the time from rst
 rising to that stage's output crossing and s1 the spacing from there to the next stage's, all in
-UI. The new stage changed the architecture, so its plan (Gated ring stage, Window budget) was read
+UI. The new stage changed the architecture, so its plan and window budget were read
 by one fresh reviewer before it was built. That reviewer's findings (S1 to S12) follow the table.
+The budget as built, with the ring bench's figures, is in Design failures (Gated ring, Phase
+rows).
 
 .. list-table::
    :header-rows: 1

@@ -98,7 +98,7 @@ CPU times are high. 176 bits say nothing about a low error rate.
 | least Vce of a conducting HBT while running | 0.287 V (toggle xqa4) |
 | least held share of a sampler output, converter glitches | 0.58, 0 |
 | bias lines at the clear release: vbcml / vbfe / ictl node | 0.9946 / 1.005 / 0.8955 V |
-| CPU time, start / data / whole bench | 205 / 1,228 / 1,581 s (204 / 1,185 / 1,564.5 s in a clean-clone CI run) |
+| CPU time, start / data / whole bench | 205 / 1,228 / 1,581 s (208 / 1,203 / 1,578 s in a clean-clone CI run) |
 
 The s1 figures are the lane bench's own measure (later_sample_offset_min_ui,
 later_sample_offset_max_ui, free_stage_delay_ui), applied to the raw file of the clean-clone CI
@@ -173,7 +173,9 @@ specification uses their figures, so they are not part of CI either. The ring be
 (`benches/ring.sp`, `doc/ring_sweep.md`) carries the phase and frequency rows and runs in CI at
 every corner and for the mismatch samples. Its ring figures above come from `signoff sim` runs of
 it at each corner, run side by side with the band-end runs (eight runs on eight cores), in 675,
-642, 799 and 804 CPU-s at tt, ss_hot, ss_cold and ff_cold.
+642, 799 and 804 CPU-s at tt, ss_hot, ss_cold and ff_cold. In a clean-clone CI run, beside the
+lane and the mismatch samples, the same runs took 795, 788, 920 and 935 CPU-s and gave the same
+figures.
 
 
 ## Layout of the repository

@@ -108,6 +108,40 @@ sampler loads, rst from 3 mA followers), schematic, at the corner named.
   scratch copy of the deck that skips the first 1.5 ns gives t_dd - t_rg = 13.60 ps at ss_hot and
   11.94 ps at ff_cold. The deck needs a time window on its measures. This is open.
 
+### Phase rows: window budget, analysis and attempts
+The phase rows allow 0.42 to 0.58 UI, and the architecture's design target is 0.50 +- 0.04 UI.
+The first sample after a reset lands at t_rg + e1 + t_cb - t_dd, and ddist's data-path replica
+sets t_dd - t_rg to the on-time e1 + t_cb - 0.5 UI at tt. The table sets the target of each part
+against the ring bench's sign-off set (schematic, `signoff sim`, tt band 1 code 239, ss_hot band 0
+code 216).
+
+| part of the phase | target (UI) | tt (UI) | ss_hot (UI) |
+|---|---|---|---|
+| on-time first sample less 0.50 (paths over corners) | +-0.02 | +0.012 | +0.249 |
+| first sample over edges 0.3 UI early to 0.3 UI late, from on time | +-0.015 | -0.116 to +0.059 | -0.084 to +0.101 |
+| later samples, s1 less the free-running delay | not budgeted | -0.082 to -0.043 | -0.071 to -0.036 |
+| phase-to-phase spacing | 0.005 | 0.019 | 0.014 |
+| drift over the 13 UI run from the frequency error | not budgeted | 0.027 | 0.010 |
+| least and largest phase | 0.42 and 0.58 | 0.311 and 0.571 | 0.614 and 0.850 |
+
+The analysis gives three causes. The on-time e1 is 0.450 UI at tt and 0.614 UI at ss_hot, and most
+of it is the untuned gates of the load delay, the hold mux and the output mux, which the data-path
+replica does not copy, so every phase at ss_hot is 0.25 UI late. e1 falls by 0.23 UI (tt) and
+0.29 UI (ss_hot) for every UI that the edge comes later, because c goes on moving through the
+loaded output mux while rst rises, so the first sample moves with the edge. s1 is short by 0.04
+to 0.08 UI, because the firing stage's edge through b is steeper than a free-running one, so every
+later sample lands early, and the twelfth sample after a late edge sets the least phase at tt.
+
+Attempts on these causes, each with its run, are above in this section: a tuned load delay (e1
+0.70 to 0.79 UI at tt), a local rst receiver with followers (e1 0.66 UI with the same slope), the
+hold mux at 0.5 mA into 600 ohm and then at 1 mA into 300 ohm (slope from 0.3 to 0.2 UI a UI at
+tt), the latch closing on ld in place of rst (s1 no longer 0.07 UI short at ss_cold from the
+latch path), and a wider rst from 56 to 88 fF on rxor's b inputs (least phase 0.442 UI at tt, but
+s1 follows e1 and the largest phase gets worse at tt, ss_hot and ss_cold). The rows stay in
+`signoff/pending` with the figures above. Copying the hold and output muxes into the data-path
+replica (finding S4 of the fourth review) and a b path whose edge matches a free-running one are
+the next steps.
+
 ## Ring clear (`benches/ring_clear.sp`)
 - A 1 mA clear source on top of the mux, with 800 ohm in series, drove mn 0.70 V below vcc while
   the ring drained with the delay path pointing at mn, and qm1 and qm7 conducted at 0.15 V of Vce
