@@ -20,15 +20,6 @@ def first_after(times, start, stop=None, what="edge"):
     return float(later[0])
 
 
-def free_running_frequency(edges, start, stop):
-    """Frequency of a stage output from its crossings of both directions between start and stop."""
-    edges = _times(edges, "stage edges")
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if len(edges) < 4:
-        raise ValueError(f"{len(edges)} stage edges between {start:.4e} and {stop:.4e} s, 4 or more needed")
-    return (len(edges) - 1) / (2.0 * (edges[-1] - edges[0]))
-
-
 def ring_frequency(rises, falls, start, stop):
     """Frequency from the period of every stage output, each direction on its own, between start and stop.
 

@@ -10,20 +10,6 @@ UI = 62.5e-12
 
 # Free-running frequency
 
-def test_frequency_from_both_edges():
-    edges = np.arange(40) * 0.5e-9 / 1.0
-    assert ringphase.free_running_frequency(edges, 1e-9, 15e-9) == pytest.approx(1e9, rel=1e-9)
-
-
-def test_frequency_window_and_too_few_edges():
-    edges = np.arange(40) * 0.4e-9
-    assert ringphase.free_running_frequency(edges, 2e-9, 6e-9) == pytest.approx(1.25e9, rel=1e-9)
-    with pytest.raises(ValueError):
-        ringphase.free_running_frequency(edges, 2e-9, 2.9e-9)
-    with pytest.raises(ValueError):
-        ringphase.free_running_frequency([1e-9, np.nan, 3e-9, 4e-9], 0, 5e-9)
-
-
 def test_ring_frequency_cancels_duty_cycle():
     period = 0.98e-9
     rises = [np.arange(6) * period + k * UI for k in range(8)]
