@@ -463,14 +463,13 @@ def first_sample_phase(t, vectors, edges):
     """
     resets = data_resets(t, vectors)
     rising = [measure.crossings(t, signal, 0.0, "rise") for signal in sampler_inputs(vectors)]
-    clocks = sorted((edge, k) for k in range(16) for edge in edges[k])
-    times = np.array([edge for edge, _ in clocks])
+    times, clock_phases, _ = merged_clocks(edges)
     phases = []
     for reset in resets:
         later = np.nonzero(times >= reset + 0.25 * UI)[0]
         if not len(later):
             break
-        edge, k = clocks[later[0]]
+        edge, k = times[later[0]], int(clock_phases[later[0]])
         data = rising[k // 4]
         if not len(data):
             continue

@@ -211,7 +211,6 @@ else
 end
 let points = length(point_codes)
 let point_ghz = vector(points)
-set point_ghz_text = ""
 save v(ph0p) v(ph0n)
 
 * measure the ring at each point from its own operating point
@@ -224,23 +223,14 @@ while point < points
   let code = point_codes[point]
   let level = vlogic * band
   alter @vcband[dc] = $&level
-  * The source names are written out because ngspice reads $bit[dc] as an index into bit.
-  let level = vlogic * (floor(code / 1) - 2 * floor(code / 2))
-  alter @vcd0[dc] = $&level
-  let level = vlogic * (floor(code / 2) - 2 * floor(code / 4))
-  alter @vcd1[dc] = $&level
-  let level = vlogic * (floor(code / 4) - 2 * floor(code / 8))
-  alter @vcd2[dc] = $&level
-  let level = vlogic * (floor(code / 8) - 2 * floor(code / 16))
-  alter @vcd3[dc] = $&level
-  let level = vlogic * (floor(code / 16) - 2 * floor(code / 32))
-  alter @vcd4[dc] = $&level
-  let level = vlogic * (floor(code / 32) - 2 * floor(code / 64))
-  alter @vcd5[dc] = $&level
-  let level = vlogic * (floor(code / 64) - 2 * floor(code / 128))
-  alter @vcd6[dc] = $&level
-  let level = vlogic * (floor(code / 128) - 2 * floor(code / 256))
-  alter @vcd7[dc] = $&level
+  * alter takes each source by name, because ngspice reads @$source[dc] as an index.
+  let bit = 0
+  while bit < 8
+    let level = vlogic * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
+    set source = vcd$&bit
+    alter $source dc = $&level
+    let bit = bit + 1
+  end
   tran 4p 2.95n 0 $&tmax
   rusage time
 
@@ -387,22 +377,13 @@ echo "[ring] cases: $&cases with $&train resets each, from 3.2 ns to $&stop s at
 let level = vlogic * band
 alter @vcband[dc] = $&level
 let code = chosen
-let level = vlogic * (floor(code / 1) - 2 * floor(code / 2))
-alter @vcd0[dc] = $&level
-let level = vlogic * (floor(code / 2) - 2 * floor(code / 4))
-alter @vcd1[dc] = $&level
-let level = vlogic * (floor(code / 4) - 2 * floor(code / 8))
-alter @vcd2[dc] = $&level
-let level = vlogic * (floor(code / 8) - 2 * floor(code / 16))
-alter @vcd3[dc] = $&level
-let level = vlogic * (floor(code / 16) - 2 * floor(code / 32))
-alter @vcd4[dc] = $&level
-let level = vlogic * (floor(code / 32) - 2 * floor(code / 64))
-alter @vcd5[dc] = $&level
-let level = vlogic * (floor(code / 64) - 2 * floor(code / 128))
-alter @vcd6[dc] = $&level
-let level = vlogic * (floor(code / 128) - 2 * floor(code / 256))
-alter @vcd7[dc] = $&level
+let bit = 0
+while bit < 8
+  let level = vlogic * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
+  set source = vcd$&bit
+  alter $source dc = $&level
+  let bit = bit + 1
+end
 save v(ph0p) v(ph0n) v(ph1p) v(ph1n) v(ph2p) v(ph2n) v(ph3p) v(ph3n) v(ph4p) v(ph4n) v(ph5p) v(ph5n) v(ph6p) v(ph6n) v(ph7p) v(ph7n)
 save v(ck0p) v(ck0n) v(ck1p) v(ck1n) v(ck2p) v(ck2n) v(ck3p) v(ck3n) v(ck4p) v(ck4n) v(ck5p) v(ck5n) v(ck6p) v(ck6n) v(ck7p) v(ck7n)
 save v(ck8p) v(ck8n) v(ck9p) v(ck9n) v(ck10p) v(ck10n) v(ck11p) v(ck11n) v(ck12p) v(ck12n) v(ck13p) v(ck13n) v(ck14p) v(ck14n) v(ck15p) v(ck15n)

@@ -468,5 +468,6 @@ Hand runs and `signoff sim` runs of the deck at the corners named, schematic.
   signoff voids a run on the warnings that the short vector then gave, which is how it showed.
 - In ngspice's control language `>` in a `let` is taken as an output redirect, so a comparison wrote
   a file and gave no value; the deck uses `gt` and `lt`. `alter @vcd$bit[pwl]` failed silently,
-  because `$bit[pwl]` is read as an index, so the deck names each source in full. Environment
-  variables could not be read from the deck, so the case set is a deck parameter.
+  because `$bit[pwl]` is read as an index, so the deck sets each code pin with `alter NAME dc =
+  VALUE`, the name built in a `set`. Environment variables could not be read from the deck, so the
+  case set is a deck parameter.
