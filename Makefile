@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 export TMPDIR ?= /tmp
 
-.PHONY: setup lane codes blocks ring-sweep ring-bands unit signoff test pending channel clean
+.PHONY: setup lane model plants rtl logic blocks ring-sweep ring-bands unit signoff test pending channel clean
 
 # Build the Python environment
 setup: $(VENV)/.done
@@ -20,10 +20,30 @@ $(VENV)/.done: requirements.txt
 lane: setup
 	LANE_EYE_PNG=doc/lane_eye_tt.png signoff sim signoff/lane.toml lane --corner tt
 
-# Search the ring and CTLE codes at one corner and record them in benches/lane_codes.txt
+# Run the model bench at one corner: block runs, the model, and the logic trained on it
 CORNER ?= tt
-codes: setup
-	SIGNOFF_CORNER=$(CORNER) $(PY) benches/lane.py --search
+model: setup
+	MODEL_TRACE_PNG=doc/training_$(CORNER).png signoff sim signoff/lane.toml model --corner $(CORNER)
+
+# Record the model bench's plant files of every corner in tests/cases/ for the logic bench
+# The corners run side by side. A corner whose training fails still records its plant file.
+plants: setup
+	@mkdir -p build/plants; for corner in tt ss_hot ss_cold ff_cold; do \
+	  ( echo "signoff sim model at $$corner, plant file recorded"; \
+	    MODEL_PLANT_RECORD=1 signoff sim signoff/lane.toml model --corner $$corner --samples 0 \
+	      --out build/plants/$$corner > build/plants/$$corner.log 2>&1; \
+	    echo "model bench at $$corner exited with $$?" | tee -a build/plants/$$corner.log ) & \
+	done; wait
+
+# Lint the lane logic and synthesise it, failing on any warning
+rtl:
+	verilator --lint-only -Wall --top-module lane_ctrl rtl/*.sv
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -e ".*" -l build/rtl/synth.log -p "read_slang rtl/*.sv --top lane_ctrl; synth -top lane_ctrl; tee -o build/rtl/stat.txt stat"
+
+# Run the logic bench in Icarus around the plant files
+logic: setup
+	$(PY) tb/run.py
 
 # Run the block deck benches at every corner
 blocks: setup
@@ -79,7 +99,7 @@ signoff: setup
 	done
 
 # Run the unit tests and sign-off
-test: unit pending signoff
+test: unit rtl pending signoff
 
 clean:
 	rm -rf build

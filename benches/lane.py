@@ -7,7 +7,6 @@ import resource
 import shutil
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +15,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from benchlib import measure, prbs, rawfile, spice, stimulus  # noqa: E402
-from model import channel, ctle_codes, ring_codes  # noqa: E402
 
 UI = 62.5e-12
 BIT_RATE = 1 / UI
@@ -57,17 +55,16 @@ EYE_WINDOW_UI = 0.55
 # equations give NaN (Design failures, Lane). The last optran field is a ramp time, not a flag,
 # and must stay 0, because ngspice rejects a ramp longer than the span and scales no source by it
 # during the transient op.
+# The supplies rise through their own filters during the transient op, and its span is 80 ns, as
+# in the ring bench: with stepped supplies and a 60 ns span the start failed at tt for band 1
+# code 241 with boost 4 and at the other corners (Design failures, Lane).
 HELD_STEP = "50p"
-HELD_SPAN = "60n"
+HELD_SPAN = "80n"
 LANE_OPTRAN = f"optran 0 0 0 {HELD_STEP} {HELD_SPAN} 0\n"
 LANE_STEP = "4p"
 LANE_MAX_STEP = os.environ.get("LANE_MAX_STEP", "3p")
 LANE_OPTIONS = ".options klu method=gear\n"
 
-RING_RELEASE = 2.0e-9
-RING_RUN = 4.6e-9
-RING_SETTLE = 2.0e-9
-CTLE_FREQUENCIES = [1e9, 2e9, 3e9, 4e9, 5e9, 6e9, 7e9, 8e9]
 
 
 def say(text):
@@ -112,9 +109,14 @@ class Setup:
 # ---- Bench pieces ----
 
 def supplies(setup):
-    """Both supplies and the reference current."""
-    return (f"vcc vcc 0 {setup.vcc}\n"
-            f"vdd vdd 0 {setup.vdd}\n"
+    """Both supplies and the reference current.
+
+    vcc and vdd reach the lane through 1 mohm onto 3 uF, so they rise with a 3 ns time constant
+    from the transient op's 0 V start. The chain's and the loads' vdd feed CMOS only and are not
+    filtered.
+    """
+    return (f"vcc vcc_source 0 {setup.vcc}\nrvcc vcc_source vcc 1m\ncvcc vcc 0 3u\n"
+            f"vdd vdd_source 0 {setup.vdd}\nrvdd vdd_source vdd 1m\ncvdd vdd 0 3u\n"
             f"vchain vdd_chain 0 {setup.vdd}\n"
             f"vload vdd_load 0 {setup.vdd}\n"
             f"iref vcc iref {IREF}\n"
@@ -159,13 +161,14 @@ def line_hold(setup):
     The transient op holds time at 0, so each T line keeps the 0 V history it starts with and
     loads the pad side with its own impedance to ground. A current of 2 Vdrv / (Rdrv + z0) into
     the far end gives the pad side the wave that the idle driver launches, which is also the wave
-    that the line sends when the transient starts. The source falls to zero at the first time point.
+    that the line sends when the transient starts. The source falls to zero over the first 10 ps,
+    because a fall within 1 fs forced a first time step that did not converge.
     """
     idle = {"p": setup.vcc - DRIVE_SWING, "n": setup.vcc}
     lines = []
     for side, (node, impedance) in zip("pn", line_far_ends()):
         current = 2 * idle[side] / (DRIVE_RESISTANCE + impedance)
-        lines.append(f"ihold_{side} 0 {node} pwl(0 {current:.9g} 1e-15 0)\n")
+        lines.append(f"ihold_{side} 0 {node} pwl(0 {current:.9g} 10p 0)\n")
     return "".join(lines)
 
 
@@ -185,109 +188,6 @@ def driver(setup, bits):
         lines.append(f"vdrv{side} drv{side} 0 {stimulus.pwl_text(times, levels)}\n"
                      f"rdrv{side} drv{side} ch{side} {DRIVE_RESISTANCE}\n")
     return "".join(lines)
-
-
-# ---- Codes ----
-
-def ring_part(setup, band, code):
-    """Bias, dac, rxor with rst held, the ring and its 16 samplers, with static bench inputs."""
-    levels = code_levels(band, code, 0)
-    levels["en"] = 0
-    vcc = setup.vcc
-    return (supplies(setup) + control_inputs(setup, levels)
-            + "xbias iref pd idac vbfe vbcml vdd vcc 0 bias\n"
-            + "xdac idac band d0 d1 d2 d3 d4 d5 d6 d7 ictl vdd 0 dac\n"
-            + f"vap sap 0 {vcc}\nrap sap ap 150\n"
-            + f"van san 0 {vcc - 0.3}\nran san an 150\n"
-            + f"vbp sbp 0 {vcc}\nrbp sbp bp 150\n"
-            + f"vbn sbn 0 {vcc - 0.3}\nrbn sbn bn 150\n"
-            + "xrxor ap an bp bn en rstp rstn vbcml vcc vdd 0 rxor\n"
-            + "xring ictl vctl rstp rstn clr vbcml vcc vdd 0 "
-            + " ".join(f"ck{k}p ck{k}n" for k in range(16)) + " "
-            + " ".join(f"tap{k}" for k in range(8)) + " "
-            + " ".join(f"ph{k}p ph{k}n" for k in range(8)) + " ring\n"
-            + "".join(f"xsampler{k} vcc vcc ck{k}p ck{k}n sq{k}p sq{k}n vbcml vcc 0 sampler\n"
-                      for k in range(16)))
-
-
-def ring_frequency(setup, band, code):
-    """Free-running frequency of the transistor ring, with bias, dac and rxor, at one code.
-
-    The ring starts as in the lane: cleared at its operating point, then released.
-    """
-    circuit = ring_part(setup, band, code) + control_inputs(setup, {"clr": (1, 0, RING_RELEASE)})
-
-    stop = RING_RELEASE + RING_RUN
-    raw, _, _ = transient(setup, f"ring at band {band} code {code}", setup.folder / f"ring_b{band}_c{code}",
-                          circuit, stop, ["v(ph0p)", "v(ph0n)"], RING_RELEASE)
-    time_axis, vectors = rawfile.read(raw, ["ph0p", "ph0n"])
-    phase = vectors["ph0p"] - vectors["ph0n"]
-    edges = np.sort(np.concatenate([measure.crossings(time_axis, phase, 0.0, "rise"),
-                                    measure.crossings(time_axis, phase, 0.0, "fall")]))
-    edges = edges[edges > RING_RELEASE + RING_SETTLE]
-    if len(edges) < 4:
-        raise RuntimeError(f"ring at band {band} code {code}: {len(edges)} stage edges after "
-                           f"{(RING_RELEASE + RING_SETTLE) * 1e9} ns")
-    return (len(edges) - 1) / (2 * (edges[-1] - edges[0]))
-
-
-SEARCH_CODES = (0, 85, 170, 255)
-
-
-def choose_ring_code(setup):
-    """Band and code nearest 1 GHz from four points of the transistor ring's curve in one band.
-
-    Band 0 is measured first and band 1 only when band 0 does not hold 1 GHz. The code between the
-    points comes from the curve through them, so its frequency is a prediction; the lane run shows
-    whether it holds the data.
-    """
-    points = []
-    for band in (0, 1):
-        with ThreadPoolExecutor(max_workers=len(SEARCH_CODES)) as pool:
-            found = list(pool.map(lambda code: ring_frequency(setup, band, code), SEARCH_CODES))
-        for code, frequency in zip(SEARCH_CODES, found):
-            say(f"ring band {band} code {code}: {frequency / 1e9:.4f} GHz")
-            points.append((band, code, frequency))
-        if min(found) <= 1e9 <= max(found):
-            break
-    band, code, predicted, step = ring_codes.pick_ring_code(points)
-    say(f"ring band {band} code {code}: {predicted / 1e9:.4f} GHz predicted, step {step:.3f} %")
-    return band, code, predicted
-
-
-def choose_ctle_code(setup):
-    """Boost code from the CTLE's ac run, through term and into the la, against the channel's loss."""
-    levels = code_levels(0, 0, 0)
-    common_mode = setup.vcc - DRIVE_SWING / 4
-    body = (f"vcc vcc 0 {setup.vcc}\nvdd vdd 0 {setup.vdd}\niref vcc iref {IREF}\nrirefpar vcc iref 10meg\n"
-            + "".join(f"vctl_{name} ctl_{name} 0 {value * setup.vdd}\nrctl_{name} ctl_{name} {name} {CONTROL_RESISTANCE}\n"
-                      for name, value in levels.items())
-            + "xbias iref pd idac vbfe vbcml vdd vcc 0 bias\n"
-            + f"vsp sp 0 dc {common_mode} ac 0.5\nvsn sn 0 dc {common_mode} ac -0.5\n"
-            + "rsp sp padp 50\nrsn sn padn 50\ncpadp padp 0 200f\ncpadn padn 0 200f\n"
-            + "xterm padp padn vcc 0 term\n"
-            + "xctle padp padn op on b0 b1 b2 vbfe vcc 0 ctle\n"
-            + "xla op on lp ln vbfe vcc 0 la\n"
-            + ".control\nset wr_vecnames\nset wr_singlescale\n")
-    for boost in range(8):
-        for bit in range(3):
-            body += f"alter vctl_b{bit} dc={setup.vdd * ((boost >> bit) & 1)}\n"
-        body += (f"ac dec 40 1e8 2e10\nlet g{boost} = db((v(op)-v(on))/(v(padp)-v(padn)))\n"
-                 f"wrdata ctle{boost}.txt g{boost}\n")
-    body += ".endc\n"
-    folder = setup.folder / "ctle"
-    spice.run(setup.deck("ctle ac per code", body), folder, "ctle")
-    loss_model = channel.lane_channel()
-    loss = {f: float(loss_model.loss_db(f)) for f in CTLE_FREQUENCIES}
-    curves = {}
-    for boost in range(8):
-        data = np.loadtxt(folder / f"ctle{boost}.txt", skiprows=1)
-        if data.ndim != 2 or data.shape[1] < 2 or not np.isfinite(data).all():
-            raise RuntimeError(f"ctle ac output for code {boost} is garbled")
-        curves[boost] = {f: float(np.interp(f, data[:, 0], data[:, 1])) for f in CTLE_FREQUENCIES}
-    code, ripple = ctle_codes.pick_code(curves, loss)
-    say(f"ctle code {code}: ripple {ripple:.2f} dB from 1 to 8 GHz")
-    return code
 
 
 # ---- Lane run ----
@@ -672,6 +572,7 @@ def report(setup, raw, hbts, bits, stop):
     height, width, centre = measure.eye_opening(t, signal, bits[PREAMBLE:], start, EYE_WINDOW_UI)
     figure("eye_height_mv", height * 1e3)
     figure("eye_width_ui", width)
+    eye_width = width
     plot = raw.parent / "eye.png"
     eye_plot(t, signal, start, centre, height, plot, setup.corner)
     if os.environ.get("LANE_EYE_PNG"):
@@ -687,56 +588,37 @@ def report(setup, raw, hbts, bits, stop):
     value, name, when = measure.least_vce(tn, arrays)
     figure("vce_min_v", value)
     say(f"least Vce {value:.3f} V in {name} at {when * 1e9:.3f} ns")
+    return eye_width
 
 
-CODES = ROOT / "benches" / "lane_codes.txt"
-CODES_HEADER = ("# Lane codes at each corner, from the ring search and the CTLE's ac run.\n"
-                "# Generated by `python benches/lane.py --search` (make codes). Do not edit by hand.\n"
-                "# corner band code boost ring_ghz (predicted from the curve through the measured codes)\n")
+MODES = ("model", "lane")
 
-
-def read_codes(corner):
-    """Band, code and boost for corner from the code table."""
-    for line in CODES.read_text().splitlines():
-        fields = line.split()
-        if fields and not line.startswith("#") and fields[0] == corner:
-            return int(fields[1]), int(fields[2]), int(fields[3]), float(fields[4])
-    raise RuntimeError(f"{CODES.name} holds no codes for {corner}; run the search there first (make codes)")
-
-
-def write_codes(corner, band, code, boost, frequency):
-    """Put corner's codes into the code table, keeping the other corners' lines."""
-    rows = {}
-    if CODES.exists():
-        for line in CODES.read_text().splitlines():
-            if line and not line.startswith("#"):
-                rows[line.split()[0]] = line
-    rows[corner] = f"{corner} {band} {code} {boost} {frequency / 1e9:.4f}"
-    order = [c for c in spice.CORNERS if c in rows]
-    CODES.write_text(CODES_HEADER + "".join(rows[c] + "\n" for c in order))
+# The lane's start from its held operating point has run at tt only (lane_start_corners)
+LANE_CORNERS = ("tt",)
 
 
 def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else "lane"
+    if mode not in MODES:
+        raise SystemExit(f"[lane] usage: lane.py model | lane [band code boost]")
     setup = Setup()
-    say(f"corner {setup.corner}, vcc {setup.vcc} V, vdd {setup.vdd} V, folder {setup.folder}")
+    say(f"{mode} bench, corner {setup.corner}, vcc {setup.vcc} V, vdd {setup.vdd} V, folder {setup.folder}")
+    if mode == "lane" and setup.corner not in LANE_CORNERS:
+        raise RuntimeError(f"the lane's held start has run at {', '.join(LANE_CORNERS)} only, and stopped on a "
+                           f"time step too small at the other corners, so the lane is not run at {setup.corner}")
 
-    # Search the codes and record them
-    if sys.argv[1:] == ["--search"]:
-        band, code, frequency = choose_ring_code(setup)
-        figure("ring_freq_ghz", frequency / 1e9, 6)
-        boost = choose_ctle_code(setup)
-        write_codes(setup.corner, band, code, boost, frequency)
-        say(f"codes for {setup.corner} written to {CODES.name}")
-        return
-
-    # Codes given by hand, or from the table
-    if len(sys.argv) == 4:
-        band, code, boost = (int(x) for x in sys.argv[1:])
+    # Codes from the logic on the model, or given by hand
+    if mode == "lane" and len(sys.argv) == 5:
+        band, code, boost = (int(x) for x in sys.argv[2:])
         say(f"codes given by hand: band {band}, code {code}, boost {boost}")
+        trained = None
     else:
-        band, code, boost, frequency = read_codes(setup.corner)
-        say(f"codes from {CODES.name}: band {band}, code {code} ({frequency:.4f} GHz in the search), "
-            f"boost {boost}")
+        import model_bench
+        trained = model_bench.train(setup)
+        trained.finish()
+        if mode == "model":
+            return
+        band, code, boost = trained.codes()
     figure("ring_band", band)
     figure("ring_code", code)
     figure("ctle_code", boost)
@@ -746,7 +628,10 @@ def main():
     say(f"sending {len(bits)} bits: {PREAMBLE} of preamble and {PRBS_BITS} of PRBS7, "
         f"largest time step {LANE_MAX_STEP}")
     raw, hbts, stop = lane_run(setup, band, code, boost, bits)
-    report(setup, raw, hbts, bits, stop)
+    width = report(setup, raw, hbts, bits, stop)
+    if trained is not None:
+        figure("eye_width_err_pct", 100.0 * abs(trained.eye_width_ui - width) / width)
+        say(f"eye width at the sampler inputs: model {trained.eye_width_ui:.4f} UI, transistors {width:.4f} UI")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_s", usage.ru_utime + usage.ru_stime + time.process_time(), 5)
 

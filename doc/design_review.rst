@@ -50,16 +50,21 @@ First review
        ended anywhere in that span. With pd asserted rst floated and half-selected every mux.
      - high
      - ``rxor`` takes ``en`` (rst_en), which holds rst at the delay-path level with its bias on, and
-       sits on the always-on bias line. The sequencer that drives it low in FACQ and IDLE is part of
-       the logic, which is not built yet.
-     - A logic bench case that acquires with PRBS7 on the line (not built yet, pending).
+       sits on the always-on bias line. The sequencer (``rtl/seq.sv``) holds it low in FACQ and IDLE.
+     - The logic bench (``tb/run.py``, Icarus, case 2) acquires with PRBS7 on the line on the tt and
+       ss_hot plant files, and the plant pulls the ring to 1 GHz whenever rst_en is high. Both land
+       within 0.3 % (see the README's Logic results for the codes). The fault
+       ``tests/faults/logic_rst_en_counting.patch`` raises rst_en while acquisition counts, and the
+       bench then fails (codes 3.8 % off that read 2,048 counts).
    * - DR5
      - The corner spread of about 1.6:1 at one code did not fit a 7-bit DAC with steps of at most
        0.4 %, so a healthy lane timed out at some corner.
      - medium
      - An 8-bit DAC on a pedestal of about 250 steps, two bands that overlap.
-     - The lane bench measures the ring at both ends of both bands and prints the chosen band, code
-       and frequency. The corner table of codes comes with the ring bench (pending).
+     - The model bench (``benches/lane.py model``) measures band 1's ends and the ring at the code
+       nearest 1 GHz at every corner, and the logic trained on that model prints the band, code and
+       count it found (README, Model results). At ff_cold 1 GHz lies beyond band 1 code 255 and
+       the logic raises facq_timeout (review_ring_range in ``signoff/pending``).
    * - DR6
      - In power-down the follower sources of ``ddist`` saw 1.7 to 1.8 V with little base drive, and
        the CTLE tail collector floated to 2 V.
@@ -85,13 +90,16 @@ First review
      - medium
      - A design target of +-0.04 UI for the static phase, a duty-cycle line of 0.02 UI and a CTLE
        range of 12 dB.
-     - The model's jitter-tolerance rows (the model is not built yet, pending).
+     - The model bench's jitter tolerance at 100 and 200 MHz (``sj100_uipp``, ``sj200_uipp``) with
+       the budget of the worst bit printed beside it (README, Model results).
    * - DR10
      - PRBS31 has rising edges 59 UI apart, past the free-run budget.
      - low
      - The lane is rated for data whose rising edges are at most 13 UI apart. PRBS31 serves the
        logic and the model.
-     - The datasheet's rating and a model run of PRBS31 (pending).
+     - The model bench estimates the error rate of a 16,377-bit stretch of PRBS31 that holds the
+       59 UI gap, at 0.3 % frequency error (``prbs31_log10_ber``, README, Model results). The
+       datasheet's rating is not written yet (pending).
 
 Second review
 -------------
@@ -119,9 +127,12 @@ Second review
      - The ring frequency is never corrected after training, so a later supply rise of 5 % and a
        temperature change move the ring by about 1.4 % on top of the 0.3 % that acquisition leaves.
      - medium
-     - Not built yet. The logic must keep counting clk250 while rst_en is low in IDLE and step the
-       kept DAC code towards 2,048 counts, so that waking needs no retraining.
-     - A run that trains and then moves vcc and temperature (pending with the logic).
+     - In IDLE the logic keeps counting clk250 with rst_en low and steps the kept DAC code by one
+       towards 2,048 counts after every window more than one count off (``rtl/facq.sv``).
+     - The logic bench (case 5) and the model bench's training run raise vcc by 5 % and the
+       temperature by 50 C in the plant while idle, with the ring's slopes measured on the
+       transistor ring, then wake. The wake time and the code after tracking are in the README's
+       Model results.
    * - R2-3
      - An eight-stage ring with one crossing can carry three edges, runs near 3 GHz from such a
        start, and no port clears it.
@@ -667,3 +678,80 @@ no simulation. Its estimates are marked. The change did not land, and rxor keeps
        ss_hot, the lane at tt, and the clear and data-path decks at every corner.
      - low
      - Taken as the list for the next attempt at R4-2.
+
+Review of the logic
+-------------------
+
+The logic as built (``rtl/``, ``doc/logic.md``) and its testbench were read by one fresh reviewer,
+who ran the testbench and nine cases of its own in Icarus. Its port list adds clr, rstb and a
+ready pin to the architecture's table. The reviewer found clr and rstb sound, and ready sound only
+after L2 and L6. Every case below failed on the logic before its fix and passes after it, and each
+is now a case of the logic bench (``tb/run.py``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - L1
+     - With band 0 code 255 at 1 GHz the band rule keeps band 0, and a die that cools in idle
+       drives the ring past what code 255 can correct. Tracking stopped at the band end with no
+       flag, and the lane woke with ready high and the ring 0.7 % fast at -10 C.
+     - high
+     - Idle tracking crosses bands at the code with the same DAC current (band 0 code 255 to
+       band 1 code 85, band 1 code 0 to band 0 code 128). At the ends of the whole range a
+       ``range_end`` status bit is raised and IDLE goes to FAIL. Choosing the band by its headroom
+       at training was not done, because the range that a 50 C change needs (66 to 120 codes at
+       ss_hot) is wider than any headroom one band can keep (review_ring_range).
+     - ``case8_band_end``, ``case8_band_end_slow``, ``case8_range_end``
+   * - L2
+     - clk250 stopping in READY, in the CTLE search, in WAKE or in IDLE was never seen. ready stayed
+       high and the checker still showed aligned.
+     - medium
+     - ``rtl/clock_monitor.sv`` divides clk250 by 16 and carries the top bit through ``sync2``. No
+       change within 256 reference cycles while rstb is high raises clk_dead and sends the sequencer
+       to FAIL. The checker's snapshot ages out after 63 cycles.
+     - ``case7_dead_in_ready``, ``case7_dead_in_ctle``
+   * - L3
+     - Flags left by an aborted training survived a retrain with forced codes, and IDLE then went
+       to FAIL at once.
+     - medium
+     - Acquisition's flags are cleared when BIAS loads the first codes. IDLE fails only on a dead
+       window counted in the current idle period.
+     - ``case7_stale_flags``
+   * - L4
+     - Idle tracking dithered between two codes when one step (up to 0.4 %, about 8 counts) was
+       wider than its dead band of one count.
+     - low
+     - Tracking holds the present code when the code it just left was no nearer 2,048.
+     - ``case8_coarse_step``
+   * - L5
+     - The sequencer's CTLE time-out (8,192 cycles) was shorter than the search's own worst case,
+       and the search went on stepping the boost pins in FAIL.
+     - low
+     - The CTLE time-out is 32,768 cycles against a worst case of 27,792, and an abort input
+       freezes the search and acquisition in OFF and FAIL.
+     - ``case9_ctle_budget``, ``case7_dead_in_ctle``
+   * - L6
+     - ready rose in the same cycle as the boost pins moved to the kept code.
+     - low
+     - After choosing, the search applies the kept code, waits 16 cycles, realigns and counts 64
+       error-free words before it reports done, and raises ctle_timeout if that fails.
+     - ``case9_ready_after_confirm``
+   * - L7
+     - Writing the counter-clear bit also cleared enable, so the lane dropped to OFF and lost its
+       codes.
+     - low
+     - A control write with bit 4 set only clears the counters.
+     - ``case9_clear_keeps_lane``
+   * - L8
+     - With the ring far too fast every window saturated, the neighbour check tied and kept code
+       254 rather than the slowest code 255.
+     - low
+     - On a tie of fast counts the slower code is kept, and no code is measured twice. On the
+       ss_hot plant this moves the trained code from 216 to 217 (both 2,049 counts).
+     - ``case9_far_fast``

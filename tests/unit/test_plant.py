@@ -1,0 +1,191 @@
+"""Logic testbench plant and PRBS reference tests."""
+
+import copy
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "tb"))
+
+from bench import PrbsSource, WordChecker, centre_of_longest, first_clean_run, pack  # noqa: E402
+from benchlib.prbs import prbs7, prbs31  # noqa: E402
+from plant import Plant, PlantError, dac_fingers  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+
+
+def plant_data(points=((1000, 2.0e9), (2000, 1.0e9))):
+    clean = [-2.0, -30.0, -30.0, -2.0]
+    return {
+        "generated_by": "unit test",
+        "corner": "tt",
+        "ring": {"fingers_hz": [list(point) for point in points], "vcc_pct_per_pct": 0.14,
+                 "temp_pct_per_c": -0.02, "settle_ns": 30.0, "lock_pct": 3.8},
+        "frontend": {"wake_ns": 20.0},
+        "errors": {"freq_err_pct": [-2.0, -0.6, 0.6, 2.0],
+                   "log10_ber": [clean if code in (1, 2, 3, 4) else [-3.0] * 4 for code in range(8)]},
+    }
+
+
+def test_dac_fingers():
+    print("checking the DAC finger law at both band ends")
+    assert dac_fingers(0, 0) == 512 and dac_fingers(0, 255) == 1022
+    assert dac_fingers(1, 0) == 768 and dac_fingers(1, 255) == 1533
+    with pytest.raises(ValueError):
+        dac_fingers(2, 0)
+    with pytest.raises(ValueError):
+        dac_fingers(0, 256)
+
+
+def test_known_frequency_at_band_ends():
+    plant = Plant(plant_data(((768, 1.3063e9), (1533, 0.9800e9))))
+    print("tt band 1 ends of the ring bench")
+    assert plant.frequency(1, 0) == pytest.approx(1.3063e9, rel=1e-12)
+    assert plant.frequency(1, 255) == pytest.approx(0.9800e9, rel=1e-12)
+    assert plant.frequency(0, 0) == pytest.approx(1.3063e9 + 256 * (1.3063e9 - 0.98e9) / 765, rel=1e-12)
+
+
+def test_recorded_plant_files_load():
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+        plant = Plant.load(ROOT / "tests" / "cases" / f"plant_{corner}.json")
+        print(f"{corner}: band 1 code 0 at {plant.frequency(1, 0) / 1e9:.4f} GHz")
+        assert plant.corner == corner
+        assert plant.frequency(1, 0) > plant.frequency(1, 255)
+
+
+def test_interpolation_and_extrapolation():
+    plant = Plant(plant_data(((1000, 2.0e9), (1500, 1.6e9), (2000, 1.0e9))))
+    print("checking between points and beyond both ends")
+    assert plant.frequency_at_fingers(1250) == pytest.approx(1.8e9)
+    assert plant.frequency_at_fingers(1750) == pytest.approx(1.3e9)
+    assert plant.frequency_at_fingers(500) == pytest.approx(2.4e9)
+    assert plant.frequency_at_fingers(2500) == pytest.approx(0.4e9)
+    assert plant.frequency_at_fingers(1500) == pytest.approx(1.6e9)
+
+
+def test_supply_and_temperature():
+    plant = Plant(plant_data())
+    base = plant.frequency(1, 100)
+    print("5 % vcc and 50 C from the sensitivities")
+    assert plant.frequency(1, 100, vcc_pct=5.0) == pytest.approx(base * 1.007)
+    assert plant.frequency(1, 100, temp_c=50.0) == pytest.approx(base * 0.990)
+    assert plant.frequency(1, 100, vcc_pct=5.0, temp_c=50.0) == pytest.approx(base * 0.997)
+
+
+def test_lock_pull_both_sides():
+    plant = Plant(plant_data())
+    print("lock range of 3.8 % on either side")
+    assert plant.locks(1.037e9) and plant.locks(0.963e9)
+    assert not plant.locks(1.039e9) and not plant.locks(0.961e9)
+
+
+def test_error_table():
+    plant = Plant(plant_data())
+    print("interpolating the error table and clamping outside it")
+    assert plant.log10_ber(2, 0.0) == pytest.approx(-30.0)
+    assert plant.log10_ber(2, 1.3) == pytest.approx(-16.0)
+    assert plant.log10_ber(2, -1.3) == pytest.approx(-16.0)
+    assert plant.log10_ber(2, 5.0) == pytest.approx(-2.0)
+    assert plant.log10_ber(0, 0.0) == pytest.approx(-3.0)
+    assert plant.ber(7, 0.0) == pytest.approx(1e-3)
+    with pytest.raises(ValueError):
+        plant.log10_ber(8, 0.0)
+
+
+def test_scaled_plant():
+    plant = Plant(plant_data())
+    faster = plant.scaled(1.15)
+    assert faster.frequency(1, 10) == pytest.approx(plant.frequency(1, 10) * 1.15)
+    assert plant.frequency(1, 10) == pytest.approx(Plant(plant_data()).frequency(1, 10))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_plants_load(corner):
+    plant = Plant.load(ROOT / "tests" / "cases" / f"plant_{corner}.json")
+    assert plant.corner == corner
+
+
+def garble(change):
+    data = copy.deepcopy(plant_data())
+    change(data)
+    return data
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("ring"),
+    lambda data: data.pop("generated_by"),
+    lambda data: data["ring"].pop("lock_pct"),
+    lambda data: data["ring"].update(fingers_hz=[[1000, 2.0e9]]),
+    lambda data: data["ring"].update(fingers_hz=[[2000, 1.0e9], [1000, 2.0e9]]),
+    lambda data: data["ring"].update(fingers_hz=[[1000, -2.0e9], [2000, 1.0e9]]),
+    lambda data: data["ring"].update(settle_ns="30"),
+    lambda data: data["ring"].update(vcc_pct_per_pct=float("nan")),
+    lambda data: data["frontend"].pop("wake_ns"),
+    lambda data: data["errors"]["log10_ber"].pop(),
+    lambda data: data["errors"]["log10_ber"][3].pop(),
+    lambda data: data["errors"].update(freq_err_pct=[0.6, -0.6, 2.0, -2.0]),
+])
+def test_garbled_plant_fails(change):
+    with pytest.raises(PlantError):
+        Plant(garble(change))
+
+
+def test_garbled_file_fails(tmp_path):
+    broken = tmp_path / "plant.json"
+    broken.write_text(json.dumps(plant_data())[:-20])
+    with pytest.raises(PlantError):
+        Plant.load(broken)
+    with pytest.raises(PlantError):
+        Plant.load(tmp_path / "missing.json")
+
+
+def test_prbs_source_words():
+    print("PRBS7 words across the wrap, PRBS31 words across a chunk")
+    source = PrbsSource("prbs7")
+    words = [source.next_word() for _ in range(300)]
+    bits = prbs7(300 * 64)
+    assert words == [pack(bits[64 * index:64 * index + 64]) for index in range(300)]
+    source = PrbsSource("prbs31")
+    words = [source.next_word() for _ in range(4100)]
+    bits = prbs31(4100 * 64)
+    assert words[4090:] == [pack(bits[64 * index:64 * index + 64]) for index in range(4090, 4100)]
+    assert words[:3] == [pack(bits[64 * index:64 * index + 64]) for index in range(3)]
+
+
+def test_pack_bit_order():
+    assert pack([1, 0, 0, 0, 0, 0, 0, 0, 0, 1]) == 0b1000000001
+    assert pack([0, 1]) == 2
+
+
+@pytest.mark.parametrize("pattern, reference", [("prbs7", prbs7), ("prbs31", prbs31)])
+def test_word_checker(pattern, reference):
+    bits = reference(128 * 20)
+    words = [pack(bits[128 * index:128 * index + 128]) for index in range(20)]
+    checker = WordChecker(pattern)
+    results = [checker.check(word) for word in words]
+    assert results[0] is None and results[1:] == [0] * 19
+    checker = WordChecker(pattern)
+    results = [checker.check(word ^ (1 << 40 if index == 5 else 0)) for index, word in enumerate(words)]
+    assert results[5] >= 1 and results[6:] == [0] * 14
+    rng = np.random.default_rng(3)
+    noise = [int.from_bytes(rng.bytes(16), "little") for _ in range(20)]
+    checker = WordChecker(pattern)
+    assert min(checker.check(word) or 64 for word in noise) > 30
+
+
+@pytest.mark.parametrize("clean, centre", [
+    (0b00011110, 2), (0b01111000, 4), (0b11110000, 5), (0b00001100, 2), (0b00000001, 0),
+    (0b01110011, 5), (0b11001110, 2), (0b11100111, 1), (0b10000001, 0), (0b00000000, None),
+])
+def test_centre_of_longest(clean, centre):
+    assert centre_of_longest(clean) == centre
+
+
+def test_first_clean_run():
+    records = [(index, 0 if 3 <= index < 70 else 5) for index in range(80)]
+    assert first_clean_run(records, 64) == 3
+    assert first_clean_run(records, 68) is None

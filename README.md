@@ -28,24 +28,28 @@ design review with the cases that each block answers is in `doc/design_review.rs
 
 ## Quick start
 
-You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45, Python 3.11 and `signoff`, the project's
+You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45, Icarus Verilog 13, Verilator, Yosys with
+its slang reader, Python 3.11 (the Python packages, cocotb among them, are installed by `make
+setup` from `requirements.txt`) and `signoff`, the project's
 sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make lane` | builds the Python environment, then runs the whole lane at the typical corner through `signoff sim` |
-| `make test` | builds the Python environment, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
+| `make lane` | builds the Python environment, then runs the lane bench at the typical corner through `signoff sim`: the model's block runs, the logic trained on the model, then the whole lane in transistors with the codes it found |
+| `make test` | builds the Python environment, runs the unit tests, lints and synthesises the logic, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
+| `make model` | runs the model bench at one corner (`CORNER=tt` by default) and draws its training trace in `doc/training_CORNER.png` |
+| `make plants` | runs the model bench at every corner and records its plant files in `tests/cases/` for the logic bench |
+| `make rtl` | lints the logic with Verilator and synthesises it with Yosys, failing on any warning |
+| `make logic` | runs the logic bench (cocotb and Icarus) around the recorded plant files |
 | `make blocks` | runs the block deck benches (bias start-up, DAC settling, ring clear, data path against reset path) at every corner through `signoff sim` |
-| `make codes` | searches the ring and CTLE codes at one corner (`CORNER=tt` by default) and records them in `benches/lane_codes.txt` |
 | `make ring-sweep` | runs the ring bench's full edge sweep (every offset at every ring position) at every corner through `signoff sim` and records it in `doc/ring_sweep.md` |
 | `make ring-bands` | measures both ends of both ring bands at every corner with the ring bench and records them in `doc/ring_sweep.md` |
 
-`make lane` prints the lane's figures and then stops with `Error 1`. The lane bench has no
-`eye_width_err_pct` yet, because that figure compares the lane with the model, which is not built,
-so `signoff sim` reports the model agreement row as unmeasured and exits non-zero. Every other
-figure of the run is valid. Once the model prints the comparison, `make lane` ends with 0 when the
-lane's rows at tt hold.
+`make lane` prints the lane's figures and ends with 0 when the lane's rows at tt hold. The lane
+bench runs the lane in transistors at tt only, because the lane's held start has stopped on a time
+step too small at the other corners (`lane_start_corners` in `signoff/pending`), so at the other
+corners it stops with that reason before its model step.
 
 `make channel` regenerates the channel netlist `benches/channel.sp` and `doc/channel_loss.png` from
 `model/channel.py`.
@@ -62,11 +66,11 @@ transient, so no figure here says anything about a low error rate. The pending l
 The lane bench (`benches/lane.py`, run by `make lane` and by `signoff run` at every corner) builds
 the whole lane in transistors: bench driver, channel, every block of the data and clock paths, the
 16 samplers with their converters, the divider and the full 1:4 chain on sampler 0 with equal loads
-on the other 15. It takes the ring's band and code and the CTLE code for its corner from
-`benches/lane_codes.txt`, which `make codes` writes: a search over short runs of the transistor
-ring, and the CTLE's ac run against the channel model's loss. It starts the lane held: supplies
-up, the codes applied and the ring cleared. ngspice finds that operating point by its own
-transient (`optran`), because Newton, gmin and source stepping fail on the whole lane. The
+on the other 15. It takes the ring's band and code and the CTLE code from the logic, trained on
+the model that the same bench builds first from its own block runs at the corner (Model below).
+It starts the lane held: supplies up through their filters, the codes applied and the ring
+cleared. ngspice finds that operating point by its own transient (`optran`), because Newton, gmin
+and source stepping fail on the whole lane. The
 transient that follows releases the clear at 5 ns, then sends a 1010 preamble of 16 bits and 176
 bits of PRBS7, and the bench compares the bits at every sampler and at the chain.
 
@@ -77,37 +81,33 @@ time at 0, so the channel's T line would start with no history and pull the pads
 bench currents into the line's far ends stand in for the idle driver's wave until the first time
 point (see Lane in Design failures).
 
-The lane is error-free at tt with the ring stage that holds its output while rst is high (Gated
-ring stage in `doc/ring_stage.md`). The figures below are from the lane bench under `signoff sim
-signoff/lane.toml lane --corner tt` (schematic, band 1 code 239 from `benches/lane_codes.txt`,
-boost 2, 192 bits sent, 176 compared at the samplers after the preamble and 10 at the chain), the
-same bench that `make lane` and CI run. It ran on a machine loaded with other simulations, so its
-CPU times are high. 176 bits say nothing about a low error rate.
+The lane is error-free at tt with the codes that the logic found on the model. The figures below
+are from the lane bench under `signoff sim signoff/lane.toml lane --corner tt` (schematic, band 1
+code 241 and boost 4 from the logic on the model, 192 bits sent, 176 compared at the samplers
+after the preamble and 10 at the chain), the same bench that `make lane` and CI run. It ran beside
+three model bench runs on eight cores, so its CPU times are high. 176 bits say nothing about a low
+error rate.
 
 | figure | value |
 |---|---|
 | sampler errors / bits compared | 0 / 176 |
 | chain errors / bits compared | 0 / 10 |
-| eye at the sampler inputs over 0.55 UI / eye width | 315 mVppd / 0.84 UI |
-| sampler inputs moved against their clocks with every bit still right, earlier / later | 14.0 / 27.5 ps |
-| first sample after a reset, from the rising data edge at the sampler pins | 0.44 to 0.51 UI |
-| energy, vcc / vdd / chain power | 24.25 pJ/bit, 379 / 8.0 / 0.05 mW |
-| rst pulses, width | 51, 0.979 to 1.040 UI (mean 0.997) |
-| next sample after a reset against the free-running stage delay (s1 - T), free-running delay | -0.100 to -0.058 UI, 1.0022 UI (50 resets) |
-| least capture margin of the 16 chains | 257.5 ps |
-| least Vce of a conducting HBT while running | 0.287 V (toggle xqa4) |
+| eye at the sampler inputs over 0.55 UI / eye width | 327 mVppd / 0.797 UI |
+| eye width of the model against the transistors (model_agreement, at most 20 %) | 0.8125 against 0.7969 UI, 1.96 % |
+| sampler inputs moved against their clocks with every bit still right, earlier / later | 18.5 / 20.0 ps |
+| first sample after a reset, from the rising data edge at the sampler pins | 0.440 to 0.522 UI |
+| energy, vcc / vdd / chain power | 24.24 pJ/bit, 379 / 7.8 / 0.05 mW |
+| rst pulses, width | 51, 0.981 to 1.046 UI (mean 0.998) |
+| next sample after a reset against the free-running stage delay (s1 - T), free-running delay | -0.098 to -0.057 UI, 1.005 UI (50 resets) |
+| least capture margin of the 16 chains | 259.3 ps |
+| least Vce of a conducting HBT while running | 0.287 V (toggle xqa3) |
 | least held share of a sampler output, converter glitches | 0.58, 0 |
-| bias lines at the clear release: vbcml / vbfe / ictl node | 0.9946 / 1.005 / 0.8955 V |
-| CPU time, start / data / whole bench | 205 / 1,228 / 1,581 s (208 / 1,203 / 1,578 s in a clean-clone CI run) |
+| bias lines at the clear release: vbcml / vbfe / ictl node | 0.9946 / 1.005 / 0.896 V |
+| CPU time, start / data / whole bench with its model step | 176 / 1,085 / 2,836 s |
 
-The s1 figures are the lane bench's own measure (later_sample_offset_min_ui,
-later_sample_offset_max_ui, free_stage_delay_ui), applied to the raw file of the clean-clone CI
-run of the same lane circuit. The later samples land early because of the short s1 (review R4-2).
+The later samples land early because of the short s1 (review R4-2).
 
 ![Sampler input eye, lane at tt](doc/lane_eye_tt.png)
-
-The eye plot is from the run of the earlier ring stage (366.6 mVppd, band 0 code 212) and was not
-redrawn for this run. `make lane` redraws it.
 
 The energy meets its 25 pJ/bit row but not the 15 pJ/bit stretch row, which gates nothing and is
 therefore not in `signoff/pending` (same run). The new ring stage draws 5.24 mA against 3.11 mA for
@@ -117,14 +117,76 @@ The input-shift figures re-decide every compared bit from the sign of its sample
 clock edge, with the input moved in time. They read the run's own waveforms and include no
 sampler aperture or offset. The phase of the first sample comes from the data-path replica in ddist
 (R3-9 in the design review), retuned to the new stage's reset delay. The least Vce is under the
-0.4 V floor of the HBT model range. The search's eight ring points at tt were 1.4081, 1.3420,
-1.2728 and 1.2048 GHz at codes 0, 85, 170 and 255 of band 0 and 1.3072, 1.2044, 1.0925 and
-0.9790 GHz in band 1 (`make codes`), so 1 GHz lies in band 1 with 2.1 % to spare at its slow end,
-and the CTLE code was 2 (3.96 dB of ripple from 1 to 8 GHz).
+0.4 V floor of the HBT model range. The earlier lane runs at tt used band 1 code 239 and boost 2,
+from a code search that the model bench has replaced. They gave the same bits, a 315 mVppd eye
+0.84 UI wide and 24.25 pJ/bit.
 
-The same bench on the earlier stage (band 0 code 212), started from the held operating point in a
-hand run, gave 0 / 176 and 0 / 10, a 366.4 mVppd eye and 20.97 pJ/bit, the same bits and eye as its
-start from 0 V, with 232 CPU-s for the start against 1,659 s.
+### Logic
+
+The lane logic (`rtl/`, `doc/logic.md`) trains the lane and then checks its words. Its testbench
+(`tb/run.py`, bench `logic` in `signoff/lane.toml`, `make logic`) runs the real RTL in Icarus
+through cocotb around the plant files that the model bench records in `tests/cases/`. The figures
+below are from `make logic` on the plant files of this commit (tt, ss_hot and ss_cold from the
+model bench, ff_cold still the provisional file made from the ring bench's band ends, because the
+model bench stops at ff_cold, see Model). It made 191 checks in 23 cases and printed
+`failures = 0`, `timeout_flagged = 1` and `reset_unknowns = 0`, in 94 s on one core.
+
+| case | result |
+|---|---|
+| training at tt, ss_hot, ss_cold | band 1 code 241 (count 2,047, -0.062 % on the plant), band 0 code 217 (2,049, +0.023 %), band 1 code 221 (2,049, +0.039 %); boost 4, 2, 4; 64 error-free PRBS7 words after ready |
+| training at ff_cold | facq_timeout raised at band 1 code 255, 2,229 counts (+8.87 %), as expected there |
+| acquisition with PRBS7 on the line (DR4), tt and ss_hot | the same codes as without data |
+| ring range missing 1 GHz, dead clk250 | facq_timeout, clk_dead |
+| PRBS31 generator and checker over 2^16 bits and more | generator equal to the reference, 0 errors on the line, injected errors counted exactly |
+| idle, vcc + 5 %, then +50 C, wake (R2-2), tt | code 241 kept after the vcc step, tracked to 212 after the heat step, 64 error-free words from 69 ns after leaving idle, no retraining |
+| reset, clk250 running and stopped | no unknown output bit |
+| review cases L1 to L8 (design review, Review of the logic) | clk250 stopping in READY and in the CTLE search ends in FAIL with clk_dead, stale flags are cleared on a retrain, idle tracking crosses from band 0 code 255 to band 1 code 85 and flags the end of the range, no dithering on a coarse step, the slower code kept on a fast tie, the CTLE search within its time-out, ready only after the kept boost is confirmed, a counter clear that keeps the lane trained |
+
+The planted fault `tests/faults/logic_rst_en_counting.patch` raises rst_en while acquisition
+counts. On a copy with it applied the same bench printed `failures = 7`, so the `[[fault]]`
+entry in `signoff/lane.toml` holds the bench to catching it. `make rtl` lints the RTL with
+Verilator and synthesises it with Yosys (5,417 generic cells, 1,154 of them flops) with no
+warning. The logic has not been through the OpenROAD flow yet.
+
+### Model
+
+The model bench (`benches/lane.py model`, bench `model`, `make model`) runs its block decks on the
+schematic at its corner, builds the model from them (`doc/model.md`), trains the real logic on it
+in Icarus, and prints the model's figures at the codes that the logic found. The lane bench makes
+the same steps before its transistor run. Every rate is an estimate from the model, with 0.6 ps
+rms random jitter on every edge, a ring frequency error of +0.5 % and -0.5 % (the worse kept) and
+the rate averaged over 16 phases of the sinusoidal jitter. No error rate here has been simulated.
+The tt column is from the lane bench's model step under `signoff sim` (the run whose lane figures
+are above); ss_hot and ss_cold are from `signoff sim` runs of the model bench. All three ran with
+the logic before the repairs of its review (Review of the logic in `doc/design_review.rst`), and
+ss_hot and ss_cold before the sampler deck's aperture grid was widened for ff_cold (a hand run of
+the widened deck gave 2.72 ps and 7 mV at ss_hot). On the same plant files the repaired logic
+keeps every code but ss_hot's, where a tie of 2,049 counts now goes to the slower code 217
+(+0.023 % on the plant against +0.078 % for 216).
+
+| figure | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| band, code and boost found by the logic | 1, 241, 4 | 0, 216, 2 | 1, 221, 4 |
+| boost codes clean in the search | 1 to 7 | 1 to 4 | 1 to 7 |
+| SJ tolerated at 100 MHz (jtol_100mhz, at least 0.4 UIpp) | 1.003 UIpp | 0.433 UIpp | 0.945 UIpp |
+| SJ tolerated at 200 MHz (jtol_200mhz, stretch) | 0.518 UIpp | 0.225 UIpp | 0.491 UIpp |
+| wake to 64 error-free words, no retraining (wake, at most 512 ns) | 68.9 ns | 69.5 ns | 69.3 ns |
+| code after idle with vcc + 5 % and +50 C | 212 | 96 | 180 |
+| front-end power-up to a settled d0 (block run) | 10.34 ns | 4.17 ns | 2.72 ns |
+| ring slope to vcc, to temperature (transistor ring) | +0.004 %/%, -0.071 %/C | +0.026 %/%, -0.127 %/C | -0.011 %/%, -0.080 %/C |
+| sampler aperture, sensitivity (block run) | 2.92 ps, 3 mV | 2.94 ps, 6 mV | 2.86 ps, 6 mV |
+| PRBS31 with its 59 UI gap at 0.3 % frequency error (DR10), log10 of the estimate | -30 or less | -19.5 | -30 or less |
+| eye at the sampler input at the chosen boost, height over 0.55 UI and width | 349 mVppd, 0.813 UI | 411 mVppd, 0.922 UI | 300 mVppd, 0.766 UI |
+
+At ff_cold the model bench stops on the limiting amplifier's ac run, whose operating point gives a
+gain of -134.5 dB (the chain sits saturated), and the logic can't train there in any case,
+because 1 GHz lies beyond band 1 code 255. The jitter tolerance at ss_hot is the smallest, because
+the first sample there lands late (ring bench, phase_max 0.850 UI).
+
+![Training on the model at tt](doc/training_tt.png)
+
+The training trace above is from the lane bench's model step at tt: the acquisition counts of the
+band and binary search and the neighbour check, then the CTLE search's verdict on each boost code.
 
 ### Blocks
 
@@ -183,8 +245,10 @@ figures.
 | folder | contents |
 |---|---|
 | `circuits/` | one leaf block a file, hand-written SPICE on the kit's devices, and the levels above (`ring.sp`, `lane.sp`) |
-| `benches/` | the lane bench (`lane.py`), unit benches of each block, the channel netlist and the measurement code in `benchlib/` |
-| `model/` | the channel model and its netlist generator, and the code pickers for the ring and the CTLE |
+| `benches/` | the lane and model bench (`lane.py`, with the model's block runs in `model_bench.py`, `blocks.py` and `ring_runs.py`), the ring bench, unit benches of each block, the channel netlist and the measurement code in `benchlib/` |
+| `model/` | the lane's model: channel, CTLE, limiting amplifier, sampler, gated ring, front end and the statistical error rate (`doc/model.md`) |
+| `rtl/` | the lane logic in SystemVerilog, top module `lane_ctrl` (`doc/logic.md`) |
+| `tb/` | the logic testbench (cocotb and Icarus), its plant and its runner `tb/run.py` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code, the channel and the code pickers |
+| `tests/` | unit tests (`tests/unit/`), the model's recorded plant files (`tests/cases/`), the planted logic fault (`tests/faults/`) |
 | `doc/` | block interfaces, design review, failure notes and plots |

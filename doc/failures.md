@@ -471,3 +471,28 @@ Hand runs and `signoff sim` runs of the deck at the corners named, schematic.
   because `$bit[pwl]` is read as an index, so the deck sets each code pin with `alter NAME dc =
   VALUE`, the name built in a `set`. Environment variables could not be read from the deck, so the
   case set is a deck parameter.
+
+## Model bench and logic (`benches/lane.py model`, `benches/blocks.py`, `tb/`)
+
+- The dc transfer of the limiting amplifier and ddist was first taken with ngspice's `dc` sweep.
+  The chain needs the transient operating point (Newton fails with bias, ddist and the toggle
+  together), and `dc` runs one at every point, so 83 points took 601 CPU-s at tt. The deck now
+  ramps the input up and down at 0.2 V/ns from one operating point in about 75 CPU-s.
+- The ramped transfer switches at +24.5 mV rising and -14.3 mV falling at tt, because of the ramp's
+  lag and the HBTs' self-heating (about 5 ns), so it is flat at zero input. The limiter fit first
+  took the slope at zero input and rejected the curve. It now takes the steepest point as the
+  switching point and uses only the saturated ends for the limit.
+- 20 ps steps in the ramp and 4 ps steps in the wake run drove the toggle's slave tail to NaN. The
+  ramp uses 5 ps and the wake run 2 ps.
+- The sampler's offset from static input levels was history-dependent below about 1 mV, because
+  kickback onto the data net depends on the last decision. The offset is now a quarter of the
+  difference between the least rising and least falling steps resolved.
+- The logic's training run stopped at once on the first model plant file, because cocotb rejects a
+  Timer of 10.278459 ns at Icarus's 1 fs precision. The testbench rounds the front-end wake and the
+  DAC settling times to the precision.
+- The model bench wrote the training run's output to the file in which the testbench keeps its
+  own simulation log, so a failed run left only a one-line message. The bench's copy is now
+  `logic.log`.
+- A stretch of PRBS31 taken from its all-ones seed has rising edges at most 30 UI apart, so it
+  missed the 59 UI gap that DR10 is about. The model's stretch starts with the 31 ones and the zero
+  before them that made the seed, and ends on a zero.
