@@ -593,7 +593,7 @@ def report(setup, raw, hbts, bits, stop):
 
 MODES = ("model", "lane")
 
-# The lane's start from its held operating point has run at tt only (lane_start_corners)
+# The lane has been run through its data at tt only (lane_start_corners)
 LANE_CORNERS = ("tt",)
 
 
@@ -604,8 +604,8 @@ def main():
     setup = Setup()
     say(f"{mode} bench, corner {setup.corner}, vcc {setup.vcc} V, vdd {setup.vdd} V, folder {setup.folder}")
     if mode == "lane" and setup.corner not in LANE_CORNERS:
-        raise RuntimeError(f"the lane's held start has run at {', '.join(LANE_CORNERS)} only, and stopped on a "
-                           f"time step too small at the other corners, so the lane is not run at {setup.corner}")
+        raise RuntimeError(f"the lane has been run through its data at {', '.join(LANE_CORNERS)} only "
+                           f"(lane_start_corners in signoff/pending), so it is not run at {setup.corner}")
 
     # Codes from the logic on the model, or given by hand
     if mode == "lane" and len(sys.argv) == 5:

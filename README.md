@@ -103,7 +103,7 @@ error rate.
 | least Vce of a conducting HBT while running | 0.287 V (toggle xqa3) |
 | least held share of a sampler output, converter glitches | 0.58, 0 |
 | bias lines at the clear release: vbcml / vbfe / ictl node | 0.9946 / 1.005 / 0.896 V |
-| CPU time, start / data / whole bench with its model step | 176 / 1,085 / 2,836 s |
+| CPU time, start / data / whole bench with its model step | 176 / 1,085 / 2,836 s (248 / 1,450 / 2,793 s in the clean-clone CI run of commit 028df7a, which gave the same bits, eye and energy) |
 
 The later samples land early because of the short s1 (review R4-2).
 
@@ -156,26 +156,21 @@ in Icarus, and prints the model's figures at the codes that the logic found. The
 the same steps before its transistor run. Every rate is an estimate from the model, with 0.6 ps
 rms random jitter on every edge, a ring frequency error of +0.5 % and -0.5 % (the worse kept) and
 the rate averaged over 16 phases of the sinusoidal jitter. No error rate here has been simulated.
-The tt column is from the lane bench's model step under `signoff sim` (the run whose lane figures
-are above); ss_hot and ss_cold are from `signoff sim` runs of the model bench. All three ran with
-the logic before the repairs of its review (Review of the logic in `doc/design_review.rst`), and
-ss_hot and ss_cold before the sampler deck's aperture grid was widened for ff_cold (a hand run of
-the widened deck gave 2.72 ps and 7 mV at ss_hot). On the same plant files the repaired logic
-keeps every code but ss_hot's, where a tie of 2,049 counts now goes to the slower code 217
-(+0.023 % on the plant against +0.078 % for 216).
+The figures are from the model bench in the clean-clone CI run of commit 028df7a, which has the
+same circuits, model and logic as this one.
 
 | figure | tt | ss_hot | ss_cold |
 |---|---|---|---|
-| band, code and boost found by the logic | 1, 241, 4 | 0, 216, 2 | 1, 221, 4 |
-| boost codes clean in the search | 1 to 7 | 1 to 4 | 1 to 7 |
-| SJ tolerated at 100 MHz (jtol_100mhz, at least 0.4 UIpp) | 1.003 UIpp | 0.433 UIpp | 0.945 UIpp |
-| SJ tolerated at 200 MHz (jtol_200mhz, stretch) | 0.518 UIpp | 0.225 UIpp | 0.491 UIpp |
-| wake to 64 error-free words, no retraining (wake, at most 512 ns) | 68.9 ns | 69.5 ns | 69.3 ns |
-| code after idle with vcc + 5 % and +50 C | 212 | 96 | 180 |
+| band, code and boost found by the logic | 1, 241, 4 | 0, 217, 2 | 1, 221, 4 |
+| model's frequency error at that code | -0.062 % | +0.023 % | +0.039 % |
+| SJ tolerated at 100 MHz (jtol_100mhz, at least 0.4 UIpp) | 1.003 UIpp | 0.440 UIpp | 0.945 UIpp |
+| SJ tolerated at 200 MHz (jtol_200mhz, stretch) | 0.517 UIpp | 0.229 UIpp | 0.491 UIpp |
+| wake to 64 error-free words, no retraining (wake, at most 512 ns) | 68.9 ns | 68.1 ns | 69.3 ns |
+| code after idle with vcc + 5 % and +50 C | 212 | 97 | 180 |
 | front-end power-up to a settled d0 (block run) | 10.34 ns | 4.17 ns | 2.72 ns |
 | ring slope to vcc, to temperature (transistor ring) | +0.004 %/%, -0.071 %/C | +0.026 %/%, -0.127 %/C | -0.011 %/%, -0.080 %/C |
-| sampler aperture, sensitivity (block run) | 2.92 ps, 3 mV | 2.94 ps, 6 mV | 2.86 ps, 6 mV |
-| PRBS31 with its 59 UI gap at 0.3 % frequency error (DR10), log10 of the estimate | -30 or less | -19.5 | -30 or less |
+| sampler aperture, sensitivity (block run) | 2.97 ps, 2 mV | 2.72 ps, 7 mV | 2.97 ps, 2 mV |
+| PRBS31 with its 59 UI gap at 0.3 % frequency error (DR10), log10 of the estimate | -30 or less | -19.8 | -30 or less |
 | eye at the sampler input at the chosen boost, height over 0.55 UI and width | 349 mVppd, 0.813 UI | 411 mVppd, 0.922 UI | 300 mVppd, 0.766 UI |
 
 At ff_cold the model bench stops on the limiting amplifier's ac run, whose operating point gives a
@@ -185,8 +180,9 @@ the first sample there lands late (ring bench, phase_max 0.850 UI).
 
 ![Training on the model at tt](doc/training_tt.png)
 
-The training trace above is from the lane bench's model step at tt: the acquisition counts of the
-band and binary search and the neighbour check, then the CTLE search's verdict on each boost code.
+The training trace above is from the lane bench's model step at tt under `signoff sim` (the logic
+before its review repairs, with the same codes): the acquisition counts of the band and binary
+search and the neighbour check, then the CTLE search's verdict on each boost code.
 
 ### Blocks
 
