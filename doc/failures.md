@@ -393,6 +393,19 @@ six other simulations, so their CPU times are high.
   (ss_hot, ss_cold) and at stage 0's tuning tail (ff_cold). Only tt has been run from the held
   operating point. The ring bench, with kit capacitors in place of the samplers, started at tt,
   ss_hot and ss_cold and needed 10 ps steps at ff_cold. This is open (lane_start_corners).
+- With the codes that the logic found on the model (band 1 code 241, boost 4) the held start at tt
+  failed: the transient op hit NaN in the temperature limiting of a converter HBT
+  (xlane.xconv15.xqfn) and stopped on a time step too small. Start-only runs with 50 ps steps
+  converged at band 1 code 241 with boost 2, at code 239 with boost 4, and at code 241 with boost 4
+  with 40 ps steps, so the start depended on where its fixed steps happened to fall. The lane bench
+  now starts as the ring bench does: vcc and vdd rise through 1 mohm onto 3 uF over an 80 ns
+  transient op, and the line-hold currents fall over 10 ps rather than 1 fs. Start-only runs of
+  that start converged at tt (code 241, boost 4) and at ss_hot (band 0 code 216, boost 2), and the
+  whole lane at tt ran error-free from it with 176 CPU-s for the start (README, Lane).
+- The same filtered supplies broke the sampler deck of the model bench at tt and ff_cold (NaN at
+  the bias block's reference device in the first operating point), while its stepped supplies
+  found the operating point by Newton. That deck keeps stepped supplies, and the limiter and wake
+  decks, whose held start failed at ff_cold with stepped supplies, take the filter.
 
 ## Ring bench (`benches/ring.sp`)
 Hand runs and `signoff sim` runs of the deck at the corners named, schematic.
