@@ -509,3 +509,11 @@ Hand runs and `signoff sim` runs of the deck at the corners named, schematic.
 - A stretch of PRBS31 taken from its all-ones seed has rising edges at most 30 UI apart, so it
   missed the 59 UI gap that DR10 is about. The model's stretch starts with the 31 ones and the zero
   before them that made the seed, and ends on a zero.
+- The sampler deck's aperture sweep placed its fine offsets from the clock buffer's delay at tt. At
+  ff_cold the buffer is about 10 ps faster, so no point fell between -240 and +3.7 ps and the
+  window start read -240.7 ps (an aperture of 244 ps). The fine offsets now reach 15 ps early, and
+  the window measure fails when the last capture in time and the next point are more than 5 ps
+  apart. A hand run at ff_cold then gave 3.22 ps.
+- At ss_hot the words never ran error-free after the wake. A 50 C rise moves the ring by 6.3 %
+  there (-0.127 %/C), which band 0's fine steps take about 120 windows to track, and the
+  testbench waited at most 40 windows. It now waits up to 160, and the wake at ss_hot is 68.1 ns.
