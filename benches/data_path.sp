@@ -32,7 +32,13 @@ cw_inn inn 0 8f
 
 xddist inp inn d0p d0n d1p d1n d2p d2n d3p d3n rgp rgn vbfe vcc 0 ddist
 xtoggle rgp rgn tgp tgn vbfe vcc 0 toggle
-xreplica tgp tgn rep_p rep_n hold_p hold_n 0 vctl vbcml vcc vdd 0 ring_stage
+* coarse band pins of the ring stages
+vcband0 sband0 0 0
+rcband0 sband0 band0 500
+vcband1 sband1 0 0
+rcband1 sband1 band1 500
+
+xreplica tgp tgn rep_p rep_n hold_p hold_n 0 band0 band1 vctl vbcml vcc vdd 0 ring_stage
 xrxor tgp tgn rep_p rep_n en rstp rstn vbcml vcc vdd 0 rxor
 cw_tgp tgp 0 12f
 cw_tgn tgn 0 12f

@@ -140,7 +140,7 @@ def control_inputs(setup, levels):
 
 
 def code_levels(band, code, boost):
-    levels = {"band": band, "pd": 0}
+    levels = {"band0": band & 1, "band1": band >> 1 & 1, "pd": 0}
     levels.update({f"d{k}": (code >> k) & 1 for k in range(8)})
     levels.update({f"b{k}": (boost >> k) & 1 for k in range(3)})
     return levels
@@ -192,7 +192,7 @@ def driver(setup, bits):
 
 # ---- Lane run ----
 
-LANE_INSTANCE = ("xlane pad_p pad_n iref band d0 d1 d2 d3 d4 d5 d6 d7 b0 b1 b2 pd rst_en clr rstb "
+LANE_INSTANCE = ("xlane pad_p pad_n iref band0 band1 d0 d1 d2 d3 d4 d5 d6 d7 b0 b1 b2 pd rst_en clr rstb "
                  + " ".join(f"s{k}" for k in range(16)) + " q0 q1 q2 q3 clk250 "
                  + "vcc vdd vdd_chain vdd_load 0 lane")
 

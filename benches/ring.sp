@@ -75,7 +75,13 @@ cw_lan lan 0 8f
 
 * reset path
 xtoggle rgp rgn tgp tgn vbfe vcc 0 toggle
-xreplica tgp tgn rep_p rep_n hold_p hold_n 0 vctl vbcml vcc vdd 0 ring_stage
+* coarse band pins of the ring stages
+vcband0 sband0 0 0
+rcband0 sband0 band0 500
+vcband1 sband1 0 0
+rcband1 sband1 band1 500
+
+xreplica tgp tgn rep_p rep_n hold_p hold_n 0 band0 band1 vctl vbcml vcc vdd 0 ring_stage
 xrxor tgp tgn rep_p rep_n rst_en rstp rstn vbcml vcc vdd 0 rxor
 cw_tgp tgp 0 12f
 cw_tgn tgn 0 12f
@@ -105,7 +111,7 @@ xqhold_ns hold_nc vbcml hold_ne 0 npn13G2 Nx=1
 xrhold_ne hold_ne 0 0 rppd w=1u l=0.9u
 
 * ring, clock buffers and taps
-xring ictl vctl rstp rstn clr vbcml vcc vdd 0
+xring ictl vctl rstp rstn clr band0 band1 vbcml vcc vdd 0
 + ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n ck4p ck4n ck5p ck5n ck6p ck6n ck7p ck7n ck8p ck8n ck9p ck9n ck10p ck10n ck11p ck11n ck12p ck12n ck13p ck13n ck14p ck14n ck15p ck15n
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n

@@ -34,7 +34,13 @@ rrn rne rstn 100
 vclr clrsrc 0 pwl(0 {vdd} {trel} {vdd} {trel+50p} 0)
 rclr clrsrc clr 1k
 
-xring ictl vctl rstp rstn clr vb vcc vdd 0
+* coarse band pins of the ring stages
+vcband0 sband0 0 0
+rcband0 sband0 band0 500
+vcband1 sband1 0 0
+rcband1 sband1 band1 500
+
+xring ictl vctl rstp rstn clr band0 band1 vb vcc vdd 0
 + ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n ck4p ck4n ck5p ck5n ck6p ck6n ck7p ck7n ck8p ck8n ck9p ck9n ck10p ck10n ck11p ck11n ck12p ck12n ck13p ck13n ck14p ck14n ck15p ck15n
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n

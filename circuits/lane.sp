@@ -1,12 +1,12 @@
 * Receiver lane
-.subckt lane pad_p pad_n iref band d0 d1 d2 d3 d4 d5 d6 d7 b0 b1 b2 pd rst_en clr rstb
+.subckt lane pad_p pad_n iref band0 band1 d0 d1 d2 d3 d4 d5 d6 d7 b0 b1 b2 pd rst_en clr rstb
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 + q0 q1 q2 q3 clk250 vcc vdd vdd_chain vdd_load vss
 
 * termination and bias
 xterm pad_p pad_n vcc vss term
 xbias iref pd idac vbfe vbcml vdd vcc vss bias
-xdac idac band d0 d1 d2 d3 d4 d5 d6 d7 ictl vdd vss dac
+xdac idac vdd d0 d1 d2 d3 d4 d5 d6 d7 ictl vdd vss dac
 * bias lines, 600 um each
 cw_vbfe vbfe vss 120f
 cw_vbcml vbcml vss 120f
@@ -23,7 +23,7 @@ cw_lan lan vss 8f
 
 * reset path
 xtoggle rgp rgn tgp tgn vbfe vcc vss toggle
-xreplica tgp tgn rep_p rep_n hold_p hold_n vss vctl vbcml vcc vdd vss ring_stage
+xreplica tgp tgn rep_p rep_n hold_p hold_n vss band0 band1 vctl vbcml vcc vdd vss ring_stage
 xrxor tgp tgn rep_p rep_n rst_en rstp rstn vbcml vcc vdd vss rxor
 * toggle to rxor and replica 60 um, replica to rxor 40 um
 cw_tgp tgp vss 12f
@@ -46,7 +46,7 @@ xqhold_ns hold_nc vbcml hold_ne vss npn13G2 Nx=1
 xrhold_ne hold_ne vss vss rppd w=1u l=0.9u
 
 * gated ring, clock buffers and taps
-xring ictl vctl rstp rstn clr vbcml vcc vdd vss
+xring ictl vctl rstp rstn clr band0 band1 vbcml vcc vdd vss
 + ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n ck4p ck4n ck5p ck5n ck6p ck6n ck7p ck7n ck8p ck8n ck9p ck9n ck10p ck10n ck11p ck11n ck12p ck12n ck13p ck13n ck14p ck14n ck15p ck15n
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n

@@ -1,5 +1,5 @@
 * Gated ring
-.subckt ring ictl vctl rstp rstn clr vb vcc vdd vss
+.subckt ring ictl vctl rstp rstn clr band0 band1 vb vcc vdd vss
 + ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n ck4p ck4n ck5p ck5n ck6p ck6n ck7p ck7n ck8p ck8n ck9p ck9n ck10p ck10n ck11p ck11n ck12p ck12n ck13p ck13n ck14p ck14n ck15p ck15n
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n
@@ -13,14 +13,14 @@ cw_clr clr vss 20f
 
 * stages, wrap crossed
 * Only stage 0 takes clr. Holding one stage leaves exactly one edge in the ring on release.
-xstage0 ph7n ph7p ph0p ph0n rstp rstn clr vctl vb vcc vdd vss ring_stage
-xstage1 ph0p ph0n ph1p ph1n rstp rstn vss vctl vb vcc vdd vss ring_stage
-xstage2 ph1p ph1n ph2p ph2n rstp rstn vss vctl vb vcc vdd vss ring_stage
-xstage3 ph2p ph2n ph3p ph3n rstp rstn vss vctl vb vcc vdd vss ring_stage
-xstage4 ph3p ph3n ph4p ph4n rstp rstn vss vctl vb vcc vdd vss ring_stage
-xstage5 ph4p ph4n ph5p ph5n rstp rstn vss vctl vb vcc vdd vss ring_stage
-xstage6 ph5p ph5n ph6p ph6n rstp rstn vss vctl vb vcc vdd vss ring_stage
-xstage7 ph6p ph6n ph7p ph7n rstp rstn vss vctl vb vcc vdd vss ring_stage
+xstage0 ph7n ph7p ph0p ph0n rstp rstn clr band0 band1 vctl vb vcc vdd vss ring_stage
+xstage1 ph0p ph0n ph1p ph1n rstp rstn vss band0 band1 vctl vb vcc vdd vss ring_stage
+xstage2 ph1p ph1n ph2p ph2n rstp rstn vss band0 band1 vctl vb vcc vdd vss ring_stage
+xstage3 ph2p ph2n ph3p ph3n rstp rstn vss band0 band1 vctl vb vcc vdd vss ring_stage
+xstage4 ph3p ph3n ph4p ph4n rstp rstn vss band0 band1 vctl vb vcc vdd vss ring_stage
+xstage5 ph4p ph4n ph5p ph5n rstp rstn vss band0 band1 vctl vb vcc vdd vss ring_stage
+xstage6 ph5p ph5n ph6p ph6n rstp rstn vss band0 band1 vctl vb vcc vdd vss ring_stage
+xstage7 ph6p ph6n ph7p ph7n rstp rstn vss band0 band1 vctl vb vcc vdd vss ring_stage
 
 * clock buffers and taps, one of each on every stage
 xclkbuf0 ph0p ph0n ck0p ck0n vb vcc vss clkbuf

@@ -1,5 +1,5 @@
 * Gated ring stage
-.subckt ring_stage ckip ckin ckop ckon rstp rstn clr vctl vb vcc vdd vss
+.subckt ring_stage ckip ckin ckop ckon rstp rstn clr band0 band1 vctl vb vcc vdd vss
 
 * first delay element
 xqd1a d1n ckip d1e vss npn13G2 Nx=1
