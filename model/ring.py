@@ -1,67 +1,134 @@
 """Gated ring model"""
 
+import numbers
 from dataclasses import dataclass
 
 import numpy as np
 
 UI = 62.5e-12
 CODES = 256
-BANDS = (0, 1)
+BANDS = (0, 1, 2, 3)
+
+# Counts of one acquisition window: 1 GHz, the band search's limit at code 255, the time-out
+TARGET_COUNT = 2048
+BAND_COUNT = 1950
+TOLERANCE_COUNT = 6
 
 
-# Frequency against DAC fingers
+def _real(value, where):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not np.isfinite(value):
+        raise ValueError(f"{where} must be a finite number, not {value!r}")
+    return float(value)
+
+
+# Frequency against coarse band and DAC code
 
 class RingTuning:
-    def __init__(self, fingers_hz, vcc_pct_per_pct=0.0, temp_pct_per_c=0.0):
-        points = np.asarray(fingers_hz, dtype=float)
-        if points.ndim != 2 or points.shape[1] != 2 or len(points) < 2:
-            raise ValueError(f"fingers_hz must be two or more (fingers, hz) pairs, not shape {points.shape}")
-        if not np.isfinite(points).all() or (points[:, 1] <= 0).any():
-            raise ValueError("every ring point must be finite with a positive frequency")
-        if not (np.isfinite(vcc_pct_per_pct) and np.isfinite(temp_pct_per_c)):
-            raise ValueError("the supply and temperature slopes must be finite")
-        points = points[np.argsort(points[:, 0])]
-        if (np.diff(points[:, 0]) == 0).any():
-            raise ValueError("two ring points have the same finger count")
-        if (np.diff(points[:, 1]) >= 0).any():
-            raise ValueError("the ring frequency must fall as the finger count rises")
-        self.points = points
-        self.vcc_pct_per_pct = float(vcc_pct_per_pct)
-        self.temp_pct_per_c = float(temp_pct_per_c)
+    def __init__(self, band_points, vcc_pct_per_pct=0.0, temp_pct_per_c=0.0):
+        if not isinstance(band_points, dict) or not band_points:
+            raise ValueError("band_points must map one or more bands to their (code, hz) points")
+        self.points = {}
+        for band, pairs in band_points.items():
+            if isinstance(band, bool) or band not in BANDS:
+                raise ValueError(f"band {band!r} is not one of {BANDS}")
+            try:
+                pairs = [tuple(pair) for pair in pairs]
+            except TypeError:
+                raise ValueError(f"band {band} points must be (code, hz) pairs") from None
+            if len(pairs) < 2 or any(len(pair) != 2 for pair in pairs):
+                raise ValueError(f"band {band} needs two or more (code, hz) pairs")
+            points = np.array([[_real(code, f"band {band} code"), _real(hz, f"band {band} frequency")]
+                               for code, hz in pairs])
+            if (points[:, 1] <= 0).any():
+                raise ValueError(f"band {band} has a frequency that is not positive")
+            if (points[:, 0] < 0).any() or (points[:, 0] > CODES - 1).any():
+                raise ValueError(f"band {band} has a code outside 0 to {CODES - 1}")
+            points = points[np.argsort(points[:, 0], kind="stable")]
+            if (np.diff(points[:, 0]) == 0).any():
+                raise ValueError(f"band {band} has two points at the same code")
+            if (np.diff(points[:, 1]) >= 0).any():
+                raise ValueError(f"band {band}: the frequency must fall as the code rises")
+            self.points[int(band)] = points
+        self.vcc_pct_per_pct = _real(vcc_pct_per_pct, "vcc_pct_per_pct")
+        self.temp_pct_per_c = _real(temp_pct_per_c, "temp_pct_per_c")
 
-    @staticmethod
-    def fingers(band, code):
-        if band not in BANDS:
-            raise ValueError(f"band {band} is neither 0 nor 1")
-        if int(code) != code or not 0 <= code < CODES:
-            raise ValueError(f"code {code} is not a whole number from 0 to {CODES - 1}")
-        return 512 + 256 * band + (2 if band == 0 else 3) * int(code)
+        # Refuse a line that runs out to a frequency at or below zero before a band's last code
+        for band in self.bands():
+            if self.frequency(band, CODES - 1) <= 0:
+                raise ValueError(f"band {band} extrapolates to a frequency at or below zero at code {CODES - 1}")
 
-    def frequency_at(self, fingers):
-        """Free-running frequency at a finger count, linear between points and beyond the ends."""
-        x, y = self.points[:, 0], self.points[:, 1]
-        fingers = np.asarray(fingers, dtype=float)
-        k = np.clip(np.searchsorted(x, fingers) - 1, 0, len(x) - 2)
-        return y[k] + (fingers - x[k]) * (y[k + 1] - y[k]) / (x[k + 1] - x[k])
+    @classmethod
+    def from_plant(cls, ring):
+        """Tuning from a plant file's ring section; any missing, garbled or out-of-range entry fails."""
+        if not isinstance(ring, dict):
+            raise ValueError("the ring section must be an object")
+        table = ring.get("band_code_hz")
+        if not isinstance(table, dict) or not table:
+            raise ValueError("the ring section has no band_code_hz table")
+        band_points = {}
+        for key, pairs in table.items():
+            if key not in {str(band) for band in BANDS}:
+                raise ValueError(f"band_code_hz has an unknown band {key!r}")
+            if not isinstance(pairs, list) or len(pairs) < 2:
+                raise ValueError(f"band_code_hz[{key}] needs two or more [code, hz] pairs")
+            for index, pair in enumerate(pairs):
+                if not isinstance(pair, list) or len(pair) != 2:
+                    raise ValueError(f"band_code_hz[{key}][{index}] is not a [code, hz] pair")
+            codes = [_real(pair[0], f"band_code_hz[{key}] code") for pair in pairs]
+            if any(later <= earlier for earlier, later in zip(codes, codes[1:])):
+                raise ValueError(f"band_code_hz[{key}] codes must increase")
+            band_points[int(key)] = pairs
+        for name in ("vcc_pct_per_pct", "temp_pct_per_c"):
+            if name not in ring:
+                raise ValueError(f"the ring section has no {name}")
+        return cls(band_points, ring["vcc_pct_per_pct"], ring["temp_pct_per_c"])
+
+    def to_plant(self):
+        """The tuning as a plant file's ring entries (band_code_hz and both slopes)."""
+        table = {str(band): [[int(code) if code == int(code) else float(code), float(hz)]
+                             for code, hz in self.points[band]] for band in self.bands()}
+        return {"band_code_hz": table, "vcc_pct_per_pct": self.vcc_pct_per_pct,
+                "temp_pct_per_c": self.temp_pct_per_c}
+
+    def bands(self):
+        return tuple(sorted(self.points))
 
     def frequency(self, band, code, vcc_pct=0.0, temp_c=0.0):
-        """Frequency at a code, with vcc moved by vcc_pct % and the temperature by temp_c degrees."""
-        nominal = self.frequency_at(self.fingers(band, code))
+        """Frequency at a band and code, linear in code between points and beyond them, with vcc moved
+        by vcc_pct % and the temperature by temp_c degrees."""
+        if isinstance(band, bool) or band not in self.points:
+            raise ValueError(f"band {band!r} is not in this tuning (bands {self.bands()})")
+        if isinstance(code, bool) or int(code) != code or not 0 <= code < CODES:
+            raise ValueError(f"code {code} is not a whole number from 0 to {CODES - 1}")
+        x, y = self.points[band][:, 0], self.points[band][:, 1]
+        k = int(np.clip(np.searchsorted(x, code) - 1, 0, len(x) - 2))
+        nominal = y[k] + (code - x[k]) * (y[k + 1] - y[k]) / (x[k + 1] - x[k])
         return float(nominal * (1 + self.vcc_pct_per_pct * vcc_pct / 100)
                      * (1 + self.temp_pct_per_c * temp_c / 100))
 
+    def nearest_code(self, band, target_hz):
+        frequencies = np.array([self.frequency(band, code) for code in range(CODES)])
+        return int(np.argmin(np.abs(frequencies - target_hz)))
+
     def code_for(self, target_hz):
-        """(band, code) nearest target_hz, in band 0 wherever band 0 reaches it."""
-        if not (np.isfinite(target_hz) and target_hz > 0):
+        """(band, code) that the logic's search keeps for target_hz.
+
+        The first band whose code 255 is at or below 1,950/2,048 of the target, else the slowest band,
+        then its nearest code. When that code is more than 6 counts slow, the band before is taken.
+        """
+        if isinstance(target_hz, bool) or not isinstance(target_hz, numbers.Real) or not (
+                np.isfinite(target_hz) and target_hz > 0):
             raise ValueError(f"target {target_hz} Hz is not a positive frequency")
-        nearest = []
-        for band in BANDS:
-            frequencies = np.array([self.frequency(band, code) for code in range(CODES)])
-            code = int(np.argmin(np.abs(frequencies - target_hz)))
-            if frequencies.min() <= target_hz <= frequencies.max():
-                return band, code
-            nearest.append((abs(frequencies[code] - target_hz), band, code))
-        _, band, code = min(nearest)
+        bands = self.bands()
+        limit = BAND_COUNT / TARGET_COUNT * target_hz
+        index = next((index for index, band in enumerate(bands)
+                      if self.frequency(band, CODES - 1) <= limit), len(bands) - 1)
+        band = bands[index]
+        code = self.nearest_code(band, target_hz)
+        miss = target_hz - self.frequency(band, code)
+        if index > 0 and miss > TOLERANCE_COUNT / TARGET_COUNT * target_hz:
+            band = bands[index - 1]
+            code = self.nearest_code(band, target_hz)
         return band, code
 
 

@@ -5,6 +5,7 @@ module facq #(
   parameter int SETTLE     = 8,
   parameter int TARGET     = 2048,
   parameter int TOLERANCE  = 6,
+  parameter int BAND_COUNT = 1950,
   parameter int DEAD_COUNT = 16,
   parameter int ARRIVAL    = 64
 ) (
@@ -16,7 +17,7 @@ module facq #(
   input  logic        start,
   input  logic        track,
   input  logic        abort,
-  output logic        band,
+  output logic [1:0]  band,
   output logic [7:0]  code,
   output logic        done,
   output logic        timeout,
@@ -34,12 +35,11 @@ module facq #(
   localparam logic [11:0] SETTLE_LIMIT  = 12'(SETTLE + ARRIVAL);
   localparam logic [11:0] ARRIVAL_LIMIT = 12'(ARRIVAL);
   localparam logic [13:0] TARGET_COUNT  = 14'(TARGET);
+  localparam logic [13:0] BAND_LIMIT    = 14'(BAND_COUNT);
   localparam logic [13:0] DEAD_LIMIT    = 14'(DEAD_COUNT);
   localparam logic [13:0] TOLERANCE_MAX = 14'(TOLERANCE);
-
-  // Band 0 code 255 (1,022 fingers) is nearest band 1 code 85 (1,023), and band 1 code 0 equals band 0 code 128
-  localparam logic [7:0]  SLOWER_ENTRY  = 8'd85;
-  localparam logic [7:0]  FASTER_ENTRY  = 8'd128;
+  localparam logic [1:0]  FASTEST_BAND  = 2'd0;
+  localparam logic [1:0]  SLOWEST_BAND  = 2'd3;
 
   logic        gate;
   logic        gate_sync;
@@ -58,8 +58,11 @@ module facq #(
   logic [1:0]  near_index;
   logic [7:0]  best_code;
   logic [13:0] best_error;
+  logic        fallen_back;
+  logic        crossing;
+  logic [1:0]  home_band;
+  logic [7:0]  home_code;
   logic        back_valid;
-  logic        back_band;
   logic [7:0]  back_code;
   logic [13:0] back_error;
 
@@ -69,10 +72,15 @@ module facq #(
   logic        nearer;
   logic        last_near;
   logic [7:0]  sar_next;
-  logic        step_band;
+  logic [7:0]  kept_code;
+  logic [13:0] kept_error;
+  logic        kept_slow;
   logic [7:0]  step_code;
+  logic        band_edge;
+  logic [1:0]  next_band;
   logic        at_end;
   logic        hold_code;
+  logic        leave_crossing;
 
   // Carry the window gate to clk250 and its end back to ref_clk
   sync2 u_gate_sync (
@@ -110,28 +118,36 @@ module facq #(
   assign nearer    = better || (error == best_error && too_fast);
   assign last_near = near_index == 2'd2 || (near_index == 2'd1 && centre == '1);
 
-  // Find the next code for tracking, crossing to the other band at a band end
+  assign kept_code  = nearer ? code : best_code;
+  assign kept_error = nearer ? error : best_error;
+  assign kept_slow  = nearer ? !too_fast : best_count < TARGET_COUNT;
+
+  // Find the next code for tracking, or the band to search when the code runs out
   always_comb begin
-    step_band = band;
     step_code = code;
+    band_edge = 1'b0;
+    next_band = band;
     at_end    = 1'b0;
     if (too_fast) begin
       if (code != '1) step_code = code + 8'd1;
-      else if (!band) begin
-        step_band = 1'b1;
-        step_code = SLOWER_ENTRY;
+      else if (band != SLOWEST_BAND) begin
+        band_edge = 1'b1;
+        next_band = band + 2'd1;
       end else at_end = 1'b1;
     end else begin
       if (code != '0) step_code = code - 8'd1;
-      else if (band) begin
-        step_band = 1'b0;
-        step_code = FASTER_ENTRY;
+      else if (band != FASTEST_BAND) begin
+        band_edge = 1'b1;
+        next_band = band - 2'd1;
       end else at_end = 1'b1;
     end
   end
 
   // Hold rather than return to the code just left when that code counted no nearer
-  assign hold_code = back_valid && step_band == back_band && step_code == back_code && back_error >= error;
+  assign hold_code = back_valid && step_code == back_code && back_error >= error;
+
+  // Return to the code held before a crossing when the lane wakes, halts or loses clk250 during it
+  assign leave_crossing = crossing && (abort || !track);
 
   // Search band, then code, then the neighbours, or track in idle.
   // edge_count is read only after the acknowledge has fallen, when the clk250 side holds it still.
@@ -149,11 +165,14 @@ module facq #(
       near_index  <= '0;
       best_code   <= '0;
       best_error  <= '1;
+      fallen_back <= 1'b0;
+      crossing    <= 1'b0;
+      home_band   <= '0;
+      home_code   <= '0;
       back_valid  <= 1'b0;
-      back_band   <= 1'b0;
       back_code   <= '0;
       back_error  <= '0;
-      band        <= 1'b0;
+      band        <= '0;
       code        <= 8'd128;
       done        <= 1'b0;
       timeout     <= 1'b0;
@@ -165,21 +184,31 @@ module facq #(
       done        <= 1'b0;
 
       if (start) begin
-        band    <= 1'b0;
-        code    <= '1;
-        step    <= STEP_BAND;
-        phase   <= SETTLE_WAIT;
-        timer   <= '0;
-        gate    <= 1'b0;
-        timeout   <= 1'b0;
-        dead      <= 1'b0;
-        range_end <= 1'b0;
+        band        <= FASTEST_BAND;
+        code        <= '1;
+        step        <= STEP_BAND;
+        phase       <= SETTLE_WAIT;
+        timer       <= '0;
+        gate        <= 1'b0;
+        fallen_back <= 1'b0;
+        crossing    <= 1'b0;
+        timeout     <= 1'b0;
+        dead        <= 1'b0;
+        range_end   <= 1'b0;
       end else if (load) begin
-        band      <= 1'b0;
+        band      <= FASTEST_BAND;
         code      <= '1;
+        crossing  <= 1'b0;
         timeout   <= 1'b0;
         dead      <= 1'b0;
         range_end <= 1'b0;
+      end else if (leave_crossing) begin
+        band     <= home_band;
+        code     <= home_code;
+        crossing <= 1'b0;
+        step     <= STEP_TRACK;
+        gate     <= 1'b0;
+        phase    <= IDLE;
       end else if (abort) begin
         gate  <= 1'b0;
         phase <= IDLE;
@@ -242,15 +271,24 @@ module facq #(
               dead  <= 1'b1;
               done  <= 1'b1;
               phase <= IDLE;
+              if (crossing) begin
+                band     <= home_band;
+                code     <= home_code;
+                crossing <= 1'b0;
+                step     <= STEP_TRACK;
+              end
             end else begin
               case (step)
-                // Take band 1 when band 0 is still too fast at its slowest code
+                // Move on while the band is still fast at its slowest code, so 1 GHz keeps room at that end
                 STEP_BAND: begin
-                  band      <= too_fast;
-                  code      <= 8'h80;
-                  sar_code  <= '0;
-                  bit_index <= 3'd7;
-                  step      <= STEP_SAR;
+                  if (count > BAND_LIMIT && band != SLOWEST_BAND) begin
+                    band <= band + 2'd1;
+                  end else begin
+                    code      <= 8'h80;
+                    sar_code  <= '0;
+                    bit_index <= 3'd7;
+                    step      <= STEP_SAR;
+                  end
                 end
 
                 // Keep a bit while the ring is too fast, as frequency falls with the code
@@ -274,25 +312,54 @@ module facq #(
                     best_error <= error;
                     best_count <= count;
                   end
-                  if (last_near) begin
-                    code    <= nearer ? code : best_code;
-                    timeout <= (nearer ? error : best_error) > TOLERANCE_MAX;
-                    done    <= 1'b1;
-                    phase   <= IDLE;
-                  end else begin
+                  if (!last_near) begin
                     near_index <= near_index + 2'd1;
                     if (near_index == 2'd0) code <= centre;
                     else code <= centre + 8'd1;
+                  end else if (crossing) begin
+                    // End a crossing on the kept code, or back at the band end when the new band misses
+                    crossing   <= 1'b0;
+                    step       <= STEP_TRACK;
+                    back_valid <= 1'b0;
+                    if (kept_error > TOLERANCE_MAX) begin
+                      band      <= home_band;
+                      code      <= home_code;
+                      range_end <= 1'b1;
+                      phase     <= IDLE;
+                    end else begin
+                      code <= kept_code;
+                    end
+                  end else if (kept_error > TOLERANCE_MAX && kept_slow && band != FASTEST_BAND && !fallen_back) begin
+                    // Search the band before once more when the band taken is too slow
+                    band        <= band - 2'd1;
+                    fallen_back <= 1'b1;
+                    code        <= 8'h80;
+                    sar_code    <= '0;
+                    bit_index   <= 3'd7;
+                    step        <= STEP_SAR;
+                  end else begin
+                    code    <= kept_code;
+                    timeout <= kept_error > TOLERANCE_MAX;
+                    done    <= 1'b1;
+                    phase   <= IDLE;
                   end
                 end
 
-                // Step one code towards the target after a window more than one count off
+                // Step one code towards the target after a window more than one count off, and at a band
+                // end search the next band for the code nearest the target
                 default: begin
-                  if (error > 14'd1 && !at_end && !hold_code) begin
-                    band       <= step_band;
+                  if (error > 14'd1 && band_edge) begin
+                    home_band <= band;
+                    home_code <= code;
+                    crossing  <= 1'b1;
+                    band      <= next_band;
+                    code      <= 8'h80;
+                    sar_code  <= '0;
+                    bit_index <= 3'd7;
+                    step      <= STEP_SAR;
+                  end else if (error > 14'd1 && !at_end && !hold_code) begin
                     code       <= step_code;
                     back_valid <= 1'b1;
-                    back_band  <= band;
                     back_code  <= code;
                     back_error <= error;
                   end

@@ -5,7 +5,7 @@ module lane_ctrl (
   input  logic         rst_n,
   input  logic         clk250,
   input  logic [63:0]  word64,
-  output logic         band,
+  output logic [1:0]   band,
   output logic [7:0]   dac,
   output logic [2:0]   boost,
   output logic         pd,
@@ -35,7 +35,7 @@ module lane_ctrl (
   logic         clear_counters;
   logic         freq_force;
   logic         boost_force;
-  logic         force_band;
+  logic [1:0]   force_band;
   logic [7:0]   force_dac;
   logic [2:0]   force_boost;
 
@@ -46,7 +46,7 @@ module lane_ctrl (
   logic         facq_track;
   logic         ctle_start;
 
-  logic         facq_band;
+  logic [1:0]   facq_band;
   logic [7:0]   facq_code;
   logic         facq_done;
   logic         facq_timeout;

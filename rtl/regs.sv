@@ -14,7 +14,7 @@ module regs (
   output logic        clear_counters,
   output logic        freq_force,
   output logic        boost_force,
-  output logic        force_band,
+  output logic [1:0]  force_band,
   output logic [7:0]  force_dac,
   output logic [2:0]  force_boost,
   input  logic [2:0]  state,
@@ -25,7 +25,7 @@ module regs (
   input  logic        seq_timeout,
   input  logic        range_end,
   input  logic        aligned,
-  input  logic        band,
+  input  logic [1:0]  band,
   input  logic [7:0]  dac,
   input  logic [2:0]  boost,
   input  logic [13:0] last_count,
@@ -46,7 +46,7 @@ module regs (
 
   logic unused_wdata;
 
-  assign unused_wdata = ^{wdata[29:19], wdata[15:9]};
+  assign unused_wdata = ^{wdata[29:19], wdata[15:10]};
 
   // Write the control and override registers
   always_ff @(posedge clk or negedge rst_n) begin
@@ -58,7 +58,7 @@ module regs (
       clear_counters <= 1'b0;
       freq_force     <= 1'b0;
       boost_force    <= 1'b0;
-      force_band     <= 1'b0;
+      force_band     <= '0;
       force_dac      <= 8'd128;
       force_boost    <= '0;
     end else begin
@@ -73,7 +73,7 @@ module regs (
       end
       if (we && addr == OVERRIDE) begin
         force_dac   <= wdata[7:0];
-        force_band  <= wdata[8];
+        force_band  <= wdata[9:8];
         force_boost <= wdata[18:16];
         boost_force <= wdata[30];
         freq_force  <= wdata[31];
@@ -85,8 +85,8 @@ module regs (
   always_comb begin
     case (addr)
       CONTROL:  rdata = {28'b0, loopback, long_pattern, idle_request, enable};
-      OVERRIDE: rdata = {freq_force, boost_force, 11'b0, force_boost, 7'b0, force_band, force_dac};
-      CODES:    rdata = {13'b0, boost, 7'b0, band, dac};
+      OVERRIDE: rdata = {freq_force, boost_force, 11'b0, force_boost, 6'b0, force_band, force_dac};
+      CODES:    rdata = {13'b0, boost, 6'b0, band, dac};
       STATUS:   rdata = {21'b0, range_end, aligned, seq_timeout, ctle_timeout, clk_dead, facq_timeout, ready, 1'b0, state};
       COUNT:    rdata = {2'b0, best_count, 2'b0, last_count};
       ERRORS:   rdata = errors;

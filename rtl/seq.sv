@@ -4,7 +4,7 @@ module seq #(
   parameter int BIAS_LOAD  = 32,
   parameter int BIAS_HOLD  = 64,
   parameter int WAKE_WAIT  = 5,
-  parameter int FACQ_LIMIT = 16384,
+  parameter int FACQ_LIMIT = 32768,
   parameter int CTLE_LIMIT = 32768
 ) (
   input  logic       clk,
@@ -13,10 +13,10 @@ module seq #(
   input  logic       idle_request,
   input  logic       freq_force,
   input  logic       boost_force,
-  input  logic       force_band,
+  input  logic [1:0] force_band,
   input  logic [7:0] force_dac,
   input  logic [2:0] force_boost,
-  input  logic       facq_band,
+  input  logic [1:0] facq_band,
   input  logic [7:0] facq_code,
   input  logic       facq_done,
   input  logic       facq_timeout,
@@ -31,7 +31,7 @@ module seq #(
   output logic       clr,
   output logic       rst_en,
   output logic       rstb,
-  output logic       band,
+  output logic [1:0] band,
   output logic [7:0] dac,
   output logic [2:0] boost,
   output logic       ready,
@@ -62,7 +62,8 @@ module seq #(
   logic [15:0] timer;
   logic        loaded;
 
-  assign facq_track = (state == IDLE) && !freq_force;
+  // Stop tracking on the same edge that leaves IDLE, so that a code restored from a crossing settles within WAKE
+  assign facq_track = state == IDLE && idle_request && !freq_force;
 
   // Step the states and drive the lane controls from flops
   always_ff @(posedge clk or negedge rst_n) begin
@@ -211,11 +212,11 @@ module seq #(
   // Hold the reset codes until the bias is up
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      band  <= 1'b0;
+      band  <= '0;
       dac   <= 8'd128;
       boost <= '0;
     end else if (!loaded) begin
-      band  <= 1'b0;
+      band  <= '0;
       dac   <= 8'd128;
       boost <= '0;
     end else begin

@@ -411,7 +411,7 @@ class Lane:
 
     async def codes(self):
         value = await self.read(CODES)
-        return {"band": value >> 8 & 1, "code": value & 0xFF, "boost": value >> 16 & 7}
+        return {"band": value >> 8 & 3, "code": value & 0xFF, "boost": value >> 16 & 7}
 
     async def counts(self):
         value = await self.read(COUNT)

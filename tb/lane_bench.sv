@@ -12,7 +12,7 @@ module lane_bench;
   logic [31:0]  wdata;
   logic         we;
 
-  logic         band;
+  logic [1:0]   band;
   logic [7:0]   dac;
   logic [2:0]   boost;
   logic         pd;

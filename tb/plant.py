@@ -2,9 +2,16 @@
 
 import json
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model.ring import BANDS, RingTuning  # noqa: E402
 
 BOOST_CODES = 8
 NOMINAL_HZ = 1.0e9
@@ -12,14 +19,6 @@ NOMINAL_HZ = 1.0e9
 
 class PlantError(ValueError):
     """A plant file that is missing, garbled or out of range."""
-
-
-def dac_fingers(band, code):
-    if band not in (0, 1):
-        raise ValueError(f"band {band} is not 0 or 1")
-    if not 0 <= code <= 255:
-        raise ValueError(f"code {code} is outside 0 to 255")
-    return 512 + 256 * band + (2 if band == 0 else 3) * code
 
 
 def _number(value, where):
@@ -49,26 +48,14 @@ class Plant:
         if not isinstance(self.corner, str) or not self.corner:
             raise PlantError(f"{source}: 'corner' is missing")
 
-        # Read the ring tuning
+        # Read the ring tuning, every band the logic can drive
         ring = _section(data, "ring")
-        points = ring.get("fingers_hz")
-        if not isinstance(points, list) or len(points) < 2:
-            raise PlantError(f"{source}: ring.fingers_hz needs at least two points")
-        pairs = []
-        for index, point in enumerate(points):
-            if not isinstance(point, list) or len(point) != 2:
-                raise PlantError(f"{source}: ring.fingers_hz[{index}] is not a [fingers, hz] pair")
-            fingers = _number(point[0], f"ring.fingers_hz[{index}][0]")
-            hz = _number(point[1], f"ring.fingers_hz[{index}][1]")
-            if hz <= 0:
-                raise PlantError(f"{source}: ring.fingers_hz[{index}] has a frequency of {hz} Hz")
-            pairs.append((fingers, hz))
-        self.fingers_axis = np.array([pair[0] for pair in pairs])
-        self.hz_axis = np.array([pair[1] for pair in pairs])
-        if np.any(np.diff(self.fingers_axis) <= 0):
-            raise PlantError(f"{source}: ring.fingers_hz fingers must increase")
-        self.vcc_pct_per_pct = _number(ring.get("vcc_pct_per_pct"), "ring.vcc_pct_per_pct")
-        self.temp_pct_per_c = _number(ring.get("temp_pct_per_c"), "ring.temp_pct_per_c")
+        try:
+            self.tuning = RingTuning.from_plant(ring)
+        except ValueError as error:
+            raise PlantError(f"{source}: ring: {error}") from None
+        if self.tuning.bands() != BANDS:
+            raise PlantError(f"{source}: ring.band_code_hz needs bands {BANDS}, not {self.tuning.bands()}")
         self.settle_ns = _number(ring.get("settle_ns"), "ring.settle_ns")
         self.lock_pct = _number(ring.get("lock_pct"), "ring.lock_pct")
         if self.settle_ns < 0 or self.lock_pct < 0:
@@ -115,27 +102,15 @@ class Plant:
         """The same plant with every ring frequency multiplied by factor."""
         copy = object.__new__(Plant)
         copy.__dict__.update(self.__dict__)
-        copy.hz_axis = self.hz_axis * factor
+        tuning = self.tuning
+        copy.tuning = RingTuning({band: [(code, hz * factor) for code, hz in tuning.points[band]]
+                                  for band in tuning.bands()}, tuning.vcc_pct_per_pct, tuning.temp_pct_per_c)
         copy.source = f"{self.source} x {factor}"
         return copy
 
-    def frequency_at_fingers(self, fingers):
-        axis, hz = self.fingers_axis, self.hz_axis
-        if fingers <= axis[0]:
-            low, high = 0, 1
-        elif fingers >= axis[-1]:
-            low, high = len(axis) - 2, len(axis) - 1
-        else:
-            high = int(np.searchsorted(axis, fingers, side="right"))
-            low = high - 1
-        slope = (hz[high] - hz[low]) / (axis[high] - axis[low])
-        return float(hz[low] + slope * (fingers - axis[low]))
-
     def frequency(self, band, code, vcc_pct=0.0, temp_c=0.0):
         """Free-running ring frequency in Hz, with vcc and temperature moved from the corner's."""
-        base = self.frequency_at_fingers(dac_fingers(band, code))
-        shift_pct = self.vcc_pct_per_pct * vcc_pct + self.temp_pct_per_c * temp_c
-        return base * (1.0 + shift_pct / 100.0)
+        return self.tuning.frequency(band, code, vcc_pct, temp_c)
 
     def error_pct(self, frequency_hz):
         return (frequency_hz / NOMINAL_HZ - 1.0) * 100.0

@@ -2,6 +2,7 @@
 
 from bench import CLEAN, CONTROL, ENABLE, IDLE, TARGET_COUNT, centre_of_longest, first_clean_run, now_ns
 from plant import NOMINAL_HZ
+from model.ring import BANDS, CODES
 
 TRAIN_CYCLES = 40000
 FREQ_LIMIT_PCT = 0.3
@@ -9,22 +10,22 @@ COUNT_LIMIT = 6
 
 
 def reachable(plant):
-    """True when some code of either band counts within the time-out limit of 2,048."""
+    """True when some code of any band counts within the time-out limit of 2,048."""
     return any(abs(plant.frequency(band, code) / NOMINAL_HZ - 1.0) * TARGET_COUNT <= COUNT_LIMIT
-               for band in (0, 1) for code in range(256))
+               for band in BANDS for code in range(CODES))
 
 
 def nearest_code(plant):
-    """Band and code nearest 1 GHz."""
+    """Band and code nearest 1 GHz over every band."""
     options = [(abs(plant.error_pct(plant.frequency(band, code))), band, code)
-               for band in (0, 1) for code in range(256)]
+               for band in BANDS for code in range(CODES)]
     _, band, code = min(options)
     return band, code
 
 
-def expected_band(plant):
-    """Band 1 only when band 0 is still fast at its slowest code."""
-    return 1 if plant.frequency(0, 255) > NOMINAL_HZ else 0
+def window_count(plant, band, code, **conditions):
+    """Edges of one window at a band and code, 2,048 at 1 GHz."""
+    return plant.frequency(band, code, **conditions) / NOMINAL_HZ * TARGET_COUNT
 
 
 async def track_until_settled(lane, max_windows=160):
@@ -62,7 +63,10 @@ async def check_training(lane, checks, plant, line_during_facq):
     checks.check("reached READY", status["state"] == "READY" and int(lane.dut.ready.value) == 1, status)
     checks.check("count within 6 of 2048", abs(counts["best"] - TARGET_COUNT) <= COUNT_LIMIT, detail)
     checks.check("frequency within 0.3 % at the chosen code", abs(error) <= FREQ_LIMIT_PCT, detail)
-    checks.check("band 0 taken wherever it reaches", codes["band"] == expected_band(plant), detail)
+    band, code = plant.tuning.code_for(NOMINAL_HZ)
+    checks.check("band and code of the search rule", codes["band"] == band and abs(codes["code"] - code) <= 1,
+                 f"{detail}, model band {band} code {code}, code 255 counts "
+                 + ", ".join(f"{window_count(plant, each, CODES - 1):.0f}" for each in BANDS))
     checks.check("no time-out flag", not (status["facq_timeout"] or status["clk_dead"] or status["ctle_timeout"]
                                           or status["seq_timeout"]), status)
     return status, codes, counts
@@ -116,10 +120,15 @@ async def idle_and_wake(lane, checks, plant):
                      f"code {lane.controls['dac']}")
 
     held = await lane.codes()
-    checks.check("band and boost kept in idle", held["band"] == codes["band"] and held["boost"] == codes["boost"],
-                 f"{codes} then {held}")
+    checks.check("boost kept in idle", held["boost"] == codes["boost"], f"{codes} then {held}")
 
     # Wake and time the first of 64 error-free words
+    return await wake(lane, idle_since)
+
+
+async def wake(lane, idle_since):
+    """Clear the idle bit and return the time to the first of 64 error-free words (None if never) and whether
+    any training state was entered since idle_since."""
     lane.start_monitor("prbs7")
     left = await lane.write(CONTROL, ENABLE)
     await lane.wait_for(lambda: first_clean_run(lane.records) is not None, 400, step=8)

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-for folder in (ROOT / "tb", ROOT / "benches"):
+for folder in (ROOT, ROOT / "tb", ROOT / "benches"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
@@ -21,10 +21,11 @@ from plant import Plant, PlantError  # noqa: E402
 CASES_DIR = ROOT / "tests" / "cases"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 CASES = ("case1_tt", "case1_ss_hot", "case1_ss_cold", "case1_ff_cold", "case2_tt", "case2_ss_hot",
-         "case3_out_of_range", "case3_dead_clock", "case4_prbs31", "case5_idle_wake",
+         "case3_out_of_range", "case3_out_of_range_slow", "case3_dead_clock", "case4_prbs31", "case5_idle_wake",
          "case6_reset_running", "case6_reset_stopped", "case7_dead_in_ready", "case7_dead_in_ctle",
-         "case7_stale_flags", "case8_band_end", "case8_band_end_slow", "case8_range_end", "case8_coarse_step",
-         "case9_far_fast", "case9_ctle_budget", "case9_ready_after_confirm", "case9_clear_keeps_lane")
+         "case7_stale_flags", "case8_cross_slower", "case8_cross_faster", "case8_wake_in_crossing",
+         "case8_cross_gap", "case8_range_end", "case8_coarse_step", "case9_far_fast", "case9_ctle_budget",
+         "case9_ready_after_confirm", "case9_clear_keeps_lane", "case10_band_gap")
 TOPLEVEL = "lane_bench"
 
 

@@ -9,20 +9,37 @@ from cocotb.triggers import ClockCycles, Timer
 
 from bench import (BOOST_FORCE, CLEAN, CLEAR, CONTROL, ENABLE, ERRORS, FREQ_FORCE, IDLE, LOOPBACK, OVERRIDE,
                    PRBS31, TARGET_COUNT, WORDS, Checks, Lane, centre_of_longest, now_ns, pack, reference_bits)
+from model.ring import BANDS, CODES
 from plant import NOMINAL_HZ, Plant
-from procedures import (FREQ_LIMIT_PCT, TRAIN_CYCLES, check_boost_search, check_clean_words, check_training,
-                        idle_and_wake, nearest_code, track_until_settled)
+from procedures import (COUNT_LIMIT, FREQ_LIMIT_PCT, TRAIN_CYCLES, check_boost_search, check_clean_words,
+                        check_training, idle_and_wake, nearest_code, track_until_settled, wake, window_count)
 
 WAKE_LIMIT_NS = 512.0
 LOSS_CYCLES = 1000
 CTLE_SETTLE_CYCLES = 16
 CTLE_MEASURE = 4
 CTLE_SETTLE = 1
+FACQ_LIMIT_CYCLES = 32768
+CROSSING_WINDOWS = 11
 OUTPUTS = ("band", "dac", "boost", "pd", "rst_en", "clr", "rstb", "clk_word", "word128", "rdata", "ready")
 
 
 def load_plant(corner):
     return Plant.load(Path(os.environ["LOGIC_CASES"]) / f"plant_{corner}.json")
+
+
+def plant_with_bands(band_code_hz, source):
+    """The tt plant with its ring bands replaced, band_code_hz as in a plant file."""
+    data = json.loads((Path(os.environ["LOGIC_CASES"]) / "plant_tt.json").read_text())
+    data["ring"]["band_code_hz"] = {str(band): [list(point) for point in points]
+                                    for band, points in band_code_hz.items()}
+    return Plant(data, source=source)
+
+
+def slow_end_plant(band, slow_end_hz):
+    """The tt plant scaled so that code 255 of band runs at slow_end_hz."""
+    base = load_plant("tt")
+    return base.scaled(slow_end_hz / base.frequency(band, 255))
 
 
 async def training_case(dut, corner, case, line_during_facq):
@@ -69,11 +86,16 @@ async def case2_ss_hot(dut):
     await training_case(dut, "ss_hot", "case2_ss_hot", line_during_facq=True)
 
 
-# Case 3, a ring that misses 1 GHz, and a dead clk250
-@cocotb.test()
-async def case3_out_of_range(dut):
-    checks = Checks("case3_out_of_range", dut._log)
-    plant = load_plant("tt").scaled(1.15)
+# Case 3, a ring that misses 1 GHz on either side, and a dead clk250
+async def out_of_range_case(dut, case, factor, kept, figure=False):
+    checks = Checks(case, dut._log)
+    plant = load_plant("tt").scaled(factor)
+    band, code = kept
+    dut._log.info("tt ring x %.2f, band %d code %d at %.4f GHz", factor, band, code,
+                  plant.frequency(band, code) / 1e9)
+    checks.check("no code of any band within 6 counts", not any(
+        abs(window_count(plant, each, value) - TARGET_COUNT) <= COUNT_LIMIT for each in BANDS for value in
+        range(CODES)))
     lane = Lane(dut, plant, seed=13)
     await lane.start()
     finished = await lane.train(line_during_facq=False, cycles=TRAIN_CYCLES)
@@ -83,10 +105,21 @@ async def case3_out_of_range(dut):
     checks.check("facq_timeout raised", status["facq_timeout"] == 1, status)
     checks.check("clk_dead stays low", status["clk_dead"] == 0, status)
     checks.check("sequence halted in FAIL", status["state"] == "FAIL", status["state"])
-    checks.check("codes kept at the slowest code", codes["band"] == 1 and codes["code"] == 255, codes)
+    checks.check(f"band {band} code {code} kept", codes["band"] == band and codes["code"] == code, codes)
     checks.check("ready stays low", int(dut.ready.value) == 0)
-    checks.figure("timeout_flagged", 1 if status["facq_timeout"] == 1 else 0)
+    if figure:
+        checks.figure("timeout_flagged", 1 if status["facq_timeout"] == 1 else 0)
     checks.finish()
+
+
+@cocotb.test()
+async def case3_out_of_range(dut):
+    await out_of_range_case(dut, "case3_out_of_range", 1.30, kept=(3, 255), figure=True)
+
+
+@cocotb.test()
+async def case3_out_of_range_slow(dut):
+    await out_of_range_case(dut, "case3_out_of_range_slow", 0.62, kept=(0, 0))
 
 
 @cocotb.test()
@@ -370,60 +403,171 @@ async def case7_stale_flags(dut):
     checks.finish()
 
 
-# Case 8, idle tracking across the band ends, at the end of the range, and with a coarse step
-async def band_end_case(dut, case, frequency_ghz):
+# Case 8, idle tracking across a band end, at the end of the range, and with a coarse step
+class CrossingWatch:
+    """Start and end times of every idle crossing."""
+
+    def __init__(self, lane):
+        self.lane = lane
+        self.spans = []
+        self.flag = lane.probe("u_facq.crossing")
+        cocotb.start_soon(self._watch())
+
+    async def _watch(self):
+        while True:
+            await self.flag.value_change
+            if int(self.flag.value):
+                self.spans.append([now_ns(), None])
+            elif self.spans:
+                self.spans[-1][1] = now_ns()
+
+    def windows(self, span):
+        start, end = span
+        return [event for event in self.lane.windows() if event["t_ns"] > start and (end is None or
+                                                                                     event["t_ns"] < end)]
+
+    def after(self, span):
+        return [event for event in self.lane.windows() if event["t_ns"] > span[1]]
+
+
+async def crossing_case(dut, case, plant, trained_band, temp_c, next_band):
+    """Train, idle, move the temperature until tracking crosses to next_band, then wake."""
     checks = Checks(case, dut._log)
-    base = load_plant("tt")
-    plant = base.scaled(frequency_ghz * NOMINAL_HZ / base.frequency(0, 255))
-    dut._log.info("band 0 code 255 at %.5f GHz", plant.frequency(0, 255) / 1e9)
     lane = await trained_lane(dut, plant, seed=9)
     codes = await lane.codes()
-    checks.check("trained in band 0", lane.state_name() == "READY" and codes["band"] == 0, codes)
+    checks.check(f"trained in band {trained_band}", lane.state_name() == "READY" and codes["band"] == trained_band,
+                 codes)
+    watch = CrossingWatch(lane)
     await lane.write(CONTROL, ENABLE | IDLE)
-    for temp_c in (-5.0, -10.0, -20.0):
-        lane.set_conditions(temp_c=temp_c)
-        settled = await track_until_settled(lane)
-        error = plant.error_pct(lane.free_frequency())
-        band, code = lane.applied
-        detail = f"band {band} code {code}, ring {error:+.3f} %"
-        checks.check(f"tracking settled at {temp_c:+.0f} C", settled, detail)
-        checks.check(f"frequency within 0.3 % at {temp_c:+.0f} C", abs(error) <= FREQ_LIMIT_PCT, detail)
+    idle_since = now_ns()
+    lane.set_conditions(temp_c=temp_c)
+    end_code = 255 if next_band > trained_band else 0
+    equal_current = plant.error_pct(plant.frequency(next_band, end_code, temp_c=temp_c))
+    dut._log.info("temperature %+.0f C in idle: band %d code %d at %+.3f %%, band %d code %d at %+.3f %%", temp_c,
+                  trained_band, end_code, plant.error_pct(plant.frequency(trained_band, end_code, temp_c=temp_c)),
+                  next_band, end_code, equal_current)
+    settled = await track_until_settled(lane)
+    band, code = lane.applied
+    error = plant.error_pct(lane.free_frequency())
+    nearest = plant.tuning.nearest_code(next_band, NOMINAL_HZ / (1 + plant.tuning.temp_pct_per_c * temp_c / 100))
+    detail = f"band {band} code {code}, ring {error:+.3f} %, nearest code {nearest}"
+    checks.check("tracking settled", settled, detail)
+    checks.check(f"crossed to band {next_band} at the code of equal frequency",
+                 band == next_band and abs(code - nearest) <= 1,
+                 f"{detail}, code {end_code} of equal DAC current at {equal_current:+.2f} %")
+    checks.check("frequency within 0.3 % after the crossing", abs(error) <= FREQ_LIMIT_PCT, detail)
+    spans = [span for span in watch.spans if span[1] is not None]
+    checks.check("exactly one crossing", len(watch.spans) == 1 and len(spans) == 1, watch.spans)
+    if spans:
+        windows = watch.windows(spans[0])
+        after = watch.after(spans[0])
+        checks.check(f"crossing within {CROSSING_WINDOWS} windows", len(windows) <= CROSSING_WINDOWS,
+                     f"{len(windows)} windows, {spans[0][1] - spans[0][0]:.0f} ns: "
+                     + " ".join(f"{event['code']}:{event['count']}" for event in windows))
+        checks.check("first window after the crossing within 6 counts", bool(after) and
+                     abs(after[0]["count"] - TARGET_COUNT) <= COUNT_LIMIT,
+                     after[0] if after else "no window")
     status = await lane.status()
     checks.check("range_end low", status["range_end"] == 0 and status["state"] == "IDLE", status)
-    await lane.write(CONTROL, ENABLE)
-    awake = await lane.wait_for(lambda: lane.state_name() == "READY", 200)
-    checks.check("READY after wake", awake and int(dut.ready.value) == 1, lane.visited())
+
+    wake_ns, retrained = await wake(lane, idle_since)
+    checks.check("error-free within 512 ns of leaving idle", wake_ns is not None and wake_ns <= WAKE_LIMIT_NS,
+                 f"wake {wake_ns} ns")
+    checks.check("no retraining", not retrained, lane.visited(idle_since))
+    checks.check("READY after wake", lane.state_name() == "READY" and int(dut.ready.value) == 1, lane.state_name())
     checks.finish()
 
 
 @cocotb.test()
-async def case8_band_end(dut):
-    await band_end_case(dut, "case8_band_end", 1.0)
+async def case8_cross_slower(dut):
+    plant = slow_end_plant(2, 0.950e9)
+    await crossing_case(dut, "case8_cross_slower", plant, trained_band=2, temp_c=-78.0, next_band=3)
 
 
 @cocotb.test()
-async def case8_band_end_slow(dut):
-    await band_end_case(dut, "case8_band_end_slow", 0.9998)
+async def case8_cross_faster(dut):
+    plant = plant_with_bands({0: [(0, 1.300e9), (255, 0.960e9)], 1: [(0, 1.006e9), (255, 0.760e9)],
+                              2: [(0, 0.905e9), (255, 0.684e9)], 3: [(0, 0.815e9), (255, 0.616e9)]},
+                             "tt plant with band 1 code 0 at 1.006 GHz")
+    await crossing_case(dut, "case8_cross_faster", plant, trained_band=1, temp_c=12.0, next_band=0)
+
+
+@cocotb.test()
+async def case8_wake_in_crossing(dut):
+    checks = Checks("case8_wake_in_crossing", dut._log)
+    plant = slow_end_plant(2, 0.950e9)
+    lane = await trained_lane(dut, plant, seed=25)
+    checks.check("trained in band 2", lane.state_name() == "READY" and (await lane.codes())["band"] == 2)
+    watch = CrossingWatch(lane)
+    await lane.write(CONTROL, ENABLE | IDLE)
+    idle_since = now_ns()
+    lane.set_conditions(temp_c=-78.0)
+
+    # Wake while the third window of the crossing counts
+    started = await lane.wait_for(lambda: len(watch.spans) == 1 and len(watch.windows(watch.spans[0])) >= 2,
+                                  80000)
+    checks.check("crossing under way", started and watch.spans[0][1] is None and lane.applied[0] == 3,
+                 f"{watch.spans}, applied {lane.applied}")
+    during = lane.applied
+    wake_ns, retrained = await wake(lane, idle_since)
+    codes = await lane.codes()
+    error = plant.error_pct(lane.free_frequency())
+    detail = f"band {codes['band']} code {codes['code']}, ring {error:+.3f} %, at band 3 code {during[1]} before"
+    checks.check("band 2 code 255 restored", codes["band"] == 2 and codes["code"] == 255, detail)
+    checks.check("ring within the lock range at wake", plant.locks(lane.free_frequency()), detail)
+    checks.check("error-free within 512 ns of leaving idle", wake_ns is not None and wake_ns <= WAKE_LIMIT_NS,
+                 f"wake {wake_ns} ns")
+    checks.check("no retraining", not retrained, lane.visited(idle_since))
+    checks.check("READY after wake", lane.state_name() == "READY" and int(dut.ready.value) == 1, lane.state_name())
+    checks.check("crossing ended by the wake", len(watch.spans) == 1 and watch.spans[0][1] is not None, watch.spans)
+    checks.finish()
+
+
+@cocotb.test()
+async def case8_cross_gap(dut):
+    checks = Checks("case8_cross_gap", dut._log)
+    scaled = slow_end_plant(2, 0.950e9).tuning
+    bands = {band: [tuple(point) for point in scaled.points[band]] for band in range(3)}
+    bands[3] = [(0, 0.80e9), (255, 0.60e9)]
+    plant = plant_with_bands(bands, "tt plant scaled, band 3 below 1 GHz at every code")
+    lane = await trained_lane(dut, plant, seed=27)
+    checks.check("trained in band 2", lane.state_name() == "READY" and (await lane.codes())["band"] == 2)
+    watch = CrossingWatch(lane)
+    await lane.write(CONTROL, ENABLE | IDLE)
+    lane.set_conditions(temp_c=-78.0)
+    halted = await lane.wait_for(lambda: lane.state_name() == "FAIL", 80000)
+    status = await lane.status()
+    codes = await lane.codes()
+    checks.check("FAIL when the crossing finds no code", halted, lane.state_name())
+    checks.check("range_end raised", status["range_end"] == 1, status)
+    checks.check("band 2 code 255 kept", codes["band"] == 2 and codes["code"] == 255, codes)
+    checks.check("one crossing, ended", len(watch.spans) == 1 and watch.spans[0][1] is not None, watch.spans)
+    await lane.write(CONTROL, ENABLE)
+    await lane.cycles(200)
+    checks.check("ready stays low after the idle bit clears", int(dut.ready.value) == 0 and
+                 lane.state_name() == "FAIL", lane.state_name())
+    checks.finish()
 
 
 @cocotb.test()
 async def case8_range_end(dut):
     checks = Checks("case8_range_end", dut._log)
-    plant = load_plant("tt")
+    plant = slow_end_plant(3, 0.950e9)
     lane = await trained_lane(dut, plant, seed=21)
-    checks.check("reached READY", lane.state_name() == "READY", lane.state_name())
+    codes = await lane.codes()
+    checks.check("trained in band 3", lane.state_name() == "READY" and codes["band"] == 3, codes)
 
-    # Cool the die until band 1 code 255 is still fast
+    # Cool the die until band 3 code 255 is still fast
     await lane.write(CONTROL, ENABLE | IDLE)
-    lane.set_conditions(temp_c=-40.0)
-    dut._log.info("cooling by 40 C in idle, band 1 code 255 at %+.3f %%",
-                  plant.error_pct(plant.frequency(1, 255, temp_c=-40.0)))
-    halted = await lane.wait_for(lambda: lane.state_name() == "FAIL", 40000)
+    lane.set_conditions(temp_c=-100.0)
+    dut._log.info("cooling by 100 C in idle, band 3 code 255 at %+.3f %%",
+                  plant.error_pct(plant.frequency(3, 255, temp_c=-100.0)))
+    halted = await lane.wait_for(lambda: lane.state_name() == "FAIL", 80000)
     status = await lane.status()
     codes = await lane.codes()
     checks.check("FAIL at the end of the range", halted, lane.state_name())
     checks.check("range_end raised", status["range_end"] == 1, status)
-    checks.check("code held at band 1 code 255", codes["band"] == 1 and codes["code"] == 255, codes)
+    checks.check("code held at band 3 code 255", codes["band"] == 3 and codes["code"] == 255, codes)
     await lane.write(CONTROL, ENABLE)
     await lane.cycles(200)
     checks.check("ready stays low after the idle bit clears", int(dut.ready.value) == 0 and
@@ -435,16 +579,16 @@ async def case8_range_end(dut):
 async def case8_coarse_step(dut):
     checks = Checks("case8_coarse_step", dut._log)
 
-    # Make band 1 step 8 counts a code, with code 229 at 2,050.6 counts
-    data = json.loads((Path(os.environ["LOGIC_CASES"]) / "plant_tt.json").read_text())
-    slope_hz = 1.3e6
+    # Make band 0 step 7.6 counts a code, with code 229 at 2,050.6 counts
+    slope_hz = 3.9e6
     anchor_hz = NOMINAL_HZ * 2050.6 / TARGET_COUNT
-    data["ring"]["fingers_hz"] = [[512.0, anchor_hz + (1455 - 512) * slope_hz],
-                                  [1600.0, anchor_hz - (1600 - 1455) * slope_hz]]
-    plant = Plant(data, source="plant_tt.json with a coarse band 1 step")
+    fast, slow = anchor_hz + 229 * slope_hz, anchor_hz - 26 * slope_hz
+    plant = plant_with_bands({band: [(0, fast * factor), (255, slow * factor)]
+                              for band, factor in enumerate((1.00, 0.90, 0.81, 0.73))},
+                             "tt plant with a coarse band 0 step")
     lane = await trained_lane(dut, plant, seed=11)
     codes = await lane.codes()
-    checks.check("trained at band 1 code 229", codes["band"] == 1 and codes["code"] == 229, codes)
+    checks.check("trained at band 0 code 229", codes["band"] == 0 and codes["code"] == 229, codes)
     await lane.write(CONTROL, ENABLE | IDLE)
     first = len(lane.windows())
     await lane.wait_for(lambda: len(lane.windows()) >= first + 10, 20000)
@@ -458,13 +602,14 @@ async def case8_coarse_step(dut):
 @cocotb.test()
 async def case9_far_fast(dut):
     checks = Checks("case9_far_fast", dut._log)
-    lane = await trained_lane(dut, load_plant("tt").scaled(9.0), seed=13)
+    lane = await trained_lane(dut, load_plant("tt").scaled(12.0), seed=13)
     status = await lane.status()
     codes = await lane.codes()
     counts = [event["count"] for event in lane.windows()]
     checks.check("facq_timeout raised", status["facq_timeout"] == 1 and status["state"] == "FAIL", status)
-    checks.check("slowest code kept", codes["band"] == 1 and codes["code"] == 255, codes)
-    checks.check("eleven windows, code 255 measured once in the neighbour step", len(counts) == 11, counts)
+    checks.check("slowest code kept", codes["band"] == 3 and codes["code"] == 255, codes)
+    checks.check("fourteen windows, four bands and code 255 measured once in the neighbour step",
+                 len(counts) == 14, counts)
     checks.check("clk_dead stays low", status["clk_dead"] == 0, status)
     checks.finish()
 
@@ -558,4 +703,36 @@ async def case9_clear_keeps_lane(dut):
     checks.check("control bits kept", control == ENABLE, f"control {control:#x}")
     checks.check("codes kept", await lane.codes() == codes, codes)
     checks.check("counters cleared", words < 64 and await lane.read(ERRORS) == 0, f"{words} words")
+    checks.finish()
+
+
+# Case 10, a band search that falls back to the band before
+@cocotb.test()
+async def case10_band_gap(dut):
+    checks = Checks("case10_band_gap", dut._log)
+    plant = plant_with_bands({0: [(0, 1.60e9), (255, 1.20e9)], 1: [(0, 1.40e9), (255, 1.05e9)],
+                              2: [(0, 1.30e9), (255, 0.97e9)], 3: [(0, 0.985e9), (255, 0.74e9)]},
+                             "tt plant with band 3 below 1 GHz and band 2 code 255 at 0.97 GHz")
+    band, code = plant.tuning.code_for(NOMINAL_HZ)
+    dut._log.info("band 2 code 255 at %.0f counts, band 3 code 0 at %.0f counts, model band %d code %d",
+                  window_count(plant, 2, 255), window_count(plant, 3, 0), band, code)
+    lane = Lane(dut, plant, seed=31)
+    await lane.start()
+    finished = await lane.train(line_during_facq=False, cycles=60000)
+    status = await lane.status()
+    codes = await lane.codes()
+    counts = await lane.counts()
+    error = plant.error_pct(plant.frequency(codes["band"], codes["code"]))
+    detail = f"band {codes['band']} code {codes['code']}, count {counts['best']}, ring {error:+.3f} %"
+    windows = [(event["band"], event["code"], event["count"]) for event in lane.windows()]
+    times = {name: time for time, name in lane.states}
+    facq_cycles = (times.get("CTLE", now_ns()) - times.get("FACQ", 0.0)) / 8.0
+    checks.check("reached READY", finished and status["state"] == "READY", status)
+    checks.check("fell back to band 2", codes["band"] == 2 and codes["band"] == band and
+                 abs(codes["code"] - code) <= 1, f"{detail}, model band {band} code {code}")
+    checks.check("count within 6 of 2048", abs(counts["best"] - TARGET_COUNT) <= COUNT_LIMIT, detail)
+    checks.check("no time-out flag", not (status["facq_timeout"] or status["seq_timeout"]), status)
+    checks.check("twenty-five windows", len(windows) == 25, windows)
+    checks.check(f"acquisition within its {FACQ_LIMIT_CYCLES}-cycle time-out", facq_cycles < FACQ_LIMIT_CYCLES,
+                 f"{facq_cycles:.0f} cycles")
     checks.finish()

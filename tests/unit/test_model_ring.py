@@ -1,82 +1,151 @@
 """Gated ring model tests"""
 
+import json
+
 import numpy as np
 import pytest
 
-from model.ring import GatedRing, PhaseLaw, RingTuning
+from model.ring import BANDS, GatedRing, PhaseLaw, RingTuning
 
 UI = 62.5e-12
+BAND_LIMIT_HZ = 1e9 * 1950 / 2048
 
-# Band ends at tt and ff_cold from the ring bench (band 0 code 0 and 255, band 1 code 0 and 255)
-TT_ENDS = [(512, 1.4074e9), (1022, 1.2016e9), (768, 1.3063e9), (1533, 0.9800e9)]
-FF_COLD_ENDS = [(512, 1.7288e9), (1022, 1.4263e9), (768, 1.5812e9), (1533, 1.0887e9)]
-
-
-def test_fingers_follow_the_dac_law():
-    assert RingTuning.fingers(0, 0) == 512
-    assert RingTuning.fingers(0, 255) == 1022
-    assert RingTuning.fingers(1, 0) == 768
-    assert RingTuning.fingers(1, 255) == 1533
+# Four straight bands, each 0.9 of the one before, with 1 GHz in bands 1 and 2
+FOUR_BANDS = {0: [(0, 1.50e9), (255, 1.10e9)], 1: [(0, 1.35e9), (255, 0.99e9)],
+              2: [(0, 1.215e9), (255, 0.891e9)], 3: [(0, 1.0935e9), (255, 0.8019e9)]}
 
 
-@pytest.mark.parametrize("band, code", [(2, 0), (0, 256), (1, -1), (0, 1.5)])
-def test_fingers_refuse_bad_codes(band, code):
-    with pytest.raises(ValueError):
-        RingTuning.fingers(band, code)
+def test_frequency_is_linear_in_code_between_points():
+    tuning = RingTuning({0: [(0, 1.40e9), (128, 1.20e9), (255, 1.10e9)]})
+    print("band 0 at codes 64 and 200 between three points")
+    assert tuning.frequency(0, 64) == pytest.approx(1.30e9, rel=1e-12)
+    assert tuning.frequency(0, 200) == pytest.approx(1.20e9 - 72 * 0.10e9 / 127, rel=1e-12)
+    assert tuning.frequency(0, 128) == pytest.approx(1.20e9, rel=1e-12)
 
 
-def test_frequency_is_linear_between_points_and_beyond_them():
-    tuning = RingTuning([(1533, 0.98e9), (512, 1.4e9)])
-    slope = (0.98e9 - 1.4e9) / (1533 - 512)
-    assert tuning.frequency(1, 255) == pytest.approx(0.98e9)
-    assert tuning.frequency(0, 100) == pytest.approx(1.4e9 + slope * 200)
-    assert tuning.frequency_at(400) == pytest.approx(1.4e9 - slope * 112)
-    assert tuning.frequency_at(1600) == pytest.approx(0.98e9 + slope * 67)
+def test_frequency_is_extrapolated_beyond_the_end_points():
+    tuning = RingTuning({1: [(200, 1.0e9), (50, 1.3e9)]})
+    print("band 1 from two points at codes 50 and 200, -2 MHz a code")
+    assert tuning.frequency(1, 0) == pytest.approx(1.4e9, rel=1e-12)
+    assert tuning.frequency(1, 255) == pytest.approx(0.89e9, rel=1e-12)
 
 
-def test_frequency_follows_each_segment():
-    tuning = RingTuning([(512, 1.4e9), (1000, 1.2e9), (1500, 1.1e9)])
-    assert tuning.frequency_at(756) == pytest.approx(1.3e9)
-    assert tuning.frequency_at(1250) == pytest.approx(1.15e9)
+def test_each_band_keeps_its_own_curve():
+    tuning = RingTuning(FOUR_BANDS)
+    assert tuning.bands() == BANDS
+    for band in BANDS:
+        assert tuning.frequency(band, 0) == pytest.approx(FOUR_BANDS[band][0][1], rel=1e-12)
+        assert tuning.frequency(band, 255) == pytest.approx(FOUR_BANDS[band][1][1], rel=1e-12)
+    assert tuning.frequency(2, 100) == pytest.approx(0.81 * tuning.frequency(0, 100), rel=1e-12)
 
 
 def test_supply_and_temperature_scale_the_frequency():
-    tuning = RingTuning(TT_ENDS, vcc_pct_per_pct=0.1, temp_pct_per_c=-0.02)
-    base = tuning.frequency(1, 239)
-    assert tuning.frequency(1, 239, vcc_pct=5) == pytest.approx(base * 1.005)
-    assert tuning.frequency(1, 239, temp_c=50) == pytest.approx(base * 0.99)
-    assert tuning.frequency(1, 239, vcc_pct=-5, temp_c=-50) == pytest.approx(base * 0.995 * 1.01)
+    tuning = RingTuning(FOUR_BANDS, vcc_pct_per_pct=0.1, temp_pct_per_c=-0.02)
+    base = tuning.frequency(2, 169)
+    assert tuning.frequency(2, 169, vcc_pct=5) == pytest.approx(base * 1.005)
+    assert tuning.frequency(2, 169, temp_c=50) == pytest.approx(base * 0.99)
+    assert tuning.frequency(2, 169, vcc_pct=-5, temp_c=-50) == pytest.approx(base * 0.995 * 1.01)
 
 
-def test_code_for_one_gigahertz_at_tt_is_in_band_one():
-    # 1 GHz lies below band 0, and band 1 reaches it at 768 + 765 x 0.3063 / 0.3263 fingers
-    fingers = 1022 + (1533 - 1022) * (1.2016e9 - 1e9) / (1.2016e9 - 0.98e9)
-    assert RingTuning(TT_ENDS).code_for(1e9) == (1, round((fingers - 768) / 3))
+def test_code_for_keeps_the_band_with_room_below_one_gigahertz():
+    # Band 1 reaches 1 GHz near code 247 with 1 % to spare, so the search moves on to band 2
+    tuning = RingTuning(FOUR_BANDS)
+    print("1 GHz in band 2 at (1.215 - 1.0) / 0.324 x 255 = code 169.2")
+    assert tuning.code_for(1e9) == (2, 169)
 
 
-def test_code_for_prefers_band_zero_where_both_reach():
-    tuning = RingTuning(TT_ENDS)
-    band, code = tuning.code_for(1.25e9)
-    assert band == 0
-    assert abs(tuning.frequency(band, code) - 1.25e9) < 0.5 * 2 * 4.1e5
+def test_code_for_band_limit_at_code_255():
+    at_limit = RingTuning({0: [(0, 1.2e9), (255, BAND_LIMIT_HZ)], 1: [(0, 1.0e9), (255, 0.8e9)]})
+    above = RingTuning({0: [(0, 1.2e9), (255, BAND_LIMIT_HZ * 1.001)], 1: [(0, 1.1e9), (255, 0.8e9)]})
+    assert at_limit.code_for(1e9)[0] == 0
+    assert above.code_for(1e9)[0] == 1
 
 
-def test_code_for_out_of_reach_gives_the_nearest_end():
-    assert RingTuning(FF_COLD_ENDS).code_for(1e9) == (1, 255)
-    assert RingTuning(FF_COLD_ENDS).code_for(2e9) == (0, 0)
+def test_code_for_out_of_reach_gives_the_end_the_search_keeps():
+    tuning = RingTuning(FOUR_BANDS)
+    assert tuning.code_for(0.70e9) == (3, 255)
+    assert tuning.code_for(1.60e9) == (0, 0)
 
 
-@pytest.mark.parametrize("points", [
-    [(512, 1.4e9)],
-    [(512, 1.4e9), (1000, np.nan)],
-    [(512, 1.2e9), (1000, 1.4e9)],
-    [(512, 1.4e9), (512, 1.3e9)],
-    [(512, 1.4e9), (1000, -1.0)],
-    [(512, 1.4e9, 0), (1000, 1.3e9, 0)],
-])
-def test_tuning_refuses_garbled_points(points):
+def test_code_for_falls_back_a_band_when_the_band_taken_is_slow():
+    tuning = RingTuning({0: [(0, 1.30e9), (255, 0.97e9)], 1: [(0, 0.985e9), (255, 0.74e9)],
+                         2: [(0, 0.89e9), (255, 0.67e9)], 3: [(0, 0.80e9), (255, 0.60e9)]})
+    print("band 0 code 255 at 1,986 counts, band 1 code 0 at 2,017: 1 GHz at band 0 code 231.8")
+    assert tuning.code_for(1e9) == (0, 232)
+
+
+def test_code_for_uses_the_bands_present():
+    tuning = RingTuning({1: FOUR_BANDS[1], 3: FOUR_BANDS[3]})
+    assert tuning.bands() == (1, 3)
+    assert tuning.code_for(1e9) == (3, round((1.0935 - 1.0) / (1.0935 - 0.8019) * 255))
     with pytest.raises(ValueError):
-        RingTuning(points)
+        tuning.frequency(2, 0)
+
+
+def test_plant_section_round_trip():
+    tuning = RingTuning({0: [(0, 1.5e9), (58.5, 1.4e9), (255, 1.1e9)], 3: FOUR_BANDS[3]}, 0.01, -0.07)
+    section = json.loads(json.dumps(tuning.to_plant()))
+    assert set(section) == {"band_code_hz", "vcc_pct_per_pct", "temp_pct_per_c"}
+    assert section["band_code_hz"]["0"] == [[0, 1.5e9], [58.5, 1.4e9], [255, 1.1e9]]
+    again = RingTuning.from_plant(section)
+    assert again.bands() == (0, 3)
+    assert again.temp_pct_per_c == -0.07
+    for band in again.bands():
+        for code in (0, 30, 200, 255):
+            assert again.frequency(band, code) == tuning.frequency(band, code)
+
+
+@pytest.mark.parametrize("band, code", [(4, 0), (-1, 0), (True, 0), (0, 256), (1, -1), (0, 1.5), (0, "3")])
+def test_frequency_refuses_unknown_bands_and_codes(band, code):
+    with pytest.raises(ValueError):
+        RingTuning(FOUR_BANDS).frequency(band, code)
+
+
+@pytest.mark.parametrize("band_points", [
+    {},
+    [(512, 1.4e9), (1000, 1.3e9)],
+    {4: [(0, 1.4e9), (255, 1.0e9)]},
+    {0: [(0, 1.4e9)]},
+    {0: [(0, 1.4e9), (255, np.nan)]},
+    {0: [(0, 1.2e9), (255, 1.4e9)]},
+    {0: [(0, 1.4e9), (0, 1.3e9)]},
+    {0: [(0, 1.4e9), (255, -1.0)]},
+    {0: [(0, 1.4e9, 0), (255, 1.3e9, 0)]},
+    {0: [(0, 1.4e9), (256, 1.0e9)]},
+    {0: [(-1, 1.4e9), (255, 1.0e9)]},
+    {0: [(0, "1.4e9"), (255, 1.0e9)]},
+    {0: [(0, 1.4e9), (10, 1.0e9)]},
+])
+def test_tuning_refuses_garbled_points(band_points):
+    with pytest.raises(ValueError):
+        RingTuning(band_points)
+
+
+@pytest.mark.parametrize("change", [
+    lambda ring: ring.pop("band_code_hz"),
+    lambda ring: ring.pop("temp_pct_per_c"),
+    lambda ring: ring.update(vcc_pct_per_pct="0.1"),
+    lambda ring: ring.update(temp_pct_per_c=True),
+    lambda ring: ring["band_code_hz"].update({"4": [[0, 1.0e9], [255, 0.8e9]]}),
+    lambda ring: ring["band_code_hz"].update({"x": [[0, 1.0e9], [255, 0.8e9]]}),
+    lambda ring: ring["band_code_hz"].update({"0": [[255, 1.1e9], [0, 1.5e9]]}),
+    lambda ring: ring["band_code_hz"].update({"0": [[0, 1.5e9]]}),
+    lambda ring: ring["band_code_hz"].update({"0": [[0, "1.5e9"], [255, 1.1e9]]}),
+    lambda ring: ring["band_code_hz"].update({"0": [[0, 1.5e9], [255]]}),
+    lambda ring: ring["band_code_hz"].update({"0": {"0": 1.5e9, "255": 1.1e9}}),
+    lambda ring: ring["band_code_hz"].update({"1": [[0, 1.35e9], [255, float("inf")]]}),
+])
+def test_plant_section_refuses_garbled_input(change):
+    section = RingTuning(FOUR_BANDS, 0.1, -0.02).to_plant()
+    change(section)
+    with pytest.raises(ValueError):
+        RingTuning.from_plant(section)
+
+
+@pytest.mark.parametrize("target", [0.0, -1e9, np.nan, "1e9"])
+def test_code_for_refuses_a_bad_target(target):
+    with pytest.raises(ValueError):
+        RingTuning(FOUR_BANDS).code_for(target)
 
 
 # Phase law

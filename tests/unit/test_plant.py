@@ -13,17 +13,23 @@ sys.path.insert(0, str(ROOT / "tb"))
 
 from bench import PrbsSource, WordChecker, centre_of_longest, first_clean_run, pack  # noqa: E402
 from benchlib.prbs import prbs7, prbs31  # noqa: E402
-from plant import Plant, PlantError, dac_fingers  # noqa: E402
+from plant import Plant, PlantError  # noqa: E402
+from scale_plant_bands import BAND_FACTORS, BASE_FACTOR, scale  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+BANDS_HZ = {"0": [[0, 2.0e9], [255, 1.6e9]], "1": [[0, 1.8e9], [128, 1.6e9], [255, 1.4e9]],
+            "2": [[0, 1.6e9], [255, 1.2e9]], "3": [[0, 1.4e9], [255, 1.0e9]]}
+
+# Band and code that the search keeps on each recorded plant file
+RECORDED = {"tt": (2, 160), "ss_hot": (0, 189), "ss_cold": (2, 121), "ff_cold": (3, 185)}
 
 
-def plant_data(points=((1000, 2.0e9), (2000, 1.0e9))):
+def plant_data(bands=None):
     clean = [-2.0, -30.0, -30.0, -2.0]
     return {
         "generated_by": "unit test",
         "corner": "tt",
-        "ring": {"fingers_hz": [list(point) for point in points], "vcc_pct_per_pct": 0.14,
+        "ring": {"band_code_hz": copy.deepcopy(bands or BANDS_HZ), "vcc_pct_per_pct": 0.14,
                  "temp_pct_per_c": -0.02, "settle_ns": 30.0, "lock_pct": 3.8},
         "frontend": {"wake_ns": 20.0},
         "errors": {"freq_err_pct": [-2.0, -0.6, 0.6, 2.0],
@@ -31,40 +37,66 @@ def plant_data(points=((1000, 2.0e9), (2000, 1.0e9))):
     }
 
 
-def test_dac_fingers():
-    print("checking the DAC finger law at both band ends")
-    assert dac_fingers(0, 0) == 512 and dac_fingers(0, 255) == 1022
-    assert dac_fingers(1, 0) == 768 and dac_fingers(1, 255) == 1533
+def test_known_frequency_of_each_band():
+    plant = Plant(plant_data())
+    print("band ends and the middle point of band 1")
+    assert plant.frequency(0, 0) == pytest.approx(2.0e9, rel=1e-12)
+    assert plant.frequency(0, 255) == pytest.approx(1.6e9, rel=1e-12)
+    assert plant.frequency(1, 64) == pytest.approx(1.7e9, rel=1e-12)
+    assert plant.frequency(1, 200) == pytest.approx(1.6e9 - 72 * 0.2e9 / 127, rel=1e-12)
+    assert plant.frequency(3, 255) == pytest.approx(1.0e9, rel=1e-12)
     with pytest.raises(ValueError):
-        dac_fingers(2, 0)
-    with pytest.raises(ValueError):
-        dac_fingers(0, 256)
-
-
-def test_known_frequency_at_band_ends():
-    plant = Plant(plant_data(((768, 1.3063e9), (1533, 0.9800e9))))
-    print("tt band 1 ends of the ring bench")
-    assert plant.frequency(1, 0) == pytest.approx(1.3063e9, rel=1e-12)
-    assert plant.frequency(1, 255) == pytest.approx(0.9800e9, rel=1e-12)
-    assert plant.frequency(0, 0) == pytest.approx(1.3063e9 + 256 * (1.3063e9 - 0.98e9) / 765, rel=1e-12)
+        plant.frequency(4, 0)
 
 
 def test_recorded_plant_files_load():
-    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+    for corner in CORNERS:
         plant = Plant.load(ROOT / "tests" / "cases" / f"plant_{corner}.json")
-        print(f"{corner}: band 1 code 0 at {plant.frequency(1, 0) / 1e9:.4f} GHz")
+        band, code = plant.tuning.code_for(1e9)
+        print(f"{corner}: band {band} code {code} at {plant.frequency(band, code) / 1e9:.5f} GHz")
         assert plant.corner == corner
-        assert plant.frequency(1, 0) > plant.frequency(1, 255)
+        assert (band, code) == RECORDED[corner]
+        assert abs(plant.error_pct(plant.frequency(band, code))) < 0.1
+        for each in range(4):
+            assert plant.frequency(each, 0) > plant.frequency(each, 255)
 
 
-def test_interpolation_and_extrapolation():
-    plant = Plant(plant_data(((1000, 2.0e9), (1500, 1.6e9), (2000, 1.0e9))))
-    print("checking between points and beyond both ends")
-    assert plant.frequency_at_fingers(1250) == pytest.approx(1.8e9)
-    assert plant.frequency_at_fingers(1750) == pytest.approx(1.3e9)
-    assert plant.frequency_at_fingers(500) == pytest.approx(2.4e9)
-    assert plant.frequency_at_fingers(2500) == pytest.approx(0.4e9)
-    assert plant.frequency_at_fingers(1500) == pytest.approx(1.6e9)
+def test_recorded_plant_files_are_marked_provisional():
+    for corner in CORNERS:
+        plant = Plant.load(ROOT / "tests" / "cases" / f"plant_{corner}.json")
+        assert plant.generated_by.startswith("provisional") and "tb/scale_plant_bands.py" in plant.generated_by
+
+
+def test_recorded_bands_follow_their_factors():
+    plant = Plant.load(ROOT / "tests" / "cases" / "plant_tt.json")
+    for band, factor in enumerate(BAND_FACTORS):
+        for code in (0, 100, 240, 255):
+            assert plant.frequency(band, code) == pytest.approx(factor * plant.frequency(0, code), rel=1e-12)
+
+
+def test_scaling_an_earlier_plant():
+    earlier = plant_data()
+    earlier["generated_by"] = "benches/lane.py lane at tt; do not edit"
+    earlier["ring"].pop("band_code_hz")
+    earlier["ring"]["fingers_hz"] = [[600.0, 1.5e9], [768.0, 1.3e9], [1488.0, 1.0e9], [1533.0, 0.98e9]]
+    plant, tuning = scale(earlier, "plant_tt.json")
+    print("band 0 code 0 at 1.12 x 1.3 GHz, band 3 code 255 at 1.12 x 0.73 x 0.98 GHz, code 240 kept")
+    assert tuning.frequency(0, 0) == pytest.approx(1.3e9 * BASE_FACTOR, rel=1e-12)
+    assert tuning.frequency(3, 255) == pytest.approx(0.98e9 * BASE_FACTOR * 0.73, rel=1e-12)
+    assert tuning.frequency(1, 240) == pytest.approx(1.0e9 * BASE_FACTOR * 0.90, rel=1e-12)
+    assert [code for code, _ in plant["ring"]["band_code_hz"]["2"]] == [0, 240, 255]
+    assert plant["generated_by"].startswith("provisional") and "do not edit" not in plant["generated_by"]
+    assert Plant(plant).frequency(2, 0) == pytest.approx(1.3e9 * BASE_FACTOR * 0.81)
+
+
+def test_scaling_fills_the_range_ends():
+    earlier = plant_data()
+    earlier["ring"].pop("band_code_hz")
+    earlier["ring"]["fingers_hz"] = [[600.0, 1.5e9], [1488.0, 1.0e9], [1600.0, 0.95e9]]
+    _, tuning = scale(earlier, "plant_tt.json")
+    print("code 0 (768 fingers) and code 255 (1,533 fingers) from the earlier curve's segments")
+    assert tuning.frequency(0, 0) == pytest.approx((1.5e9 - 168 * 0.5e9 / 888) * BASE_FACTOR, rel=1e-12)
+    assert tuning.frequency(0, 255) == pytest.approx((1.0e9 - 45 * 0.05e9 / 112) * BASE_FACTOR, rel=1e-12)
 
 
 def test_supply_and_temperature():
@@ -73,7 +105,7 @@ def test_supply_and_temperature():
     print("5 % vcc and 50 C from the sensitivities")
     assert plant.frequency(1, 100, vcc_pct=5.0) == pytest.approx(base * 1.007)
     assert plant.frequency(1, 100, temp_c=50.0) == pytest.approx(base * 0.990)
-    assert plant.frequency(1, 100, vcc_pct=5.0, temp_c=50.0) == pytest.approx(base * 0.997)
+    assert plant.frequency(1, 100, vcc_pct=5.0, temp_c=50.0) == pytest.approx(base * 1.007 * 0.990)
 
 
 def test_lock_pull_both_sides():
@@ -99,7 +131,8 @@ def test_error_table():
 def test_scaled_plant():
     plant = Plant(plant_data())
     faster = plant.scaled(1.15)
-    assert faster.frequency(1, 10) == pytest.approx(plant.frequency(1, 10) * 1.15)
+    for band in range(4):
+        assert faster.frequency(band, 10) == pytest.approx(plant.frequency(band, 10) * 1.15)
     assert plant.frequency(1, 10) == pytest.approx(Plant(plant_data()).frequency(1, 10))
 
 
@@ -107,6 +140,7 @@ def test_scaled_plant():
 def test_committed_plants_load(corner):
     plant = Plant.load(ROOT / "tests" / "cases" / f"plant_{corner}.json")
     assert plant.corner == corner
+    assert plant.tuning.bands() == (0, 1, 2, 3)
 
 
 def garble(change):
@@ -119,11 +153,19 @@ def garble(change):
     lambda data: data.pop("ring"),
     lambda data: data.pop("generated_by"),
     lambda data: data["ring"].pop("lock_pct"),
-    lambda data: data["ring"].update(fingers_hz=[[1000, 2.0e9]]),
-    lambda data: data["ring"].update(fingers_hz=[[2000, 1.0e9], [1000, 2.0e9]]),
-    lambda data: data["ring"].update(fingers_hz=[[1000, -2.0e9], [2000, 1.0e9]]),
+    lambda data: data["ring"].pop("band_code_hz"),
+    lambda data: data["ring"].update(fingers_hz=[[768, 1.3e9], [1533, 1.0e9]]) or data["ring"].pop("band_code_hz"),
+    lambda data: data["ring"]["band_code_hz"].pop("3"),
+    lambda data: data["ring"]["band_code_hz"].update({"4": [[0, 1.0e9], [255, 0.8e9]]}),
+    lambda data: data["ring"]["band_code_hz"].update({"1": [[0, 1.8e9]]}),
+    lambda data: data["ring"]["band_code_hz"].update({"1": [[255, 1.4e9], [0, 1.8e9]]}),
+    lambda data: data["ring"]["band_code_hz"].update({"1": [[0, 1.4e9], [255, 1.8e9]]}),
+    lambda data: data["ring"]["band_code_hz"].update({"2": [[0, -1.6e9], [255, 1.2e9]]}),
+    lambda data: data["ring"]["band_code_hz"].update({"2": [[0, 1.6e9], [256, 1.2e9]]}),
+    lambda data: data["ring"]["band_code_hz"].update({"2": [[0, "1.6e9"], [255, 1.2e9]]}),
     lambda data: data["ring"].update(settle_ns="30"),
     lambda data: data["ring"].update(vcc_pct_per_pct=float("nan")),
+    lambda data: data["ring"].pop("temp_pct_per_c"),
     lambda data: data["frontend"].pop("wake_ns"),
     lambda data: data["errors"]["log10_ber"].pop(),
     lambda data: data["errors"]["log10_ber"][3].pop(),

@@ -3,8 +3,8 @@
 The lane logic (`rtl/`, top module `lane_ctrl`) powers the lane up, tunes the ring to 1 GHz,
 picks the CTLE boost and then runs the lane, with a PRBS checker on the received words. It runs
 from the 125 MHz reference, except for the word path, which runs on clk250 from the divider. You
-start it by setting the enable bit. Most of the training time is spent in the twelve counting
-windows of frequency acquisition, 8.2 us each.
+start it by setting the enable bit. Most of the training time is spent in the 12 to 15 counting
+windows of frequency acquisition, 8.3 us each.
 
 ## Ports
 
@@ -14,8 +14,8 @@ windows of frequency acquisition, 8.2 us each.
 | rst_n | in | 1 | async | reset, low active, released through a synchroniser in each domain |
 | clk250 | in | 1 | | divider output (ring / 4), may be stopped |
 | word64 | in | 64 | clk250 | captured data, bit 16j + k from sampler k in ring period j |
-| band | out | 1 | ref_clk | DAC band |
-| dac | out | 8 | ref_clk | DAC code d0 to d7 |
+| band | out | 2 | ref_clk | coarse band of the ring stages (band0, band1), 0 fastest and 3 slowest |
+| dac | out | 8 | ref_clk | DAC code d0 to d7, ictl = 768 + 3 x code DAC fingers |
 | boost | out | 3 | ref_clk | CTLE code b0 to b2 |
 | pd | out | 1 | ref_clk | front-end power-down, high = down |
 | rst_en | out | 1 | ref_clk | high lets data edges reset the ring |
@@ -57,16 +57,47 @@ window is 1,024 reference cycles within one clk250 period.
 
 ## Registers
 
-| index | name | access | bits |
-|---|---|---|---|
-| 0 | control | read and write | 0 enable, 1 idle, 2 PRBS31 (else PRBS7), 3 loopback, 4 clear counters (a write with this bit set changes no other bit, reads 0) |
-| 1 | override | read and write | 7:0 dac, 8 band, 18:16 boost, 30 boost forced, 31 band and dac forced |
-| 2 | codes | read | 7:0 dac, 8 band, 18:16 boost, as driven on the pins |
-| 3 | status | read | 2:0 state, 4 ready, 5 facq_timeout, 6 clk_dead, 7 ctle_timeout, 8 seq_timeout, 9 checker aligned, 10 range_end |
-| 4 | count | read | 13:0 last window count, 29:16 count at the chosen code |
-| 5 | errors | read | bit errors counted while aligned, saturating |
-| 6 | words | read | 128-bit words checked while aligned, saturating, so bits checked are 128 times this |
-| 7 | clean | read | bit n set when boost code n was clean in the last search |
+| index | name | access |
+|---|---|---|
+| 0 | control | read and write |
+| 1 | override | read and write |
+| 2 | codes | read |
+| 3 | status | read |
+| 4 | count | read |
+| 5 | errors | read |
+| 6 | words | read |
+| 7 | clean | read |
+
+Every bit not listed reads 0 and ignores writes.
+
+| register | bits | field | reset | meaning |
+|---|---|---|---|---|
+| control | 0 | enable | 0 | run the lane |
+| control | 1 | idle | 0 | power the front end down and track the ring |
+| control | 2 | prbs31 | 0 | check PRBS31, else PRBS7 |
+| control | 3 | loopback | 0 | feed the checker from the generator |
+| control | 4 | clear | 0 | clear the counters, reads 0 (a write with this bit set changes no other bit) |
+| override | 7:0 | dac | 128 | forced DAC code |
+| override | 9:8 | band | 0 | forced coarse band |
+| override | 18:16 | boost | 0 | forced boost code |
+| override | 30 | boost forced | 0 | drive boost from this register and skip the boost search |
+| override | 31 | band and dac forced | 0 | drive band and dac from this register and skip acquisition |
+| codes | 7:0 | dac | 128 | DAC code on the pins |
+| codes | 9:8 | band | 0 | coarse band on the pins |
+| codes | 18:16 | boost | 0 | boost code on the pins |
+| status | 2:0 | state | 0 | sequencer state |
+| status | 4 | ready | 0 | trained and running |
+| status | 5 | facq_timeout | 0 | no code came within 6 counts |
+| status | 6 | clk_dead | 0 | clk250 stopped or counted fewer than 16 edges |
+| status | 7 | ctle_timeout | 0 | no boost code was clean, or the kept one failed its confirmation |
+| status | 8 | seq_timeout | 0 | a state time-out expired |
+| status | 9 | aligned | 0 | checker aligned |
+| status | 10 | range_end | 0 | idle tracking ran out of the range |
+| count | 13:0 | last | 0 | count of the last window |
+| count | 29:16 | best | 0 | count at the kept code |
+| errors | 31:0 | errors | 0 | bit errors counted while aligned, saturating |
+| words | 31:0 | words | 0 | 128-bit words checked while aligned, saturating, so bits checked are 128 times this |
+| clean | 7:0 | clean | 0 | bit n set when boost code n was clean in the last search |
 
 The state field reads 0 OFF, 1 BIAS, 2 FACQ, 3 CTLE, 4 READY, 5 IDLE, 6 WAKE and 7 FAIL. Each
 status flag is cleared when the step that raises it starts again, and the acquisition flags
@@ -77,7 +108,7 @@ register and their search is skipped.
 
 A write to control with bit 4 set only clears the counters. Its other bits are ignored, so you
 can clear the counters without knowing the rest of the register. The aligned bit reads 0 when the checker has sent no snapshot for 63 cycles, so it
-clears when clk250 stops. Bit 10 (range_end) was added to the status register for idle tracking.
+clears when clk250 stops.
 
 ## Sequence
 
@@ -85,7 +116,7 @@ clears when clk250 stops. Bit 10 (range_end) was added to the status register fo
 |---|---|---|---|---|---|---|
 | OFF | 1 | 1 | 0 | 0 | enable set | |
 | BIAS | 0 | 1 | 0 | 0 | after 96 cycles | fixed length |
-| FACQ | 0 | 0 | 0 | 1 | acquisition done | 16,384 cycles |
+| FACQ | 0 | 0 | 0 | 1 | acquisition done | 32,768 cycles |
 | CTLE | 0 | 0 | 1 | 1 | boost search done | 32,768 cycles |
 | READY | 0 | 0 | 1 | 1 | idle set | |
 | IDLE | 1 | 0 | 0 | 1 | idle cleared | |
@@ -99,8 +130,10 @@ starts the divider. An expired state time-out sets seq_timeout and goes to FAIL,
 acquisition and boost-search time-outs. FAIL keeps the codes. In OFF and FAIL the acquisition and
 the boost search are halted where they stand, so the boost pins no longer move.
 
-The CTLE time-out must exceed the search's own worst case, which is nine codes (eight and the
-confirmation) of 16 + 512 + 512 + 2,048 cycles, 27,792 cycles in all.
+Each state time-out must exceed its search's own worst case. Acquisition takes at most 26 windows
+of about 1,038 cycles, 27,000 cycles in all (see the next section). The boost search takes at
+most nine codes (eight and the confirmation) of 16 + 512 + 512 + 2,048 cycles, 27,792 cycles in
+all.
 
 While rstb is high the clock monitor expects a change of its synchronised divider bit at least
 every 256 cycles, which any clk250 above about 4 MHz gives. When none comes, clk_dead is raised,
@@ -112,21 +145,33 @@ cleared while rstb is low.
 Acquisition counts clk250 edges over 1,024 reference cycles, so 2,048 counts is 1 GHz and one
 count is 0.049 %. rst_en stays low while it counts, because data edges would otherwise pull the
 ring to 1 GHz and every code within 3.8 % would read 2,048. After every change of band or code it
-waits 8 cycles (64 ns at the DAC pins) before the window opens.
+waits 8 cycles (64 ns at the pins) before the window opens. A window with its settling and
+handshake takes about 1,038 cycles (8.3 us).
 
-The search takes twelve windows:
+The ring gets faster as the band falls and as the code falls. Because the bands differ in delay
+capacitance, a code in one band has no fixed relation to a code in another. The search keeps the
+band in which 1 GHz has the most room rather than the first band that reaches it:
 
-1. Band 0 at code 255, its slowest. If the ring is still fast there, band 1 is taken.
-2. Eight windows of a binary search on the code. A bit is kept while the ring counts more than
-   2,048, because the frequency falls as the code rises.
-3. The result, one code below it and one code above it (only the codes that exist, so a result
-   of 0 or 255 takes two windows). The code with the count nearest 2,048 is kept. Of two equal
-   counts the lower code wins when they are slow and the higher code when they are fast, so a ring
-   that saturates every window keeps code 255.
+1. Band search. It counts code 255 of band 0, and moves on to the next band while that count is
+   above 1,950 (0.952 GHz). It stops at the first band at or below 1,950, or at band 3. This takes
+   one window for each band counted, one to four.
+2. Eight windows of a binary search on the code in that band. A bit is kept while the ring counts
+   more than 2,048, because the frequency falls as the code rises.
+3. The result, one code below it and one code above it (only the codes that exist, so a result of
+   0 or 255 takes two windows). The code with the count nearest 2,048 is kept. Of two equal counts
+   the lower code wins when they are slow and the higher code when they are fast, so a ring that
+   saturates every window keeps code 255.
+4. When the kept code is more than 6 counts slow and the band is not band 0, 1 GHz lies above this
+   band, so steps 2 and 3 run once more in the band before, which was fast at its code 255. This
+   happens only where two bands barely overlap, and costs 10 or 11 windows more.
 
-facq_timeout is raised when the kept count is more than 6 from 2,048. clk_dead is raised when a
-window counts fewer than 16 edges, and a window whose count never returns within 64 cycles of its
-end reads as 0, so a stopped clk250 ends in clk_dead rather than a hang.
+A normal acquisition takes 12 to 15 windows. The longest, with the fallback, takes 26.
+
+facq_timeout is raised when the kept count is more than 6 from 2,048. Where each band is slower
+than the one before at every code, spans more than 2,048:1,950 and steps by at most 12 counts a
+code, this happens only when no code of any band comes within 6 counts. clk_dead is
+raised when a window counts fewer than 16 edges, and a window whose count never returns within 64
+cycles of its end reads as 0, so a stopped clk250 ends in clk_dead rather than a hang.
 
 ## CTLE boost search
 
@@ -151,16 +196,41 @@ running and acquisition keeps counting windows. After each window that is more t
 from 2,048 it steps the DAC code by one towards the target, so the ring follows supply and
 temperature while the lane is idle, and the lane wakes with no retraining.
 
-Tracking does not stop at a band end. It steps from band 0 code 255 (1,022 fingers) to band 1
-code 85 (1,023 fingers) when the ring needs to run slower, and from band 1 code 0 to band 0
-code 128 (both 768 fingers) when it needs to run faster. Because the step across lands well
-inside the other band, the ring does not cross back on the next window.
-
 Where one code step is larger than the dead band, tracking would swing between two codes. To
 avoid this it keeps the code it has just left and that code's distance from 2,048, and it holds
 the present code instead of stepping back whenever the code it left was no nearer.
 
-At band 0 code 0 with the ring still slow, or at band 1 code 255 with it still fast, and the count
+### Crossing to the next band
+
+When tracking needs to go past a band end (code 255 with the ring still fast, or code 0 with it
+still slow), it crosses to the next slower or faster band at the code of equal frequency. The code
+of equal DAC current (the same code in the other band) would be 10 % or more off, because the bands
+differ in capacitance. The crossing does not estimate the code. It keeps the band and code it
+leaves (the home code), switches the band, and runs the acquisition's binary search and
+neighbour step there, aimed at 2,048. With the front end powered down the ring may run at any
+frequency while it searches.
+
+| crossing | windows | time |
+|---|---|---|
+| result inside the band | 11 (8 binary, 3 neighbours) | 91.3 us |
+| result at code 0 or 255 | 10 | 83.0 us |
+
+Tracking then goes on in the new band from the kept code. The crossing lands well inside the new
+band (case8_cross_slower lands at band 3 code 174, case8_cross_faster at band 0 code 218), so the
+ring does not cross back on the next window. When the kept count of a crossing is more than 6 from
+2,048, the new band does not reach 1 GHz. The home code is restored, range_end is raised and the
+sequencer goes to FAIL.
+
+A wake, a halt or a lost clk250 during a crossing ends it at once and restores the home code. The
+home code is the code that tracking held until the crossing began, more than one count but
+normally only a few tenths of a percent off, so the lane wakes on it within the lock range and tracks on from
+there at the next idle period. Tracking stops on the same clock edge that enters WAKE, so the
+restored code reaches the pins 8 ns into WAKE and has settled (30 ns) before rst_en rises at
+40 ns.
+
+### Range end and wake
+
+At band 0 code 0 with the ring still slow, or at band 3 code 255 with it still fast, and the count
 more than 6 from 2,048, range_end is raised and the sequencer goes to FAIL, so ready stays low
 after the idle bit is cleared. A tracking window of this idle period that counts fewer than 16
 edges raises clk_dead and also goes to FAIL.
@@ -187,9 +257,9 @@ Every count above is a module parameter. The defaults are those of this page.
 |---|---|---|
 | seq | BIAS_LOAD, BIAS_HOLD | 32 and 64 cycles |
 | seq | WAKE_WAIT | 5 cycles |
-| seq | FACQ_LIMIT, CTLE_LIMIT | 16,384 and 32,768 cycles |
+| seq | FACQ_LIMIT, CTLE_LIMIT | 32,768 and 32,768 cycles |
 | facq | WINDOW, SETTLE, ARRIVAL | 1,024, 8 and 64 cycles |
-| facq | TARGET, TOLERANCE, DEAD_COUNT | 2,048, 6 and 16 counts |
+| facq | TARGET, TOLERANCE, BAND_COUNT, DEAD_COUNT | 2,048, 6, 1,950 and 16 counts |
 | ctle_search | WAIT_CYCLES, ALIGN_LIMIT, COUNT_LIMIT | 16, 512 and 2,048 cycles |
 | ctle_search | WORDS, CONFIRM | 256 and 64 words |
 | clock_monitor | LIMIT | 256 cycles |
@@ -199,29 +269,41 @@ Every count above is a module parameter. The defaults are those of this page.
 
 The testbench (`tb/`, cocotb with Icarus) closes the logic's loops around a plant read from a
 plant file (`tests/cases/plant_<corner>.json`). The plant turns band and code into a ring
-frequency, delays a code change by the file's settle time, pulls the ring to 1 GHz while rst_en is
+frequency through the model's ring tuning (`RingTuning` in `model/ring.py`, described in the
+model's page), delays a band or code change by the file's settle time, pulls the ring to 1 GHz while rst_en is
 high and data is on the line within the lock range, keeps the front end invalid for its wake time
 after pd falls, and adds bit errors at the rate of its error table. Every case runs in its own
 simulation.
 
+The plant file needs all four bands, because the logic can drive any of them. The recorded files
+are provisional until the model bench measures the bands of the new stage. `tb/scale_plant_bands.py`
+made them from the earlier single-range files of each corner: band b is the earlier curve over
+ictl = 768 + 3 x code fingers, times 1.12 x (1.00, 0.90, 0.81, 0.73)[b]. Each file says so in its
+generated_by.
+
 | case | what it checks |
 |---|---|
-| case1_tt, case1_ss_hot, case1_ss_cold, case1_ff_cold | training at each corner with a quiet line during acquisition: count within 6, frequency within 0.3 %, the band rule, the boost map and choice, 64 error-free words. At ff_cold 1 GHz is out of reach, and the case passes only when facq_timeout is raised. |
+| case1_tt, case1_ss_hot, case1_ss_cold, case1_ff_cold | training at each corner with a quiet line during acquisition: count within 6, frequency within 0.3 %, the band and code of the model's `code_for` (within one code), the boost map and choice, 64 error-free words. Where no code of any band comes within 6 counts, the case passes only when facq_timeout is raised. |
 | case2_tt, case2_ss_hot | the same with PRBS7 on the line during acquisition |
-| case3_out_of_range | the tt ring with every frequency 15 % higher: facq_timeout, FAIL, codes kept |
+| case3_out_of_range | the tt ring with every frequency 30 % higher, so that no code of any band comes within 6 counts: facq_timeout, FAIL, band 3 code 255 kept |
+| case3_out_of_range_slow | the tt ring with every frequency at 62 %: facq_timeout, FAIL, band 0 code 0 kept |
 | case3_dead_clock | clk250 never runs: clk_dead and FAIL within 3,000 cycles |
 | case4_prbs31 | PRBS31 from the line counted clean over at least 512 words, 219 injected errors counted exactly, realignment, the generator against the reference PRBS31 over 76,800 bits, loopback |
-| case5_idle_wake | idle, a 5 % vcc rise, a 50 C rise, tracking to within 0.3 % after each, wake to 64 error-free words within 512 ns, no retraining |
+| case5_idle_wake | idle, a 5 % vcc rise, a 50 C rise, tracking to within 0.3 % after each, boost kept, wake to 64 error-free words within 512 ns, no retraining |
 | case6_reset_running, case6_reset_stopped | every output bit known with rst_n low, after its release, and with clk250 running or stopped |
 | case7_dead_in_ready, case7_dead_in_ctle | clk250 stopped in READY, or in CTLE at boost 5: FAIL within 1,000 cycles, clk_dead, ready low, aligned cleared, front end down, and in CTLE the boost pins held |
 | case7_stale_flags | enable cleared in the second acquisition window, then forced codes: no flag left over, IDLE held for 2,000 cycles, READY after wake |
-| case8_band_end, case8_band_end_slow | the tt ring scaled so that band 0 code 255 is 1.000 GHz (0.9998 GHz), trained in band 0, then cooled in idle by 5, 10 and 20 C: tracking crosses to band 1 and leaves the ring within 0.3 % each time, READY after wake |
-| case8_range_end | tt trained, then cooled by 40 C in idle, beyond band 1 code 255: range_end, FAIL, ready low |
-| case8_coarse_step | a band 1 slope of 8 counts a code with code 229 at 2,050.6 counts: idle tracking holds code 229 |
-| case9_far_fast | the tt ring nine times too fast, every window saturated: facq_timeout, band 1 code 255 kept, eleven windows |
+| case8_cross_slower | the tt ring scaled so that band 2 code 255 is 0.950 GHz, trained in band 2, then cooled by 78 C in idle: one crossing to band 3 within 11 windows, at the code of equal frequency (within one code of the nearest), the first window after it within 6 counts, the ring within 0.3 %, then wake to 64 error-free words within 512 ns, no retraining |
+| case8_cross_faster | bands with band 1 code 0 at 1.006 GHz, trained at band 1 code 6, then warmed by 12 C in idle: the same checks for a crossing to band 0 |
+| case8_wake_in_crossing | the ring of case8_cross_slower, woken while the third window of the crossing counts in band 3: band 2 code 255 restored, the ring within the lock range, 64 error-free words within 512 ns, no retraining, READY |
+| case8_cross_gap | the ring of case8_cross_slower with band 3 below 1 GHz at every code: the crossing ends with range_end and FAIL, band 2 code 255 kept, ready low after the idle bit clears |
+| case8_range_end | the tt ring scaled so that band 3 code 255 is 0.950 GHz, trained in band 3, then cooled by 100 C in idle: range_end, FAIL, band 3 code 255 held, ready low |
+| case8_coarse_step | a band 0 slope of 7.6 counts a code with code 229 at 2,050.6 counts: idle tracking holds code 229 |
+| case9_far_fast | the tt ring twelve times too fast, every window saturated: facq_timeout, band 3 code 255 kept, fourteen windows |
 | case9_ctle_budget | a quiet line while each boost code counts, so every code runs to its count limit: ctle_timeout rather than seq_timeout after more than 12,000 cycles, boost pins held in FAIL |
 | case9_ready_after_confirm | ready rises at least 16 cycles after the last boost change, on the centre of the clean run, with the checker aligned |
 | case9_clear_keeps_lane | a write of the clear bit alone keeps READY, the control bits and the codes, and clears the counters |
+| case10_band_gap | bands 0 to 2 fast at code 255 (band 2 at 1,987 counts) and band 3 slow at code 0: the search falls back to band 2 and keeps code 232, the model's code, in 25 windows and 25,952 cycles, within the FACQ time-out |
 
 You run the whole bench with `make logic` (or `.venv/bin/python tb/run.py`). It prints its
 progress and three figures: failures (failed checks, a case that crashed counting as one more),
@@ -240,18 +322,33 @@ name in state). Fields that do not apply after a failed training are null.
 
 ## Results on the recorded plant files
 
-These results come from `tb/run.py` on the plant files in `tests/cases/`.
+These results come from `make logic` on the provisional plant files in `tests/cases/` (model
+plant, not schematic). The last column is the count of code 255 in bands 0 to 3, which the band
+search compares with 1,950.
 
-| corner | band, code | count | ring error | clean boost codes | boost |
-|---|---|---|---|---|---|
-| tt | 1, 241 | 2,047 | -0.062 % | 1 to 7 | 4 |
-| ss_hot | 0, 217 | 2,049 | +0.023 % | 1 to 4 | 2 |
-| ss_cold | 1, 221 | 2,049 | +0.039 % | 1 to 7 | 4 |
-| ff_cold | facq_timeout, 1, 255 kept | 2,229 | +8.870 % | | |
+| corner | band, code | count | ring error | clean boost codes | boost | code 255 counts |
+|---|---|---|---|---|---|---|
+| tt | 2, 160 | 2,049 | +0.053 % | 1 to 7 | 4 | 2,249, 2,024, 1,822, 1,642 |
+| ss_hot | 0, 189 | 2,048 | +0.005 % | 1 to 4 | 2 | 1,923, 1,731, 1,557, 1,404 |
+| ss_cold | 2, 121 | 2,049 | +0.035 % | 1 to 7 | 4 | 2,213, 1,991, 1,792, 1,615 |
+| ff_cold | 3, 185 | 2,049 | +0.066 % | 1 to 4 | 2 | 2,497, 2,247, 2,023, 1,823 |
 
-The same codes came with PRBS7 on the line during acquisition (case2_tt, case2_ss_hot). At ss_hot
-codes 216 and 217 both count 2,049, and the fast-side tie rule keeps 217, which is the nearer of
-the two (+0.023 % against +0.078 %). At tt the lane reached READY 121.6 us after it was enabled,
-the confirmation of the kept boost code included. The idle case (case5_idle_wake) kept code 241
-after the vcc rise, with the ring at -0.044 %, and tracked to code 212 after the temperature rise,
-which left the ring at -0.009 %. The lane then woke to 64 error-free words in 68.9 ns.
+Every kept band and code equals the model's `code_for`. At tt band 1 reaches 1 GHz (2,024 counts at
+code 255, 1.2 % to spare), and the search moves on to band 2, where 1 GHz has 18.6 % to spare on
+the fast side and 11.0 % on the slow side. The same codes came with PRBS7 on the line during
+acquisition (case2_tt, case2_ss_hot). The idle case (case5_idle_wake) kept code 161 after the vcc
+rise, with the ring at -0.045 %, and tracked to code 129 in 34 windows after the temperature rise,
+which left the ring at -0.013 %. The lane then woke to 64 error-free words in 72.6 ns.
+
+Training once on each file with `tb/run.py --plant tests/cases/plant_<corner>.json --train`
+(PRBS7 on the line throughout) gave the same codes. At tt acquisition took 14 windows (116.3 us)
+and the lane reached READY 138.2 us after it was enabled, the confirmation of the kept boost code
+included. At ff_cold, where the search counts all four bands, acquisition took 15 windows
+(124.6 us).
+
+In the crossing cases the crossing took 11 windows (91.3 us). case8_cross_slower crossed from band
+2 code 255 to band 3 code 174 with the ring at -0.022 %, where band 3 code 255, the code of equal
+DAC current, would have been -9.65 % off, and woke in 72.3 ns. case8_cross_faster crossed from band 1
+code 0 to band 0 code 218 (+0.074 %, against +28.9 % at band 0 code 0) and woke in 71.5 ns.
+case8_wake_in_crossing woke at band 3 code 160 during the crossing, restored band 2 code 255 with
+the ring at +0.255 %, and woke in 71.2 ns.

@@ -15,7 +15,7 @@ it, and then runs the whole lane in transistors with the codes that the logic fo
 | CTLE | `ctle.py` | H(s) = A (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)), one fit per boost code | ac run from the pads to the CTLE output, 50 ohm source, pad capacitance, term, la as load |
 | limiting amplifier and ddist | `limiter.py` | four equal stages, dy/dt = wp (L tanh(g x / L) - y) | ac run and a ramped transfer from the CTLE output to a ddist output with its sampler loads |
 | sampler | `sampler.py` | threshold band offset +- sensitivity / 2, aperture | one deck of ten clock buffers with two samplers each, converters on their outputs |
-| ring tuning | `ring.py` (`RingTuning`) | f linear in DAC fingers (512 + 256 band + 2 or 3 per code) between the measured points, times (1 + kv dvcc)(1 + kt dT) | free-running ring at band 1 codes 0 and 255, then at the code nearest 1 GHz, at vcc + 5 % and at +50 C |
+| ring tuning | `ring.py` (`RingTuning`) | f(band, code) linear in code between the points of each band, times (1 + kv dvcc / 100)(1 + kt dT / 100) | free-running ring at points of every band, at vcc + 5 % and at +50 C (the recorded plant files are still scaled, see Ring tuning) |
 | sampling phase | `ring.py` (`PhaseLaw`, `GatedRing`) | phase of the first sample after a reset against the edge's offset from the ring's own expectation, straight between the measured offsets; later samples at phase_1 + delta1 + (n - 1) d | ring bench circuit at the chosen code, five resets with the edge 0.3 and 0.15 UI early, on time, 0.15 and 0.3 UI late |
 | front end | `frontend.py` | driver with 15 ps raised-cosine edges, channel and CTLE by FFT over one pattern period, limiter in time | from the parts above |
 | error rate | `ber.py` | per bit Q(m_left / s_left) + Q(m_right / s_right), averaged over the pattern and over 16 SJ phases | from the parts above |
@@ -23,6 +23,63 @@ it, and then runs the whole lane in transistors with the codes that the logic fo
 The phase law is measured on the lane's own bias, DAC, reset path and ring, which is the circuit
 of the ring bench. Its five cases each put the edge at another ring position (gaps of 2 to 6 UI),
 so a position where a late edge is no longer recalled shows up in the law at that offset.
+
+## Ring tuning
+
+The ring stage has a coarse band of two bits that switches its delay capacitance (band 0 fastest,
+band 3 slowest), and the DAC has a single range, ictl = 768 + 3 x code DAC fingers for codes 0 to
+255. Because the bands differ in capacitance, the model keeps one curve of frequency against code
+for each band and relates no code of one band to a code of another.
+
+`RingTuning(band_points, vcc_pct_per_pct=0.0, temp_pct_per_c=0.0)` takes a map from band (0 to 3)
+to two or more (code, hz) points. The frequency is linear in code between the points and goes on
+as a line beyond the end points. It must fall as the code rises, and a point set that runs out to
+zero before code 255 is refused, as are unknown bands, codes outside 0 to 255 and any value that
+is not a finite number.
+
+| name | what it gives |
+|---|---|
+| `BANDS`, `CODES` | (0, 1, 2, 3) and 256 |
+| `frequency(band, code, vcc_pct=0.0, temp_c=0.0)` | free-running frequency in Hz, with vcc moved by vcc_pct % and the temperature by temp_c degrees |
+| `code_for(target_hz)` | (band, code) that the logic's search keeps for target_hz |
+| `nearest_code(band, target_hz)` | the code of one band nearest target_hz |
+| `bands()` | the bands present, in order |
+| `to_plant()`, `from_plant(ring)` | the plant file's ring entries, and the tuning from a ring section |
+
+`code_for` follows the logic's search. It takes the first band whose code 255 is at or below
+1,950/2,048 of the target (0.952 GHz for 1 GHz), else the slowest band, and its nearest code. When
+that code is more than 6 counts (0.29 %) slow and a faster band is present, it takes the nearest
+code of the band before, as the logic's fallback does. The logic decides on whole counts, so
+within a count of the 1,950 limit the two may pick different bands.
+
+The plant file's ring section holds the tuning and the plant's own two entries:
+
+```json
+"ring": {
+  "band_code_hz": {"0": [[0, 1.464e9], [240, 1.121e9], [255, 1.098e9]], "1": [...], "2": [...], "3": [...]},
+  "vcc_pct_per_pct": 0.0036,
+  "temp_pct_per_c": -0.0709,
+  "settle_ns": 30.0,
+  "lock_pct": 3.846
+}
+```
+
+Every band's points are listed in rising code order. The logic testbench's plant reads this
+section with `from_plant` and refuses a file that lacks any of the four bands.
+
+The plant files recorded in `tests/cases/` are provisional, because the bands of the new stage are
+not measured yet. `tb/scale_plant_bands.py` made them from the earlier single-range file of each
+corner: band b is the earlier measured curve, its fingers read as codes of the single range,
+times 1.12 x (1.00, 0.90, 0.81, 0.73)[b]. Each file's generated_by says so. The model bench
+replaces them with measured files. The table gives each band from code 0 to code 255 and the band
+and code that `code_for` keeps for 1 GHz, as `tb/scale_plant_bands.py` printed them (model).
+
+| corner | band 0 | band 1 | band 2 | band 3 | 1 GHz at |
+|---|---|---|---|---|---|
+| tt | 1.464 to 1.098 GHz | 1.318 to 0.988 GHz | 1.186 to 0.890 GHz | 1.069 to 0.802 GHz | band 2 code 160 |
+| ss_hot | 1.174 to 0.939 GHz | 1.057 to 0.845 GHz | 0.951 to 0.761 GHz | 0.857 to 0.685 GHz | band 0 code 189 |
+| ss_cold | 1.374 to 1.080 GHz | 1.236 to 0.972 GHz | 1.113 to 0.875 GHz | 1.003 to 0.789 GHz | band 2 code 121 |
+| ff_cold | 1.771 to 1.219 GHz | 1.594 to 1.097 GHz | 1.435 to 0.988 GHz | 1.293 to 0.890 GHz | band 3 code 185 |
 
 ## Error rate and jitter tolerance
 
@@ -43,12 +100,12 @@ says nothing about 1e-12.
 ## Training on the model
 
 The model bench writes a plant file (`tests/cases/plant_<corner>.json` holds the recorded ones)
-with the ring tuning, its supply and temperature slopes, the front end's wake time and a table of
-the estimated error rate for each boost code against the ring's frequency error. The logic
-testbench (`tb/`) reads it: clk250 runs at the plant's frequency for the codes on the pins, data
-edges pull the ring to 1 GHz while rst_en is high and the error is within 3.8 %, and the words
-carry PRBS7 or PRBS31 with bit errors drawn at the table's rate. `make plants` records the plant
-files of all four corners, and `make logic` runs the logic bench on them.
+with the ring tuning of every band, its supply and temperature slopes, the front end's wake time
+and a table of the estimated error rate for each boost code against the ring's frequency error.
+The logic testbench (`tb/`) reads it: clk250 runs at the plant's frequency for the band and code
+on the pins, data edges pull the ring to 1 GHz while rst_en is high and the error is within
+3.8 %, and the words carry PRBS7 or PRBS31 with bit errors drawn at the table's rate. `make plants`
+records the plant files of all four corners, and `make logic` runs the logic bench on them.
 
 ## Limits of the model
 
