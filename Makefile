@@ -73,7 +73,7 @@ endef
 ring-sweep: setup
 	$(call ring_runs,sweep,sweep=1 sweep=2 sweep=3 sweep=4 sweep=5 sweep=6 sweep=7)
 
-# Measure both ends of both bands
+# Measure both ends of every band
 ring-bands: setup
 	$(call ring_runs,bands,cases=0)
 

@@ -150,6 +150,7 @@ xrprobe_vbfes probe_vbfes_e 0 0 rppd w=1u l=0.9u
 .control
 set num_threads=1
 tran 5p 1.1u 0 100p
+rusage time
 
 * step weights for time averages
 let n = length(time)

@@ -12,8 +12,8 @@ import numpy as np
 sys.path[:0] = [str(Path(__file__).resolve().parent)]
 
 from benchlib import measure, rawfile, spice, stimulus  # noqa: E402
-from lane import (CONTROL_RESISTANCE, DRIVE_RESISTANCE, DRIVE_SWING, EDGE, IREF, UI, Setup,  # noqa: E402
-                  control_inputs)
+from benchlib.lanedeck import (CONTROL_RESISTANCE, DRIVE_RESISTANCE, DRIVE_SWING, EDGE, IREF, UI,  # noqa: E402
+                               Setup, control_inputs)
 
 PAD_CAPACITANCE = "200f"
 

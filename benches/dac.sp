@@ -69,24 +69,22 @@ xload_vbfe11 line_c vbfe load_vbfe_e11 0 npn13G2 Nx=5
 xrload_vbfe11 load_vbfe_e11 0 0 rppd w=5u l=0.9u
 
 * dac under test, code inputs through 500 ohm with 50 ps edges
-xdac idac band d0 d1 d2 d3 d4 d5 d6 d7 ictl vdd_dac 0 dac
-vband band_s 0 pwl(0 {vdd*0} 280n {vdd*0} 280.05n {vdd*1})
-rband band_s band 500
-vd0 d0_s 0 pwl(0 {vdd*0} 80n {vdd*0} 80.05n {vdd*1} 120n {vdd*1} 120.05n {vdd*0} 200n {vdd*0} 200.05n {vdd*1} 240n {vdd*1} 240.05n {vdd*0} 320n {vdd*0} 320.05n {vdd*1} 360n {vdd*1} 360.05n {vdd*0})
+xdac idac d0 d1 d2 d3 d4 d5 d6 d7 ictl vdd_dac 0 dac
+vd0 d0_s 0 pwl(0 {vdd*0} 80n {vdd*0} 80.05n {vdd*1} 120n {vdd*1} 120.05n {vdd*0} 200n {vdd*0} 200.05n {vdd*1} 240n {vdd*1} 240.05n {vdd*0})
 rd0 d0_s d0 500
-vd1 d1_s 0 pwl(0 {vdd*0} 80n {vdd*0} 80.05n {vdd*1} 120n {vdd*1} 120.05n {vdd*0} 200n {vdd*0} 200.05n {vdd*1} 240n {vdd*1} 240.05n {vdd*0} 320n {vdd*0} 320.05n {vdd*1} 360n {vdd*1} 360.05n {vdd*0})
+vd1 d1_s 0 pwl(0 {vdd*0} 80n {vdd*0} 80.05n {vdd*1} 120n {vdd*1} 120.05n {vdd*0} 200n {vdd*0} 200.05n {vdd*1} 240n {vdd*1} 240.05n {vdd*0})
 rd1 d1_s d1 500
-vd2 d2_s 0 pwl(0 {vdd*0} 80n {vdd*0} 80.05n {vdd*1} 120n {vdd*1} 120.05n {vdd*0} 200n {vdd*0} 200.05n {vdd*1} 240n {vdd*1} 240.05n {vdd*0} 320n {vdd*0} 320.05n {vdd*1} 360n {vdd*1} 360.05n {vdd*0})
+vd2 d2_s 0 pwl(0 {vdd*0} 80n {vdd*0} 80.05n {vdd*1} 120n {vdd*1} 120.05n {vdd*0} 200n {vdd*0} 200.05n {vdd*1} 240n {vdd*1} 240.05n {vdd*0})
 rd2 d2_s d2 500
-vd3 d3_s 0 pwl(0 {vdd*0} 80n {vdd*0} 80.05n {vdd*1} 120n {vdd*1} 120.05n {vdd*0} 200n {vdd*0} 200.05n {vdd*1} 240n {vdd*1} 240.05n {vdd*0} 320n {vdd*0} 320.05n {vdd*1} 360n {vdd*1} 360.05n {vdd*0})
+vd3 d3_s 0 pwl(0 {vdd*0} 80n {vdd*0} 80.05n {vdd*1} 120n {vdd*1} 120.05n {vdd*0} 200n {vdd*0} 200.05n {vdd*1} 240n {vdd*1} 240.05n {vdd*0})
 rd3 d3_s d3 500
-vd4 d4_s 0 pwl(0 {vdd*0} 80n {vdd*0} 80.05n {vdd*1} 120n {vdd*1} 120.05n {vdd*0} 200n {vdd*0} 200.05n {vdd*1} 240n {vdd*1} 240.05n {vdd*0} 320n {vdd*0} 320.05n {vdd*1} 360n {vdd*1} 360.05n {vdd*0})
+vd4 d4_s 0 pwl(0 {vdd*0} 80n {vdd*0} 80.05n {vdd*1} 120n {vdd*1} 120.05n {vdd*0} 200n {vdd*0} 200.05n {vdd*1} 240n {vdd*1} 240.05n {vdd*0})
 rd4 d4_s d4 500
-vd5 d5_s 0 pwl(0 {vdd*0} 80n {vdd*0} 80.05n {vdd*1} 120n {vdd*1} 120.05n {vdd*0} 200n {vdd*0} 200.05n {vdd*1} 240n {vdd*1} 240.05n {vdd*0} 320n {vdd*0} 320.05n {vdd*1} 360n {vdd*1} 360.05n {vdd*0})
+vd5 d5_s 0 pwl(0 {vdd*0} 80n {vdd*0} 80.05n {vdd*1} 120n {vdd*1} 120.05n {vdd*0} 200n {vdd*0} 200.05n {vdd*1} 240n {vdd*1} 240.05n {vdd*0})
 rd5 d5_s d5 500
-vd6 d6_s 0 pwl(0 {vdd*0} 80n {vdd*0} 80.05n {vdd*1} 120n {vdd*1} 120.05n {vdd*0} 200n {vdd*0} 200.05n {vdd*1} 240n {vdd*1} 240.05n {vdd*0} 320n {vdd*0} 320.05n {vdd*1} 360n {vdd*1} 360.05n {vdd*0})
+vd6 d6_s 0 pwl(0 {vdd*0} 80n {vdd*0} 80.05n {vdd*1} 120n {vdd*1} 120.05n {vdd*0} 200n {vdd*0} 200.05n {vdd*1} 240n {vdd*1} 240.05n {vdd*0})
 rd6 d6_s d6 500
-vd7 d7_s 0 pwl(0 {vdd*0} 20n {vdd*0} 20.05n {vdd*1} 80n {vdd*1} 80.05n {vdd*0} 120n {vdd*0} 120.05n {vdd*1} 160n {vdd*1} 160.05n {vdd*0} 200n {vdd*0} 200.05n {vdd*1} 240n {vdd*1} 240.05n {vdd*0} 320n {vdd*0} 320.05n {vdd*1} 360n {vdd*1} 360.05n {vdd*0})
+vd7 d7_s 0 pwl(0 {vdd*0} 20n {vdd*0} 20.05n {vdd*1} 80n {vdd*1} 80.05n {vdd*0} 120n {vdd*0} 120.05n {vdd*1} 160n {vdd*1} 160.05n {vdd*0} 200n {vdd*0} 200.05n {vdd*1} 240n {vdd*1} 240.05n {vdd*0})
 rd7 d7_s d7 500
 
 * ring bias and 18 tuning tails
@@ -135,13 +133,10 @@ xrtail17 tail_e17 0 0 rppd w=2u l=0.9u
 * on a 100 uA bench reference with its own ring bias. It is off during the transient.
 vsdd sdd 0 dc {vdd} pwl(0 0 1n 0)
 iss sref 0 dc 100u pwl(0 0 1n 0)
-* the checked codes in pairs, one a sweep point
+* the checked codes in pairs, one a sweep point, 240/241 next to 1 GHz at tt
 vindex index 0 0
-bcode code 0 v=pwl(v(index), 0, 0, 1, 1, 2, 63, 3, 64, 4, 127, 5, 128, 6, 191, 7, 192, 8, 254, 9, 255)
-vbandsel bandsel 0 0
-xdacs sref sband s0 s1 s2 s3 s4 s5 s6 s7 sictl sdd 0 dac
-bsband sband_s 0 v={vdd}*v(bandsel)
-rsband sband_s sband 500
+bcode code 0 v=pwl(v(index), 0, 0, 1, 1, 2, 63, 3, 64, 4, 127, 5, 128, 6, 191, 7, 192, 8, 240, 9, 241, 10, 254, 11, 255)
+xdacs sref s0 s1 s2 s3 s4 s5 s6 s7 sictl sdd 0 dac
 bs0 s0_s 0 v={vdd}*(floor((v(code)+0.5)/1)-2*floor((v(code)+0.5)/2))
 rs0 s0_s s0 500
 bs1 s1_s 0 v={vdd}*(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4))
@@ -161,19 +156,19 @@ rs7 s7_s s7 500
 vsictl sictl sictl_r 0
 xsringbias sictl_r svctl 0 ringbias
 
-
 .control
-* steps at 0/1, 63/64, 127/128, 191/192 and 254/255 of both bands from the static copy
-* The sweeps run first, from a fresh start: after the transient the solver has found another
+* steps at 0/1, 63/64, 127/128, 191/192, 240/241 and 254/255 from the static copy
+* The sweep runs first, from a fresh start: after the transient the solver has found another
 * operating point of the static copy with the start helper half on.
-alter vbandsel dc=0
-dc vindex 0 9 1
+dc vindex 0 11 1
+rusage time
 let istat = i(vsictl)
 let step0 = (istat[1] - istat[0]) / istat[0] * 100
 let step1 = (istat[3] - istat[2]) / istat[2] * 100
 let step2 = (istat[5] - istat[4]) / istat[4] * 100
 let step3 = (istat[7] - istat[6]) / istat[6] * 100
 let step4 = (istat[9] - istat[8]) / istat[8] * 100
+let step5 = (istat[11] - istat[10]) / istat[10] * 100
 let largest = step0
 let smallest = step0
 let largest = (largest + step1 + abs(largest - step1)) / 2
@@ -184,41 +179,22 @@ let largest = (largest + step3 + abs(largest - step3)) / 2
 let smallest = (smallest + step3 - abs(smallest - step3)) / 2
 let largest = (largest + step4 + abs(largest - step4)) / 2
 let smallest = (smallest + step4 - abs(smallest - step4)) / 2
-let max_b0 = largest
-let min_b0 = smallest
-alter vbandsel dc=1
-dc vindex 0 9 1
-let istat = i(vsictl)
-let step0 = (istat[1] - istat[0]) / istat[0] * 100
-let step1 = (istat[3] - istat[2]) / istat[2] * 100
-let step2 = (istat[5] - istat[4]) / istat[4] * 100
-let step3 = (istat[7] - istat[6]) / istat[6] * 100
-let step4 = (istat[9] - istat[8]) / istat[8] * 100
-let largest = step0
-let smallest = step0
-let largest = (largest + step1 + abs(largest - step1)) / 2
-let smallest = (smallest + step1 - abs(smallest - step1)) / 2
-let largest = (largest + step2 + abs(largest - step2)) / 2
-let smallest = (smallest + step2 - abs(smallest - step2)) / 2
-let largest = (largest + step3 + abs(largest - step3)) / 2
-let smallest = (smallest + step3 - abs(smallest - step3)) / 2
-let largest = (largest + step4 + abs(largest - step4)) / 2
-let smallest = (smallest + step4 - abs(smallest - step4)) / 2
-let max_b1 = largest
-let min_b1 = smallest
-let step_max_pct = (dc1.max_b0 + max_b1 + abs(dc1.max_b0 - max_b1)) / 2
-let step_min_pct = (dc1.min_b0 + min_b1 - abs(dc1.min_b0 - min_b1)) / 2
-print step_max_pct step_min_pct
+let largest = (largest + step5 + abs(largest - step5)) / 2
+let smallest = (smallest + step5 - abs(smallest - step5)) / 2
+let step_max_pct = largest
+let step_min_pct = smallest
+let step_240_pct = step4
+print step_max_pct step_min_pct step_240_pct
 
 * power-up and code steps
-tran 10p 400n 0 250p uic
+tran 10p 280n 0 250p uic
+rusage time
 let itran = i(victl)
 
 * hold values
-meas tran hold_b0_c0 avg itran from=198n to=200n
-meas tran hold_b0_c255 avg itran from=238n to=240n
-meas tran hold_b1_c0 avg itran from=318n to=320n
-meas tran hold_b1_c255 avg itran from=358n to=360n
+meas tran hold_c0 avg itran from=198n to=200n
+meas tran hold_c128 avg itran from=158n to=160n
+meas tran hold_c255 avg itran from=238n to=240n
 meas tran start_1 avg itran from=18n to=20n
 meas tran final_1 avg itran from=78n to=80n
 meas tran start_2 avg itran from=78n to=80n
@@ -231,132 +207,92 @@ meas tran start_5 avg itran from=198n to=200n
 meas tran final_5 avg itran from=238n to=240n
 meas tran start_6 avg itran from=238n to=240n
 meas tran final_6 avg itran from=278n to=280n
-meas tran start_7 avg itran from=278n to=280n
-meas tran final_7 avg itran from=318n to=320n
-meas tran start_8 avg itran from=318n to=320n
-meas tran final_8 avg itran from=358n to=360n
-meas tran start_9 avg itran from=358n to=360n
-meas tran final_9 avg itran from=398n to=400n
-meas tran pin_b1_c255 avg v(ictl) from=358n to=360n
-meas tran supply_b1_c255 avg v(vdd_dac) from=358n to=360n
+meas tran pin_c255 avg v(ictl) from=238n to=240n
+meas tran supply_c255 avg v(vdd_dac) from=238n to=240n
 let supply_power = -i(vvdd_dac) * v(vdd_dac)
 let supply_current = -i(vvdd_dac)
-meas tran power_b1_c255 avg supply_power from=358n to=360n
-meas tran current_b1_c255 avg supply_current from=358n to=360n
-let ictl_b0_c0_ua = hold_b0_c0 * 1e6
-let ictl_b0_c255_ua = hold_b0_c255 * 1e6
-let ictl_b1_c0_ua = hold_b1_c0 * 1e6
-let ictl_b1_c255_ua = hold_b1_c255 * 1e6
-let step_b0 = (hold_b0_c255 - hold_b0_c0) / 255
-let step_b1 = (hold_b1_c255 - hold_b1_c0) / 255
+meas tran power_c255 avg supply_power from=238n to=240n
+meas tran current_c255 avg supply_current from=238n to=240n
+let ictl_c0_ua = hold_c0 * 1e6
+let ictl_c128_ua = hold_c128 * 1e6
+let ictl_c255_ua = hold_c255 * 1e6
+let step = (hold_c255 - hold_c0) / 255
 
-* Settling is the last time ictl lies outside its band after the change: one step for a
+* Settling is the last time ictl lies outside its tolerance after the change: one step for a
 * one-code change, 1 % of the final value otherwise. Overshoot is the largest distance above
-* the larger of the start and final values, in steps of the segment's band. At power-up it counts
-* from the supply ramp, because ictl starts from zero. Kick is the largest distance beyond either
-* value at the one-code changes, where only the switches' charge can move ictl.
+* the larger of the start and final values, in steps. At power-up it counts from the supply
+* ramp, because ictl starts from zero. Kick is the largest distance beyond either value at the
+* one-code changes, where only the switches' charge can move ictl.
 let overshoot = 0
 let kick = 0
 
-* power up, then 0 to 128 in band 0 at 20 ns
+* power up, then 0 to 128 at 20 ns
 let window = time lt 80n
 let late = (abs(itran - final_1) gt 0.01 * final_1) * (time gt 20n) * window * (time - 20n)
 let settle_power_ns = vecmax(late) * 1e9
-let power_overshoot_steps = vecmax(window * (itran - final_1)) / step_b0
+let power_overshoot_steps = vecmax(window * (itran - final_1)) / step
 let overshoot = power_overshoot_steps
 
-* 128 to 127 in band 0 at 80 ns
+* 128 to 127 at 80 ns
 let window = (time gt 80n) * (time lt 120n)
-let late = (abs(itran - final_2) gt step_b0) * window * (time - 80n)
+let late = (abs(itran - final_2) gt step) * window * (time - 80n)
 let settle_down_ns = vecmax(late) * 1e9
 let upper = (start_2 + final_2 + abs(start_2 - final_2)) / 2
 let lower = (start_2 + final_2 - abs(start_2 - final_2)) / 2
-let above = vecmax(window * (itran - upper)) / step_b0
+let above = vecmax(window * (itran - upper)) / step
 let overshoot = (overshoot + above + abs(overshoot - above)) / 2
-let below = vecmax(window * (lower - itran)) / step_b0
+let below = vecmax(window * (lower - itran)) / step
 let kick = (kick + above + abs(kick - above)) / 2
 let kick = (kick + below + abs(kick - below)) / 2
 
-* 127 to 128 in band 0 at 120 ns
+* 127 to 128 at 120 ns
 let window = (time gt 120n) * (time lt 160n)
-let late = (abs(itran - final_3) gt step_b0) * window * (time - 120n)
+let late = (abs(itran - final_3) gt step) * window * (time - 120n)
 let settle_up_ns = vecmax(late) * 1e9
 let upper = (start_3 + final_3 + abs(start_3 - final_3)) / 2
 let lower = (start_3 + final_3 - abs(start_3 - final_3)) / 2
-let above = vecmax(window * (itran - upper)) / step_b0
+let above = vecmax(window * (itran - upper)) / step
 let overshoot = (overshoot + above + abs(overshoot - above)) / 2
-let below = vecmax(window * (lower - itran)) / step_b0
+let below = vecmax(window * (lower - itran)) / step
 let kick = (kick + above + abs(kick - above)) / 2
 let kick = (kick + below + abs(kick - below)) / 2
 
-* 128 to 0 in band 0 at 160 ns
+* 128 to 0 at 160 ns
 let window = (time gt 160n) * (time lt 200n)
 let late = (abs(itran - final_4) gt 0.01 * final_4) * window * (time - 160n)
 let settle_half_down_ns = vecmax(late) * 1e9
 let upper = (start_4 + final_4 + abs(start_4 - final_4)) / 2
-let lower = (start_4 + final_4 - abs(start_4 - final_4)) / 2
-let above = vecmax(window * (itran - upper)) / step_b0
+let above = vecmax(window * (itran - upper)) / step
 let overshoot = (overshoot + above + abs(overshoot - above)) / 2
 
-* 0 to 255 in band 0 at 200 ns
+* 0 to 255 at 200 ns
 let window = (time gt 200n) * (time lt 240n)
 let late = (abs(itran - final_5) gt 0.01 * final_5) * window * (time - 200n)
 let settle_full_up_ns = vecmax(late) * 1e9
 let upper = (start_5 + final_5 + abs(start_5 - final_5)) / 2
-let lower = (start_5 + final_5 - abs(start_5 - final_5)) / 2
-let above = vecmax(window * (itran - upper)) / step_b0
+let above = vecmax(window * (itran - upper)) / step
 let overshoot = (overshoot + above + abs(overshoot - above)) / 2
 
-* 255 to 0 in band 0 at 240 ns
+* 255 to 0 at 240 ns
 let window = (time gt 240n) * (time lt 280n)
 let late = (abs(itran - final_6) gt 0.01 * final_6) * window * (time - 240n)
 let settle_full_down_ns = vecmax(late) * 1e9
 let upper = (start_6 + final_6 + abs(start_6 - final_6)) / 2
-let lower = (start_6 + final_6 - abs(start_6 - final_6)) / 2
-let above = vecmax(window * (itran - upper)) / step_b0
-let overshoot = (overshoot + above + abs(overshoot - above)) / 2
-
-* band 0 to band 1 at code 0 at 280 ns
-let window = (time gt 280n) * (time lt 320n)
-let late = (abs(itran - final_7) gt 0.01 * final_7) * window * (time - 280n)
-let band_switch_ns = vecmax(late) * 1e9
-let upper = (start_7 + final_7 + abs(start_7 - final_7)) / 2
-let lower = (start_7 + final_7 - abs(start_7 - final_7)) / 2
-let above = vecmax(window * (itran - upper)) / step_b1
-let overshoot = (overshoot + above + abs(overshoot - above)) / 2
-
-* 0 to 255 in band 1 at 320 ns
-let window = (time gt 320n) * (time lt 360n)
-let late = (abs(itran - final_8) gt 0.01 * final_8) * window * (time - 320n)
-let settle_b1_up_ns = vecmax(late) * 1e9
-let upper = (start_8 + final_8 + abs(start_8 - final_8)) / 2
-let lower = (start_8 + final_8 - abs(start_8 - final_8)) / 2
-let above = vecmax(window * (itran - upper)) / step_b1
-let overshoot = (overshoot + above + abs(overshoot - above)) / 2
-
-* 255 to 0 in band 1 at 360 ns
-let window = (time gt 360n) * (time lt 400n)
-let late = (abs(itran - final_9) gt 0.01 * final_9) * window * (time - 360n)
-let settle_b1_down_ns = vecmax(late) * 1e9
-let upper = (start_9 + final_9 + abs(start_9 - final_9)) / 2
-let lower = (start_9 + final_9 - abs(start_9 - final_9)) / 2
-let above = vecmax(window * (itran - upper)) / step_b1
+let above = vecmax(window * (itran - upper)) / step
 let overshoot = (overshoot + above + abs(overshoot - above)) / 2
 
 * summary
-let band1_settle_ns = (settle_b1_up_ns + settle_b1_down_ns + abs(settle_b1_up_ns - settle_b1_down_ns)) / 2
-let band0_settle_ns = (settle_full_up_ns + settle_full_down_ns + abs(settle_full_up_ns - settle_full_down_ns)) / 2
-let settle_largest_ns = (band0_settle_ns + band1_settle_ns + abs(band0_settle_ns - band1_settle_ns)) / 2
+let settle_largest_ns = (settle_full_up_ns + settle_full_down_ns + abs(settle_full_up_ns - settle_full_down_ns)) / 2
 let overshoot_steps = overshoot
 let kick_steps = kick
-let headroom_mv = (supply_b1_c255 - pin_b1_c255) * 1000
-let dac_power_uw = power_b1_c255 * 1e6
-let dac_current_ua = current_b1_c255 * 1e6
-let dac_own_ua = (current_b1_c255 - hold_b1_c255) * 1e6
+let headroom_mv = (supply_c255 - pin_c255) * 1000
+let dac_power_uw = power_c255 * 1e6
+let dac_current_ua = current_c255 * 1e6
+let dac_own_ua = (current_c255 - hold_c255) * 1e6
 print settle_power_ns settle_largest_ns settle_up_ns settle_down_ns settle_half_down_ns
-print settle_full_up_ns settle_full_down_ns settle_b1_up_ns settle_b1_down_ns band_switch_ns
+print settle_full_up_ns settle_full_down_ns
 print power_overshoot_steps overshoot_steps kick_steps
-print ictl_b0_c0_ua ictl_b0_c255_ua ictl_b1_c0_ua ictl_b1_c255_ua headroom_mv
+print ictl_c0_ua ictl_c128_ua ictl_c255_ua headroom_mv
 print dac_power_uw dac_current_ua dac_own_ua
 
 .endc

@@ -14,22 +14,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+import model_bench  # noqa: E402
 from benchlib import measure, prbs, rawfile, spice, stimulus  # noqa: E402
+from benchlib.lanedeck import (DRIVE_RESISTANCE, DRIVE_SWING, EDGE, IREF, UI, Setup, code_levels,  # noqa: E402
+                               control_inputs)
 
-UI = 62.5e-12
 BIT_RATE = 1 / UI
 PREAMBLE = 16
 PRBS_BITS = 176
 LEAST_BITS = 127
 LEAST_CHAIN_BITS = 7
-EDGE = 15e-12
-DRIVE_SWING = 0.8
-DRIVE_RESISTANCE = 50
-IREF = 100e-6
-CONTROL_RESISTANCE = 500
-CONTROL_EDGE = 50e-12
-LEAVES = ["term", "ctle", "la", "ddist", "toggle", "ring_stage", "rst_load", "rxor", "clkbuf",
-          "sampler", "cml2cmos", "div4", "demux4", "demux4_load", "dac", "ringbias", "bias"]
 
 # Start sequence. The transient begins at the held lane's operating point (supplies up, codes
 # applied, the ring cleared). The driver end of each channel line starts from the transient op's
@@ -66,44 +60,12 @@ LANE_MAX_STEP = os.environ.get("LANE_MAX_STEP", "3p")
 LANE_OPTIONS = ".options klu method=gear\n"
 
 
-
 def say(text):
     print(f"[lane] {text}", flush=True)
 
 
 def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
-
-
-def pwl(points):
-    """An ngspice pwl value from (time, value) corners."""
-    times = np.array([t for t, _ in points], dtype=float)
-    values = np.array([v for _, v in points], dtype=float)
-    if len(times) == 1:
-        times, values = np.append(times, 1e-9), np.append(values, values[-1])
-    return stimulus.pwl_text(times, values)
-
-
-class Setup:
-    """Corner, models and cells, from signoff's environment or for a run by hand."""
-
-    def __init__(self):
-        self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
-        values = spice.CORNERS.get(self.corner, spice.CORNERS["tt"])
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", values["vdd"]))
-        self.vcc = float(os.environ.get("SIGNOFF_VCC", values["vcc"]))
-        self.folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "lane" / self.corner))
-        self.folder.mkdir(parents=True, exist_ok=True)
-        if "SIGNOFF_HEADER" in os.environ:
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        else:
-            self.header = spice.header(self.corner)
-            self.netlist = "".join((ROOT / "circuits" / f"{cell}.sp").read_text() + "\n" for cell in LEAVES)
-        self.levels = "".join((ROOT / "circuits" / f"{name}.sp").read_text() + "\n" for name in ("ring", "lane"))
-
-    def deck(self, title, body, header=None):
-        return f"* {title}\n{header or self.header}\n{self.netlist}\n{self.levels}\n{body}\n.end\n"
 
 
 # ---- Bench pieces ----
@@ -121,29 +83,6 @@ def supplies(setup):
             f"vload vdd_load 0 {setup.vdd}\n"
             f"iref vcc iref {IREF}\n"
             f"rirefpar vcc iref 10meg\n")
-
-
-def control_inputs(setup, levels):
-    """CMOS control pins, each from a bench source through a source resistance.
-
-    A level is 0 or 1, or (start, end, time) for a pin that switches once.
-    """
-    lines = []
-    for name, value in levels.items():
-        if isinstance(value, tuple):
-            start, end, at = value
-            source = pwl([(0.0, start * setup.vdd), (at, start * setup.vdd), (at + CONTROL_EDGE, end * setup.vdd)])
-        else:
-            source = f"{value * setup.vdd}"
-        lines.append(f"vctl_{name} ctl_{name} 0 {source}\nrctl_{name} ctl_{name} {name} {CONTROL_RESISTANCE}")
-    return "\n".join(lines) + "\n"
-
-
-def code_levels(band, code, boost):
-    levels = {"band0": band & 1, "band1": band >> 1 & 1, "pd": 0}
-    levels.update({f"d{k}": (code >> k) & 1 for k in range(8)})
-    levels.update({f"b{k}": (boost >> k) & 1 for k in range(3)})
-    return levels
 
 
 def line_far_ends():
@@ -591,6 +530,12 @@ def report(setup, raw, hbts, bits, stop):
     return eye_width
 
 
+def cpu_so_far():
+    """CPU seconds of this process and of every child it has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime + time.process_time()
+
+
 MODES = ("model", "lane")
 
 # The lane has been run through its data at tt only (lane_start_corners)
@@ -613,10 +558,11 @@ def main():
         say(f"codes given by hand: band {band}, code {code}, boost {boost}")
         trained = None
     else:
-        import model_bench
-        trained = model_bench.train(setup)
+        trained = model_bench.train(setup, full=mode == "model")
         trained.finish()
+        figure("cpu_model_s", cpu_so_far(), 5)
         if mode == "model":
+            figure("cpu_s", cpu_so_far(), 5)
             return
         band, code, boost = trained.codes()
     figure("ring_band", band)
@@ -632,8 +578,7 @@ def main():
     if trained is not None:
         figure("eye_width_err_pct", 100.0 * abs(trained.eye_width_ui - width) / width)
         say(f"eye width at the sampler inputs: model {trained.eye_width_ui:.4f} UI, transistors {width:.4f} UI")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_s", usage.ru_utime + usage.ru_stime + time.process_time(), 5)
+    figure("cpu_s", cpu_so_far(), 5)
 
 
 if __name__ == "__main__":

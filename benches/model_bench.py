@@ -1,8 +1,6 @@
 """Model bench: block runs, the model and the logic around it"""
 
-import json
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,7 +9,7 @@ import numpy as np
 
 import blocks
 import ring_runs
-from benchlib import measure, prbs
+from benchlib import logic, measure, prbs
 from model import ber, channel, ctle, ctle_codes, frontend, limiter, ring, sampler
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,12 +24,6 @@ RIPPLE_BAND = [1e9, 2e9, 3e9, 4e9, 5e9, 6e9, 7e9, 8e9]
 EYE_WINDOW_UI = 0.55
 PRBS31_BITS = 1 << 14
 PRBS31_RESIDUAL_PCT = 0.3
-
-# Plant figures that no block run of this bench measures
-# The DAC's settling is its design target (the DAC deck bench gives 20.9 to 26.2 ns full scale), and
-# the lock range is 0.5 UI over PRBS7's longest gap of 13 UI between rising edges.
-DAC_SETTLE_NS = 30.0
-LOCK_PCT = 100 * 0.5 / 13
 
 
 def say(text):
@@ -63,32 +55,34 @@ class Trained:
         return self.band, self.code, self.boost
 
 
-def block_runs(setup):
-    """Transistor runs of the ring and the front end at the bench's corner, two rounds side by side."""
+def block_runs(setup, full=True):
+    """Transistor runs of the ring and the front end at the bench's corner, two rounds side by side.
+
+    full adds the supply and heat runs of the ring and the front end's wake, which the model's
+    idle and wake figures need and the lane's codes do not.
+    """
     with ThreadPoolExecutor(max_workers=6) as pool:
-        slow_end = pool.submit(ring_runs.free_frequency, setup, 1, 255, "ring_b1c255")
-        fast_end = pool.submit(ring_runs.free_frequency, setup, 1, 0, "ring_b1c0")
+        fit = pool.submit(ring_runs.fit_points, setup, ring.RingTuning, say)
         curves = pool.submit(blocks.ctle_curves, setup)
         chain = pool.submit(blocks.limiter_curves, setup, LIMITER_BOOST)
         slicer = pool.submit(blocks.sampler_figures, setup)
-        (f_fast, cpu_fast), (f_slow, cpu_slow) = fast_end.result(), slow_end.result()
-        say(f"ring band 1 code 0: {f_fast / 1e9:.4f} GHz, code 255: {f_slow / 1e9:.4f} GHz "
-            f"({cpu_fast:.0f} and {cpu_slow:.0f} CPU-s)")
+        points, fit_cpu, fit_runs = fit.result()
+        band, code = ring.RingTuning(points).code_for(TARGET_HZ)
+        say(f"ring fit from {fit_runs} held runs ({fit_cpu:.0f} CPU-s): band {band} code {code} lies nearest 1 GHz")
 
-        # Place 1 GHz on the line through band 1's ends, then measure there
-        first = ring.RingTuning([(ring.RingTuning.fingers(1, 0), f_fast), (ring.RingTuning.fingers(1, 255), f_slow)])
-        band, code = first.code_for(TARGET_HZ)
-        say(f"band {band} code {code} lies nearest 1 GHz on that line ({first.frequency(band, code) / 1e9:.4f} GHz)")
+        # Measure the ring's phases, and in full its slopes, at that code
         frequencies, gains = curves.result()
         ripple_boost, ripple = pick_ripple_code(frequencies, gains)
         chain_result, sampler_result = chain.result(), slicer.result()
         cases = pool.submit(ring_runs.phase_cases, setup, band, code, "ring_cases")
-        supply = pool.submit(ring_runs.free_frequency, setup, band, code, "ring_vcc", VCC_STEP_PCT, 0.0)
-        heat = pool.submit(ring_runs.free_frequency, setup, band, code, "ring_temp", 0.0, TEMP_STEP_C)
-        wake = pool.submit(blocks.frontend_wake, setup, ripple_boost)
-        runs = dict(f_fast=f_fast, f_slow=f_slow, band=band, code=code, curves=(frequencies, gains),
-                    ripple_boost=ripple_boost, ripple_db=ripple, chain=chain_result, sampler=sampler_result,
-                    cases=cases.result(), supply=supply.result(), heat=heat.result(), wake=wake.result())
+        runs = dict(points=points, band=band, code=code, curves=(frequencies, gains), ripple_boost=ripple_boost,
+                    ripple_db=ripple, chain=chain_result, sampler=sampler_result, supply=None, heat=None, wake=None)
+        if full:
+            supply = pool.submit(ring_runs.free_frequency, setup, band, code, "ring_vcc", VCC_STEP_PCT, 0.0, False)
+            heat = pool.submit(ring_runs.free_frequency, setup, band, code, "ring_temp", 0.0, TEMP_STEP_C, False)
+            wake = pool.submit(blocks.frontend_wake, setup, ripple_boost)
+            runs.update(supply=supply.result(), heat=heat.result(), wake=wake.result())
+        runs["cases"] = cases.result()
     return runs
 
 
@@ -115,13 +109,11 @@ def build_model(setup, runs):
 
     band, code = runs["band"], runs["code"]
     f_cases, cases, cpu_cases = runs["cases"]
-    f_vcc, _ = runs["supply"]
-    f_temp, _ = runs["heat"]
-    vcc_slope = 100 * (f_vcc / f_cases - 1) / VCC_STEP_PCT
-    temp_slope = 100 * (f_temp / f_cases - 1) / TEMP_STEP_C
-    points = {ring.RingTuning.fingers(1, 0): runs["f_fast"], ring.RingTuning.fingers(1, 255): runs["f_slow"]}
-    points[ring.RingTuning.fingers(band, code)] = f_cases
-    parts["tuning"] = ring.RingTuning(sorted(points.items()), vcc_slope, temp_slope)
+    vcc_slope = temp_slope = 0.0
+    if runs["supply"] is not None:
+        vcc_slope = 100 * (runs["supply"][0] / f_cases - 1) / VCC_STEP_PCT
+        temp_slope = 100 * (runs["heat"][0] / f_cases - 1) / TEMP_STEP_C
+    parts["tuning"] = ring.RingTuning(runs["points"], vcc_slope, temp_slope)
     say(f"ring at band {band} code {code}: {f_cases / 1e9:.5f} GHz ({cpu_cases:.0f} CPU-s for the cases), "
         f"{vcc_slope:+.4f} %/% of vcc, {temp_slope:+.5f} %/C")
     stage_delay = 1 / (16 * f_cases * UI)
@@ -162,38 +154,17 @@ def error_table(parts, bits):
 
 
 def plant_file(setup, parts, runs, rows):
-    tuning = parts["tuning"]
+    made_by = (f"benches/lane.py {' '.join(sys.argv[1:2]) or 'lane'} at {setup.corner} (block runs of the schematic "
+               "in ngspice, then the model)")
+    if runs["wake"] is None:
+        made_by += "; no supply, heat or wake runs, so both ring slopes and the wake time are zero"
     return {
-        "generated_by": (f"benches/lane.py {' '.join(sys.argv[1:2]) or 'lane'} at {setup.corner} (block runs of "
-                         "the schematic in ngspice, then the model); do not edit"),
+        "generated_by": made_by + "; do not edit",
         "corner": setup.corner,
-        "ring": {"fingers_hz": [[float(x), float(y)] for x, y in tuning.points],
-                 "vcc_pct_per_pct": tuning.vcc_pct_per_pct, "temp_pct_per_c": tuning.temp_pct_per_c,
-                 "settle_ns": DAC_SETTLE_NS, "lock_pct": LOCK_PCT},
-        "frontend": {"wake_ns": float(runs["wake"]["wake_ns"])},
+        "ring": logic.ring_section(parts["tuning"]),
+        "frontend": {"wake_ns": float(runs["wake"]["wake_ns"]) if runs["wake"] is not None else 0.0},
         "errors": {"freq_err_pct": FREQ_GRID_PCT, "log10_ber": rows},
     }
-
-
-def run_logic(setup, plant):
-    """The real logic in Icarus around the plant: training, idle with a supply and heat step, wake."""
-    folder = setup.folder / "logic"
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "plant.json"
-    path.write_text(json.dumps(plant, indent=1) + "\n")
-    if os.environ.get("MODEL_PLANT_RECORD"):
-        record = ROOT / "tests" / "cases" / f"plant_{setup.corner}.json"
-        record.write_text(json.dumps(plant, indent=1) + "\n")
-        say(f"plant file recorded in {record.relative_to(ROOT)}")
-    out = folder / "train.json"
-    command = [sys.executable, str(ROOT / "tb" / "run.py"), "--plant", str(path), "--train", "--out", str(out)]
-    say("training the logic on the model: " + " ".join(command[1:]))
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                          env=dict(os.environ, SIGNOFF_DIR=str(folder)))
-    (folder / "logic.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not out.exists():
-        raise RuntimeError(f"the logic's training run exited {done.returncode}; see {folder / 'logic.log'} and {folder / 'train.log'}")
-    return json.loads(out.read_text())
 
 
 def prbs31_stretch(count):
@@ -260,22 +231,30 @@ def trace_plot(result, path, corner):
     plt.close(figure_)
 
 
-def train(setup):
-    """Block runs, the model, the logic on it, and the model's figures at the codes it found."""
-    runs = block_runs(setup)
-    wake = runs["wake"]
-    figure("frontend_wake_ns", float(wake["wake_ns"]))
+def train(setup, full=True):
+    """Block runs, the model, the logic on it, and the model's figures at the codes it found.
+
+    full gives every figure of the model bench. Without it the run gives the lane's codes and the
+    model's eye width, which is what the lane bench compares with the transistors.
+    """
+    runs = block_runs(setup, full)
+    if full:
+        figure("frontend_wake_ns", float(runs["wake"]["wake_ns"]))
     figure("sampler_aperture_ps", float(runs["sampler"]["aperture_s"]) * 1e12)
     figure("sampler_sensitivity_mv", float(runs["sampler"]["sensitivity_v"]) * 1e3)
     parts = build_model(setup, runs)
-    figure("ring_vcc_pct_per_pct", parts["tuning"].vcc_pct_per_pct)
-    figure("ring_temp_pct_per_c", parts["tuning"].temp_pct_per_c)
+    if full:
+        figure("ring_vcc_pct_per_pct", parts["tuning"].vcc_pct_per_pct)
+        figure("ring_temp_pct_per_c", parts["tuning"].temp_pct_per_c)
 
     # Error table and the plant
     bits = prbs.prbs7(127)
     rows = error_table(parts, bits)
     plant = plant_file(setup, parts, runs, rows)
-    result = run_logic(setup, plant)
+    record = None
+    if full and os.environ.get("MODEL_PLANT_RECORD"):
+        record = ROOT / "tests" / "cases" / f"plant_{setup.corner}.json"
+    result = logic.train(setup.folder / "logic", plant, say, record)
     band, code, boost = result["band"], result["code"], result["boost"]
     figure("model_band", band)
     figure("model_code", code)
@@ -297,10 +276,11 @@ def train(setup):
         target = ROOT / os.environ["MODEL_TRACE_PNG"]
         target.write_bytes(plot.read_bytes())
         say(f"training trace copied to {os.environ['MODEL_TRACE_PNG']}")
+    if failures:
+        return Trained(result, None, failures)
 
     # Jitter tolerance, wake and the PRBS31 estimate at the trained codes
-    eye_width = None
-    if not failures:
+    if full:
         _, _, found = pattern_at(parts, boost, bits)
         for name, frequency in (("sj100_uipp", 100e6), ("sj200_uipp", 200e6)):
             tolerance = ber.jitter_tolerance(frequency, bits, found, parts["ring"], parts["sampler"])
@@ -321,7 +301,7 @@ def train(setup):
         residual = ber.ber(long_bits, long_found, parts["ring"], parts["sampler"], freq_err_pct=PRBS31_RESIDUAL_PCT)
         say(f"PRBS31 ({PRBS31_BITS} bits) at {PRBS31_RESIDUAL_PCT} % residual: {residual.summary()}")
         figure("prbs31_log10_ber", residual.log10)
-        height, eye_width = model_eye_width(parts, boost, bits)
-        figure("model_eye_height_mv", height * 1e3)
-        figure("model_eye_width_ui", eye_width)
+    height, eye_width = model_eye_width(parts, boost, bits)
+    figure("model_eye_height_mv", height * 1e3)
+    figure("model_eye_width_ui", eye_width)
     return Trained(result, eye_width, failures)

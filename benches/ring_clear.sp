@@ -124,6 +124,7 @@ ctap5 tap5 0 40f
 
 .control
 tran 0.5p 9n 0 2p
+rusage time
 linearize
 let h = time[1] - time[0]
 let last = length(time) - 1

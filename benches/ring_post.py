@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Ring bench phases"""
+"""Ring bench phases and records"""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -11,82 +10,44 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import ring_runs  # noqa: E402
 from benchlib import measure, rawfile, ringphase  # noqa: E402
 
-# Schedule of benches/ring.sp, which must match its control section
 UI = 62.5e-12
-FREE_START = 0.8e-9
-FREE_STOP = 2.8e-9
-ENABLE = 2.9e-9
-FIRST_CASE = 3.2e-9
-RUN = 13
-TARGET = 1e9
 SWEEP_OFFSETS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
 SIGN_OFF_OFFSETS = (0.3, -0.3, 0.2, -0.2, 0.1, -0.1, 0.0, -0.3)
 
 
-def deck_parameter(name, default):
-    """A deck parameter as signoff passes it to the post script, or the deck's own default."""
-    text = os.environ.get(f"SIGNOFF_{name.upper()}", os.environ.get(f"SIGNOFF_{name}", str(default)))
-    value = float(text)
-    if value != int(value):
-        raise ValueError(f"deck parameter {name} = {text} is not a whole number")
-    return int(value)
-
-
-CASES = deck_parameter("cases", 8)
-SWEEP = deck_parameter("sweep", 0)
-TRAIN = deck_parameter("train", 3)
-if CASES not in (0, 8) or not 0 <= SWEEP <= len(SWEEP_OFFSETS):
-    raise SystemExit(f"[ring] failed: cases must be 0 or 8 and sweep 0 to 7, not {CASES} and {SWEEP}")
-if CASES == 0:
-    OFFSETS = ()
-elif SWEEP == 0:
-    OFFSETS = SIGN_OFF_OFFSETS
-else:
-    OFFSETS = (SWEEP_OFFSETS[SWEEP - 1],) * 8
+def case_offsets(cases, sweep):
+    """Edge offsets of the cases: eight sign-off cases (sweep 0), one offset eight times, or none."""
+    if cases not in (0, 8) or not 0 <= sweep <= len(SWEEP_OFFSETS):
+        raise ValueError(f"cases must be 0 or 8 and sweep 0 to 7, not {cases} and {sweep}")
+    if cases == 0:
+        return ()
+    if sweep == 0:
+        return SIGN_OFF_OFFSETS
+    return (SWEEP_OFFSETS[sweep - 1],) * 8
 
 
 def say(text):
     print(f"[ring] {text}", flush=True)
 
 
-def report(figures):
-    for name, value in figures:
-        print(f"{name} = {value:.5g}", flush=True)
-
-
 def offset_name(offset):
     return f"{'m' if offset < 0 else 'p'}{abs(round(offset * 10)):02d}"
 
 
-def cases():
-    """Source time of each moved data edge, with its offset and gap."""
-    start = FIRST_CASE
-    for number, offset in enumerate(OFFSETS):
-        gap = 2 + number % 8
-        yield start + (2 * (TRAIN - 1) + gap + offset) * UI, offset, gap
-        start += (2 * TRAIN + gap + RUN - 1) * UI
-
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if not OFFSETS:
-        say("band ends only, no cases")
-        return
+def analyse(raw, offsets):
+    """Figures of the cases run in raw, in the order they are printed."""
     names = ([f"ph{k}{s}" for k in range(8) for s in "pn"] + [f"ck{k}{s}" for k in range(16) for s in "pn"]
              + [f"d{g}{s}" for g in range(4) for s in "pn"] + ["rstp", "rstn"])
-    t, vectors = rawfile.read(folder / "cases.raw", names)
-    say(f"read {len(t)} time points to {t[-1] * 1e9:.2f} ns, {CASES} cases of {TRAIN} resets, sweep {SWEEP}")
+    t, vectors = rawfile.read(raw, names)
+    say(f"read {len(t)} time points to {t[-1] * 1e9:.2f} ns, {len(offsets)} cases of {ring_runs.TRAIN} resets")
 
     # Crossings at the stage outputs, clock pins, data pins and rst net
     def diff(name):
         return vectors[f"{name}p"] - vectors[f"{name}n"]
-    stage_rises, stage_falls = [], []
-    for k in range(8):
-        signal = diff(f"ph{k}")
-        stage_rises.append(measure.crossings(t, signal, 0.0, "rise"))
-        stage_falls.append(measure.crossings(t, signal, 0.0, "fall"))
+    stage_rises, stage_falls = ring_runs.stage_crossings(t, vectors)
     clock_rises = [measure.crossings(t, diff(f"ck{k}"), 0.0, "rise") for k in range(16)]
     data_rises = [measure.crossings(t, diff(f"d{g}"), 0.0, "rise") for g in range(4)]
     rst = diff("rst")
@@ -94,19 +55,18 @@ def main():
 
     # Free run before rst_en rises
     figures = []
-    frequency = ringphase.ring_frequency(stage_rises, stage_falls, FREE_START, FREE_STOP)
+    frequency = ringphase.ring_frequency(stage_rises, stage_falls, ring_runs.FREE_START, ring_runs.FREE_STOP)
     stage_delay = 1.0 / (16.0 * frequency)
-    say(f"free run {frequency / 1e9:.4f} GHz, stage delay {stage_delay / UI:.4f} UI")
-    figures.append(("ring_ghz", frequency / 1e9))
-    figures.append(("freq_err_pct", 100.0 * (frequency / TARGET - 1.0)))
+    say(f"free run before the cases {frequency / 1e9:.4f} GHz (at the cases' step), "
+        f"stage delay {stage_delay / UI:.4f} UI")
     figures.append(("free_stage_delay_ui", stage_delay / UI))
-    spacing = ringphase.spacing_deviation(clock_rises, FREE_START, FREE_STOP, UI)
+    spacing = ringphase.spacing_deviation(clock_rises, ring_runs.FREE_START, ring_runs.FREE_STOP, UI)
     figures.append(("phase_spacing_dev_ui", spacing))
 
     # rst pulses
-    enabled = t > ENABLE + 0.1e-9
+    enabled = t > ring_runs.ENABLE + 0.1e-9
     widths = measure.pulse_widths_ui(t[enabled], rst[enabled], UI)
-    expected = len(OFFSETS) * (TRAIN + 1)
+    expected = len(offsets) * (ring_runs.TRAIN + 1)
     if len(widths) != expected:
         raise RuntimeError(f"{len(widths)} rst pulses, {expected} expected")
     figures.append(("rst_pulses", len(widths)))
@@ -115,9 +75,9 @@ def main():
 
     # Each case from its moved edge
     phases, phase_labels, excess = [], [], []
-    first = {offset: [] for offset in sorted(set(OFFSETS))}
-    for source_time, offset, gap in cases():
-        pins = [ringphase.first_after(rises, source_time, source_time + 1.5 * UI, "data edge at the sampler pins")
+    first = {offset: [] for offset in sorted(set(offsets))}
+    for _, source_time, offset, gap in ring_runs.case_schedule(offsets):
+        pins = [ringphase.first_after(rises, source_time, source_time + 2.5 * UI, "data edge at the sampler pins")
                 for rises in data_rises]
         reset = ringphase.first_after(rst_rises, source_time, source_time + 1.5 * UI, "rst rise")
         stage, direction, fired, e1, s1 = ringphase.first_response(reset, stage_rises, stage_falls, UI)
@@ -126,11 +86,12 @@ def main():
 
         # Phase k is stage k rising and phase k + 8 is stage k falling
         first_phase = stage if direction == "rise" else stage + 8
-        for phase, n, value in ringphase.sample_phases(first_phase, fired, np.repeat(pins, 4), clock_rises, RUN, UI):
+        for phase, n, value in ringphase.sample_phases(first_phase, fired, np.repeat(pins, 4), clock_rises,
+                                                       ring_runs.RUN, UI):
             phases.append(value)
             phase_labels.append((offset, stage, phase, n))
         say(f"offset {offset:+.1f} UI, gap {gap} UI: stage {stage} fires, e1 {e1:.3f} UI, "
-            f"s1 {s1 / UI:.3f} UI, first sample {phases[-RUN]:.3f} UI")
+            f"s1 {s1 / UI:.3f} UI, first sample {phases[-ring_runs.RUN]:.3f} UI")
 
     # Figures over all cases
     low, (low_offset, low_stage, low_phase, low_n) = ringphase.extreme(phases, phase_labels, largest=False)
@@ -148,14 +109,12 @@ def main():
         figures.append((f"e1_{offset_name(offset)}_max_ui", max(first[offset])))
     figures.append(("s1_excess_min_ui", min(excess)))
     figures.append(("s1_excess_max_ui", max(excess)))
-
-    # Print only once every case has been measured
-    report(figures)
+    return figures
 
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 RECORDS = {"sweep": "Bench ring, every offset at every position (sweep=1 to 7)",
-           "bands": "Bench ring, band ends only (cases=0)"}
+           "bands": "Bench ring, both ends of every band only (cases=0)"}
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
@@ -166,7 +125,7 @@ def read_run(summary):
     printed = {}
     for name, value in FIGURE.findall(text):
         printed.setdefault(name, float(value))
-    cpu = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", text, re.MULTILINE)
+    cpu = re.findall(r"^cpu_s = ([0-9.eE+-]+)", text, re.MULTILINE)
     # Rows that a case set does not measure are reported as missing, so a failure is looked for in
     # the run's own lines and not in the row verdicts.
     failure = re.search(r"^(?!row ).*(error|failed|not finished|timed out|no value).*$", text,
@@ -225,7 +184,7 @@ def record(document, folder, kind):
 
     corners = [corner for corner, _, _, _ in rows]
     lines = [start_marker, "", f"{RECORDS[kind]}, schematic.", "",
-             "| corner | ring_stage netlist md5 at the start | result | ngspice analysis time |",
+             "| corner | ring_stage netlist md5 at the start | result | CPU time |",
              "|---|---|---|---|"]
     lines += [f"| {corner} | {digest} | {status} | {cpu} |" for corner, digest, status, cpu in rows]
     lines += ["", "| figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
@@ -246,10 +205,9 @@ def record(document, folder, kind):
 
 if __name__ == "__main__":
     try:
-        if sys.argv[1:2] == ["--record"]:
-            record(*sys.argv[2:5])
-        else:
-            main()
+        if sys.argv[1:2] != ["--record"] or len(sys.argv) != 5:
+            raise ValueError("usage: ring_post.py --record DOCUMENT FOLDER KIND")
+        record(*sys.argv[2:5])
     except (ValueError, RuntimeError, rawfile.RawFileError, OSError) as error:
         print(f"[ring] failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -6,7 +6,7 @@
 * termination and bias
 xterm pad_p pad_n vcc vss term
 xbias iref pd idac vbfe vbcml vdd vcc vss bias
-xdac idac vdd d0 d1 d2 d3 d4 d5 d6 d7 ictl vdd vss dac
+xdac idac d0 d1 d2 d3 d4 d5 d6 d7 ictl vdd vss dac
 * bias lines, 600 um each
 cw_vbfe vbfe vss 120f
 cw_vbcml vbcml vss 120f
@@ -23,11 +23,14 @@ cw_lan lan vss 8f
 
 * reset path
 xtoggle rgp rgn tgp tgn vbfe vcc vss toggle
-xreplica tgp tgn rep_p rep_n hold_p hold_n vss band0 band1 vctl vbcml vcc vdd vss ring_stage
-xrxor tgp tgn rep_p rep_n rst_en rstp rstn vbcml vcc vdd vss rxor
-* toggle to rxor and replica 60 um, replica to rxor 40 um
-cw_tgp tgp vss 12f
-cw_tgn tgn vss 12f
+xhalf tgp tgn half_p half_n band0 band1 vctl vbcml vcc vdd vss half_stage
+xreplica half_p half_n rep_p rep_n hold_p hold_n vss band0 band1 vctl vbcml vcc vdd vss ring_stage
+xrxor half_p half_n rep_p rep_n rst_en rstp rstn vbcml vcc vdd vss rxor
+* toggle to half stage 20 um, half stage to rxor and replica 60 um, replica to rxor 40 um
+cw_tgp tgp vss 4f
+cw_tgn tgn vss 4f
+cw_half_p half_p vss 12f
+cw_half_n half_n vss 12f
 cw_rep_p rep_p vss 8f
 cw_rep_n rep_n vss 8f
 

@@ -4,16 +4,40 @@
 * first delay element
 xqd1a d1n ckip d1e vss npn13G2 Nx=1
 xqd1b d1p ckin d1e vss npn13G2 Nx=1
-* 300 ohm above the tail keeps its Vce below 1.6 V at 2.625 V and 125 C
-xrd1e d1e d1t vss rppd w=1u l=0.9u
+* 360 ohm above the tail keeps its Vce below 1.6 V at 2.625 V and 125 C
+xrd1e d1e d1t vss rppd w=1u l=1.13u
 xqd1t d1t vb d1s vss npn13G2 Nx=1
 xrd1s d1s vss vss rppd w=1u l=0.9u
 * 350 ohm keeps the tuning pair out of saturation at full ictl
 xrd1p vcc d1p vss rppd w=1u l=1.09u
 xrd1n vcc d1n vss rppd w=1u l=1.09u
-* 14 fF, small enough that band 0 reaches 1.05 GHz at ss_hot
-xcd1p d1p vss cap_cmim w=3u l=3u
-xcd1n d1n vss cap_cmim w=3u l=3u
+* 4 fF, so that band 0 with the off band capacitors' residue still reaches 1.1 GHz at ss_hot
+xcd1p d1p vss cap_cmim w=1.6u l=1.6u
+xcd1n d1n vss cap_cmim w=1.6u l=1.6u
+
+* first band capacitors
+* Each MIM pair meets at a switch between its bottom plates. An on switch then carries only the
+* differential current and both its terminals stay at the bleed level. The bleeds hold the plates at
+* the tail emitter's 0.15 V, so the gate never sits more than vdd above the channel, and their
+* 0.75 ns with the MIM keeps an off plate under 0.6 V while vcc rises.
+* 9 fF and 18 fF, one and two band steps of about 1.11:1 at ss_hot
+xca1p d1p a1p cap_cmim w=2.4u l=2.4u
+xca1n d1n a1n cap_cmim w=2.4u l=2.4u
+xcb1p d1p b1p cap_cmim w=3.4u l=3.4u
+xcb1n d1n b1n cap_cmim w=3.4u l=3.4u
+* narrow switches, because their junctions add to band 0
+xma1 a1p gate0 a1n vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmb1 b1p gate1 b1n vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 83 and 41 kohm
+xra1p a1p d1s vss rhigh w=0.5u l=28u
+xra1n a1n d1s vss rhigh w=0.5u l=28u
+xrb1p b1p d1s vss rhigh w=0.5u l=14u
+xrb1n b1n d1s vss rhigh w=0.5u l=14u
+* plate links, 3 um each
+cw_a1p a1p vss 0.6f
+cw_a1n a1n vss 0.6f
+cw_b1p b1p vss 0.6f
+cw_b1n b1n vss 0.6f
 
 * first tuning pair
 * The tail on vctl carries ictl. A diode above it drops one Vbe at any ictl.
@@ -26,13 +50,29 @@ xrd1v d1v vss vss rppd w=2u l=0.9u
 * second delay element, same as the first
 xqd2a cn d1p d2e vss npn13G2 Nx=1
 xqd2b cp d1n d2e vss npn13G2 Nx=1
-xrd2e d2e d2t vss rppd w=1u l=0.9u
+xrd2e d2e d2t vss rppd w=1u l=1.13u
 xqd2t d2t vb d2s vss npn13G2 Nx=1
 xrd2s d2s vss vss rppd w=1u l=0.9u
 xrd2p vcc cp vss rppd w=1u l=1.09u
 xrd2n vcc cn vss rppd w=1u l=1.09u
-xcd2p cp vss cap_cmim w=3u l=3u
-xcd2n cn vss cap_cmim w=3u l=3u
+xcd2p cp vss cap_cmim w=1.6u l=1.6u
+xcd2n cn vss cap_cmim w=1.6u l=1.6u
+
+* second band capacitors, same as the first
+xca2p cp a2p cap_cmim w=2.4u l=2.4u
+xca2n cn a2n cap_cmim w=2.4u l=2.4u
+xcb2p cp b2p cap_cmim w=3.4u l=3.4u
+xcb2n cn b2n cap_cmim w=3.4u l=3.4u
+xma2 a2p gate0 a2n vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmb2 b2p gate1 b2n vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xra2p a2p d2s vss rhigh w=0.5u l=28u
+xra2n a2n d2s vss rhigh w=0.5u l=28u
+xrb2p b2p d2s vss rhigh w=0.5u l=14u
+xrb2n b2n d2s vss rhigh w=0.5u l=14u
+cw_a2p a2p vss 0.6f
+cw_a2n a2n vss 0.6f
+cw_b2p b2p vss 0.6f
+cw_b2n b2n vss 0.6f
 
 * second tuning pair
 xqd2x cn cp d2k vss npn13G2 Nx=1
@@ -121,6 +161,20 @@ xqtw twc vbt tme vss npn13G2 Nx=1
 xmdt vbt vdd tme vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmnt vb vss vbt vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmpt vb vdd vbt vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* band bit buffers
+* The switch gates take the band bits through local inverters on vdd. A gate then follows vdd while
+* the supplies rise, and the charge that the rising plates couple onto it stays on this stage's short
+* net. Through the shared band lines that charge lifted the gates 15 mV above 1.26 V at ff_cold.
+xmpb0 band0b band0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnb0 band0b band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmpb1 band1b band1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnb1 band1b band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 4 um pmos, which holds an on gate within 2 mV of vdd while the ring runs
+xmpg0 gate0 band0b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmng0 gate0 band0b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmpg1 gate1 band1b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmng1 gate1 band1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * clr inverter
 xmpi clrb clr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

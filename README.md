@@ -44,12 +44,22 @@ sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is sign
 | `make logic` | runs the logic bench (cocotb and Icarus) around the recorded plant files |
 | `make blocks` | runs the block deck benches (bias start-up, DAC settling, ring clear, data path against reset path) at every corner through `signoff sim` |
 | `make ring-sweep` | runs the ring bench's full edge sweep (every offset at every ring position) at every corner through `signoff sim` and records it in `doc/ring_sweep.md` |
-| `make ring-bands` | measures both ends of both ring bands at every corner with the ring bench and records them in `doc/ring_sweep.md` |
+| `make ring-bands` | measures both ends of every ring band at every corner with the ring bench and records them in `doc/ring_sweep.md` |
 
 `make lane` prints the lane's figures and ends with 0 when the lane's rows at tt hold. The lane
 bench runs the lane in transistors at tt only, because the lane's held start has stopped on a time
 step too small at the other corners (`lane_start_corners` in `signoff/pending`), so at the other
 corners it stops with that reason before its model step.
+
+`make lane` runs for about 40 minutes. Its model step makes only what the lane's codes and the
+eye-width comparison need (the ring fit, the cases, the CTLE, limiter and sampler runs and the
+logic), which took 564 CPU-s at tt by hand, and the lane's own start and data take about 30
+minutes on one core. `signoff sim` prints the bench's lines only when the bench ends, and while
+it runs you can follow them with `tail -f build/signoff/lane/spec/lane/tt/command.log`. Every command bench writes its lines there as it
+runs (`spec/BENCH/CORNER/command.log` under the `--out` folder, `build/signoff/lane` by default),
+and each ngspice run keeps its own deck and log in a folder beside it. The lane bench prints the
+CPU time of its model step (`cpu_model_s`), of the lane's start and data (`cpu_start_s`,
+`cpu_data_s`) and of the whole bench (`cpu_s`), and the ring and model benches print theirs too.
 
 `make channel` regenerates the channel netlist `benches/channel.sp` and `doc/channel_loss.png` from
 `model/channel.py`.
@@ -152,12 +162,21 @@ warning. The logic has not been through the OpenROAD flow yet.
 
 The model bench (`benches/lane.py model`, bench `model`, `make model`) runs its block decks on the
 schematic at its corner, builds the model from them (`doc/model.md`), trains the real logic on it
-in Icarus, and prints the model's figures at the codes that the logic found. The lane bench makes
-the same steps before its transistor run. Every rate is an estimate from the model, with 0.6 ps
-rms random jitter on every edge, a ring frequency error of +0.5 % and -0.5 % (the worse kept) and
-the rate averaged over 16 phases of the sinusoidal jitter. No error rate here has been simulated.
-The figures are from the model bench in the clean-clone CI run of commit 028df7a, which has the
-same circuits, model and logic as this one.
+in Icarus, and prints the model's figures at the codes that the logic found. Its ring tuning is
+the ring bench's fit (Ring bench, below), made at its own corner. The lane bench makes the same
+steps before its transistor run, without the ring's supply and heat runs, the front end's wake
+run and the model's idle, wake, jitter-tolerance and PRBS31 figures, which only the model bench
+gives. Every rate is an estimate from the model, with 0.6 ps rms random jitter on every edge, a
+ring frequency error of +0.5 % and -0.5 % (the worse kept) and the rate averaged over 16 phases
+of the sinusoidal jitter. No error rate here has been simulated. The figures in the table are
+from the model bench in the clean-clone CI run of commit 028df7a, with the two-range DAC and the
+ring stage before its band capacitors.
+
+On the one-range DAC and the stage with its band capacitors, a run of the model bench's steps at
+tt (by hand, one ngspice run at a time) took 764 CPU-s and gave band 1 code 191 and boost 4 from
+the logic (+0.021 % on the model), 0.979 UIpp at 100 MHz, 0.507 UIpp at 200 MHz, a wake of
+68.7 ns with code 165 after idle, +0.0063 %/% of vcc and -0.070 %/C, and an eye of 349 mVppd and
+0.8125 UI at the sampler input.
 
 | figure | tt | ss_hot | ss_cold |
 |---|---|---|---|
@@ -199,19 +218,24 @@ search and the neighbour check, then the CTLE search's verdict on each boost cod
 | ring stage: reset delay e1 of an on-time edge, edges recalled, e1 over that range | 0.485 UI, 0.25 UI early to 0.27 UI late, 0.408 to 0.527 UI (tt); about 0.70 UI, window not closed (ss_hot) | tt, ss_hot | stage pulse decks, Gated ring stage in `doc/ring_stage.md` |
 | ring stage: next spacing s1 minus the free-running delay, pulses 0.91 to 1.16 UI | -0.078 to +0.022 UI (tt), -0.057 to +0.103 UI (ss_cold) | tt, ss_cold | stage pulse decks, `doc/ring_stage.md` |
 | ring stage current | 5.24 mA with 460 uA of ictl | tt | single-stage current deck, `doc/ring_stage.md` |
-| ring bench, sign-off set: band and code found, frequency there | band 1 code 239, 1.0021 GHz (tt); band 0 code 216, 1.0008 GHz (ss_hot); band 1 code 220, 1.0014 GHz (ss_cold); band 1 code 255, 1.0895 GHz, 1 GHz out of reach (ff_cold) | all four | `benches/ring.sp` (signoff deck bench, `signoff sim`) |
-| ring bench, sign-off set: least / largest sampling phase | 0.311 / 0.571 UI (tt), 0.614 / 0.850 UI (ss_hot), 0.385 / 0.600 UI (ss_cold), -0.779 / 0.433 UI with the ring 9 % fast (ff_cold) | all four | `benches/ring.sp` |
-| ring bench, sign-off set: e1 for edges 0.3 UI early / on time / 0.3 UI late | 0.503 / 0.450 / 0.366 UI (tt), 0.712 / 0.614 / 0.538 UI (ss_hot), 0.542 / 0.484 / 0.408 UI (ss_cold) | tt, ss_hot, ss_cold | `benches/ring.sp` |
-| ring bench, sign-off set: s1 minus the free-running delay | -0.082 to -0.043 UI (tt), -0.071 to -0.036 UI (ss_hot), -0.078 to -0.046 UI (ss_cold), -0.070 to +0.017 UI (ff_cold) | all four | `benches/ring.sp` |
-| ring band ends, band 0 / band 1 (codes 0 to 255) | 1.4074 to 1.2016 / 1.3063 to 0.9800 GHz (tt), 1.1150 to 0.9795 / 1.0483 to 0.8383 GHz (ss_hot), 1.3053 to 1.1414 / 1.2259 to 0.9642 GHz (ss_cold), 1.7288 to 1.4263 / 1.5812 to 1.0887 GHz (ff_cold) | all four | `make ring-bands` (ring bench, `--at cases=0`) |
+| ring bench on the model's codes: band and code that the logic found on the fit, settled frequency there, the fit's against it | band 1 code 191, 1.00089 GHz (+0.089 %), fit 1.00021 GHz (-0.068 %) | tt | `benches/ring_bench.py` (command bench, `signoff sim`) |
+| ring bench on the model's codes: least / largest sampling phase, e1 for edges 0.3 UI early / on time / 0.3 UI late, s1 minus the free-running delay | 0.324 / 0.571 UI, 0.503 / 0.454 / 0.372 UI, -0.078 to -0.046 UI | tt | `benches/ring_bench.py` |
+| ring bench's fit runs, settled frequency of bands 0 / 1 / 2 / 3 at code 255 and at code 183 | 1.0532 / 0.9132 / 0.7862 / 0.7049 GHz, 1.1542 / 1.0111 / 0.8768 / 0.7896 GHz | tt | `benches/ring_bench.py` |
+| ring bench, five mismatch samples: band and code from the logic, frequency error there, the fit against it, least / largest sampling phase | band 1 codes 159, 213, 178, 144, 187; +0.163, +0.078, +0.086, +0.052, -0.006 %; -0.087 to +0.003 %; 0.256 to 0.346 / 0.545 to 0.627 UI | tt | `signoff sim signoff/lane.toml ring --corner tt -j 2` (samples 1 to 3 with the chosen band switched in, samples 4 and 5 with it first) |
+| earlier ring deck, sign-off set: band and code from its own search, frequency there (gear, 3 ps, 0.8 to 2.8 ns after the clr release) | band 1 code 239, 1.0021 GHz (tt); band 0 code 216, 1.0008 GHz (ss_hot); band 1 code 220, 1.0014 GHz (ss_cold); band 1 code 255, 1.0895 GHz, 1 GHz out of reach (ff_cold) | all four | earlier `benches/ring.sp` (signoff deck bench, `signoff sim`) |
+| earlier ring deck, sign-off set: least / largest sampling phase | 0.311 / 0.571 UI (tt), 0.614 / 0.850 UI (ss_hot), 0.385 / 0.600 UI (ss_cold), -0.779 / 0.433 UI with the ring 9 % fast (ff_cold) | all four | `benches/ring.sp` |
+| earlier ring deck, sign-off set: e1 for edges 0.3 UI early / on time / 0.3 UI late | 0.503 / 0.450 / 0.366 UI (tt), 0.712 / 0.614 / 0.538 UI (ss_hot), 0.542 / 0.484 / 0.408 UI (ss_cold) | tt, ss_hot, ss_cold | `benches/ring.sp` |
+| earlier ring deck, sign-off set: s1 minus the free-running delay | -0.082 to -0.043 UI (tt), -0.071 to -0.036 UI (ss_hot), -0.078 to -0.046 UI (ss_cold), -0.070 to +0.017 UI (ff_cold) | all four | `benches/ring.sp` |
+| ring band ends of the two-range DAC, band 0 / band 1 (codes 0 to 255), earlier ring deck | 1.4074 to 1.2016 / 1.3063 to 0.9800 GHz (tt), 1.1150 to 0.9795 / 1.0483 to 0.8383 GHz (ss_hot), 1.3053 to 1.1414 / 1.2259 to 0.9642 GHz (ss_cold), 1.7288 to 1.4263 / 1.5812 to 1.0887 GHz (ff_cold) | all four | `make ring-bands` (ring bench, `--at cases=0`) |
 | cml2cmos delay, duty cycle | 163 ps, 50.9 % | tt | `benches/capture.py` |
 | div4 delay from tap to c500 | 347 ps | tt | `benches/capture.py` |
 | tail bias line, unit tail current | 0.996 V, 0.50 mA | tt | `benches/biasdac.py` |
-| DAC worst step, both bands | 0.388 to 0.389 % (tt, ss_hot, ff_cold), not obtained at ss_cold (the static sweep did not converge) | tt, ss_hot, ff_cold | `benches/dac.sp` (deck bench, hand runs) |
-| DAC ictl range, band 0 / band 1 | 168.6 to 334.1 / 252.1 to 498.6 uA (tt), 159.9 to 317.0 / 239.0 to 472.2 uA (ss_hot), 142.2 to 280.9 / 212.2 to 416.5 uA (ss_cold), 183.2 to 362.7 / 273.8 to 540.7 uA (ff_cold) | all four | `benches/dac.sp` |
-| DAC power-up to 1 %, code applied at 20 ns / overshoot | 17.1 / 27.9 / 29.6 / 9.7 ns, at most 0.01 steps over | tt, ss_hot, ss_cold, ff_cold | `benches/dac.sp` |
-| DAC full-scale step to 1 %, one-code step to one step | 20.9 to 26.2 ns, 0.47 to 2.49 ns | all four | `benches/dac.sp` |
-| DAC kick on a one-code change across 127 and 128 | 2.61 / 2.28 / 2.14 / 2.89 steps (one allowed) | tt, ss_hot, ss_cold, ff_cold | `benches/dac.sp` |
+| DAC ictl at codes 0 / 128 / 255 (one range, 768 + 3 x code fingers) | 252.3 / 376.3 / 497.9 uA | tt | `benches/dac.sp` (deck bench, `signoff sim`) |
+| DAC step, largest / least of 0/1, 63/64, 127/128, 191/192, 240/241, 254/255; step at 240/241 | 0.387 / 0.192 %; 0.198 % | tt | `benches/dac.sp` |
+| DAC power-up to 1 %, code 128 applied at 20 ns / overshoot | 21.1 ns / 0.012 steps | tt | `benches/dac.sp` |
+| DAC full-scale step to 1 %, up / down; one-code step across 127 and 128 to one step, up / down | 24.7 / 23.3 ns; 6.7 / 5.8 ns | tt | `benches/dac.sp` |
+| DAC kick on a one-code change across 127 and 128 | 11.5 steps (one allowed) | tt | `benches/dac.sp` |
+| DAC headroom at code 255, own current besides ictl | 301 mV, 0.755 mA | tt | `benches/dac.sp` |
 | bias start, 1 ns supply ramp: vbcml within 1 % / overshoot | 10.05 ns / 0.40 % (tt), 19.55 ns / 0.00 % (ss_hot), 19.55 ns / 0.05 % (ss_cold), 12.65 ns / 1.14 % (ff_cold) | all four | `benches/bias.sp` (signoff deck bench) |
 | bias start, 1 us supply ramp: overshoot | 0.11 to 0.22 %, within 1 % at the end of the ramp | all four | `benches/bias.sp` |
 | bias wake: vbfe within 1 % / vbcml moved | 4.4 to 17.0 ns / 0.36 to 0.43 % | all four | `benches/bias.sp` |
@@ -220,28 +244,77 @@ search and the neighbour check, then the CTLE search's verdict on each boost cod
 | data path against reset path from the ddist input: t_dd - t_rg | 13.30 ps (tt), 14.62 ps (ss_cold); at ss_hot and ff_cold the deck counts two start-up rst pulses and prints no valid figure | tt, ss_cold | `benches/data_path.sp` (deck bench, hand runs) |
 | data path, falling against rising delay, before the replica was retuned | 2.1 to 2.4 ps shorter | all four | `benches/data_path.sp` |
 
-The Python block benches (`frontend.py`, `sampler.py`, `ring_char.py`, `capture.py`,
-`biasdac.py`) were run once each while the blocks were designed and are not part of CI. The deck
-benches `bias.sp`, `dac.sp`, `ring_clear.sp` and `data_path.sp` are listed in `signoff/lane.toml`,
-and `make blocks` runs them at every corner. The DAC and data path figures above come from hand
-runs of `dac.sp` and `data_path.sp` (`signoff sim`) with the same cells. `data_path.sp` must show
-t_dd - t_rg equal to e1 + t_cb - 0.5 UI, which is 13.25 ps at tt (30.3 ps of e1 and 14.2 ps of
-clkbuf delay, stage pulse decks). `signoff run` leaves them out, because no row of the
-specification uses their figures, so they are not part of CI either. The ring bench
-(`benches/ring.sp`, `doc/ring_sweep.md`) carries the phase and frequency rows and runs in CI at
-every corner and for the mismatch samples. Its ring figures above come from `signoff sim` runs of
-it at each corner, run side by side with the band-end runs (eight runs on eight cores), in 675,
-642, 799 and 804 CPU-s at tt, ss_hot, ss_cold and ff_cold. In a clean-clone CI run, beside the
-lane and the mismatch samples, the same runs took 795, 788, 920 and 935 CPU-s and gave the same
-figures.
+The Python block benches that were run once while the blocks were designed (`frontend.py`,
+`sampler.py`, `ring_char.py`, `capture.py`, `biasdac.py`) have been retired, because the model
+bench's block runs, the ring bench and the deck benches replace them. The figures above that name
+them stand as those scripts gave them, and the scripts are in the history up to commit a3cc67b.
+The deck benches `bias.sp`, `dac.sp`, `ring_clear.sp` and `data_path.sp` are listed in
+`signoff/lane.toml`, and `make blocks` runs them at every corner. The DAC figures above come from
+`signoff sim signoff/lane.toml dac --corner tt` on the one-range DAC, which took 19 CPU-s (the
+two-range DAC and its bench took 61 CPU-s), and the data path figures from hand runs of
+`data_path.sp` with the same cells. `data_path.sp` must show t_dd - t_rg equal to e1 + t_cb -
+0.5 UI, which is 13.25 ps at tt (30.3 ps of e1 and 14.2 ps of clkbuf delay, stage pulse decks).
+`signoff run` leaves these decks out, because no row of the specification uses their figures, so
+they are not part of CI either.
 
+### Ring bench
+
+The ring bench (`benches/ring_bench.py`, bench `ring`) carries the phase and frequency rows and
+runs in CI at every corner and for the mismatch samples. It drives the lane's own bias, DAC,
+ringbias, ring with its clock buffers and taps, rst_load, rxor with its replica stage, toggle and
+ddist, the circuit in `benches/ring.sp` (`doc/ring_sweep.md`). Every run starts at its own held
+operating point. At its corner the bench first fits the model's f(band, code) from its own held
+runs, each of which measures every band at one code by switching the band pins after each band's
+window:
+
+1. code 255, which picks the band as the logic does (the first band whose code 255 runs at most
+   1,950/2,048 of 1 GHz, else the slowest),
+2. the code where the ring should reach 1 GHz in that band, taking its frequency to go as the DAC
+   current to the power -0.67,
+3. only when the fit of the first two places 1 GHz more than 8 codes from both, that code.
+
+The band that holds 1 GHz runs first in the second and third run, from the held operating point,
+because a band switched in during a run read up to 0.09 % slow against its own held run (tt,
+mismatch sample 1).
+
+The bench then trains the real logic in Icarus (`tb/run.py --train`) on a plant made of that fit,
+measures the frequency at the band and code that the logic found from a held run of its own, and
+runs the eight sign-off cases there. It prints the fit's frequency against the measured one
+(`fit_err_pct`), the number of fit runs and the CPU time of each part. Benches share no results,
+so the model bench and the lane bench's model step make the same fit at their own corner.
+
+Every frequency is a settled one. After the clr release the ring's period shortens by about 0.7 %
+over some 4 ns (tt), so the bench measures from 3.5 ns on, with rst_en held low, with trap at a
+largest step of 1.2 ps. The cases keep gear at 3 ps, because steps of 5 ps and more drive an HBT
+of rst_load into NaN. The frequency figures are converged in time step (tt, schematic, trap):
+
+| ring stage, band and code | at the bench's step | at half of it |
+|---|---|---|
+| with band capacitors, band 1 code 191 (the ring bench's own figure) | 1.000895 GHz (1.2 ps) | 1.000694 GHz (0.6 ps), 0.020 % below |
+| with band capacitors, band 3 code 238 | 0.726324 GHz (1.2 ps) | 0.726236 GHz (0.6 ps), 0.012 % below |
+| without band capacitors, code 240 | 0.998160 GHz (1 ps) | 0.997943 GHz (0.5 ps), 0.022 % below |
+
+The earlier ring deck took its frequency with gear at 3 ps from 0.8 to 2.8 ns after the release.
+Over that window the stage without band capacitors at code 240 read 1.00070 GHz with gear at 3 ps
+and 0.99573 GHz with trap at 0.75 ps, so the step alone put the earlier frequency figures 0.5 %
+high, and the early window a further 0.22 % low against the settled ring.
+
+The ring bench figures above come from `signoff sim signoff/lane.toml ring --corner tt --samples
+0` on the stage with its band capacitors. Its two fit runs, frequency run, cases and logic took
+425, 100, 149 and about 9 CPU-s (683 CPU-s), beside a model bench run and other work on eight
+cores. Most of it is the four held operating points (about 27 CPU-s each) and the settled
+windows, the first fit run's being long enough for a band down to 0.52 GHz. With windows of
+2.0 ns in the first fit run the same figures took 614 CPU-s. On the stage before its band
+capacitors (bands held as they are) the logic chose band 3 code 238 on the fit, which agreed
+with the ring bench within 0.035 %, and that run took 631 CPU-s with the frequencies at 1 ps. The
+earlier deck took 795 to 935 CPU-s a corner in a clean-clone CI run.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one leaf block a file, hand-written SPICE on the kit's devices, and the levels above (`ring.sp`, `lane.sp`) |
-| `benches/` | the lane and model bench (`lane.py`, with the model's block runs in `model_bench.py`, `blocks.py` and `ring_runs.py`), the ring bench, unit benches of each block, the channel netlist and the measurement code in `benchlib/` |
+| `benches/` | the lane and model bench (`lane.py`, with the model's block runs in `model_bench.py`, `blocks.py` and `ring_runs.py`), the ring bench (`ring_bench.py` on the circuit in `ring.sp`, with `ring_post.py`), the block deck benches, the channel netlist, and the measurement, deck and logic-training code in `benchlib/` |
 | `model/` | the lane's model: channel, CTLE, limiting amplifier, sampler, gated ring, front end and the statistical error rate (`doc/model.md`) |
 | `rtl/` | the lane logic in SystemVerilog, top module `lane_ctrl` (`doc/logic.md`) |
 | `tb/` | the logic testbench (cocotb and Icarus), its plant and its runner `tb/run.py` |
