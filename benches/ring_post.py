@@ -76,6 +76,7 @@ def analyse(raw, offsets):
     # Each case from its moved edge
     phases, phase_labels, excess = [], [], []
     first = {offset: [] for offset in sorted(set(offsets))}
+    first_sample = {offset: [] for offset in first}
     for _, source_time, offset, gap in ring_runs.case_schedule(offsets):
         pins = [ringphase.first_after(rises, source_time, source_time + 2.5 * UI, "data edge at the sampler pins")
                 for rises in data_rises]
@@ -90,6 +91,7 @@ def analyse(raw, offsets):
                                                        ring_runs.RUN, UI):
             phases.append(value)
             phase_labels.append((offset, stage, phase, n))
+        first_sample[offset].append(phases[-ring_runs.RUN])
         say(f"offset {offset:+.1f} UI, gap {gap} UI: stage {stage} fires, e1 {e1:.3f} UI, "
             f"s1 {s1 / UI:.3f} UI, first sample {phases[-ring_runs.RUN]:.3f} UI")
 
@@ -107,6 +109,9 @@ def analyse(raw, offsets):
     for offset in first:
         figures.append((f"e1_{offset_name(offset)}_min_ui", min(first[offset])))
         figures.append((f"e1_{offset_name(offset)}_max_ui", max(first[offset])))
+    for offset in first_sample:
+        figures.append((f"first_sample_{offset_name(offset)}_min_ui", min(first_sample[offset])))
+        figures.append((f"first_sample_{offset_name(offset)}_max_ui", max(first_sample[offset])))
     figures.append(("s1_excess_min_ui", min(excess)))
     figures.append(("s1_excess_max_ui", max(excess)))
     return figures

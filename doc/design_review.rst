@@ -755,3 +755,190 @@ is now a case of the logic bench (``tb/run.py``).
      - On a tie of fast counts the slower code is kept, and no code is measured twice. On the
        ss_hot plant this moves the trained code from 216 to 217 (both 2,049 counts).
      - ``case9_far_fast``
+
+Fifth review
+------------
+
+The ring bench on the lane's own bias, DAC and reset path measured the stage at every corner and
+gave the cases R5-1 to R5-4. One fresh reviewer read the changed plan and found V1 to V5, which
+were folded into the plan before any design. The design that answers them (a coarse band in the
+stage, a half stage on tgl, the data-path copy in ddist, the DAC in one range and the ring bench on
+the model's codes) was read by one more fresh reviewer before it was built. That reviewer's
+findings (W1 to W8) follow the table. Every figure is schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R5-1
+     - The on-time first sample landed at 0.51 UI at tt and 0.75 UI at ss_hot, because e1 (0.450
+       and 0.614 UI) and ddist's replica with its 60 fF RC were both untuned gate delay.
+     - high
+     - A half stage on tgl, ahead of rxor and the replica (one delay element of the stage, band
+       network included, and a half mux), adds T/2 to the whole reset path. ddist carries the data
+       through a copy of each untuned gate of the clock path (toggle, xor, a one-third rst driver
+       and net, load delay, hold mux select, clock buffer, with the sampler buffers standing for
+       the output mux) in place of its delay buffer and RC. The first sample now follows the
+       ring within 0.02 UI at tt, ss_cold and ff_cold. At ss_hot it lands 0.066 UI late, because
+       the copies sit on vbfe, which runs 34.9 mV above vbcml there. In five mismatch samples at tt
+       it spreads from 0.275 to 0.545 UI. Stands in ``signoff/pending`` (review_first_sample,
+       review_copy_mismatch).
+     - Ring bench (eight cases at the logic's code, ``signoff sim``): on-time first sample
+       0.493, 0.579, 0.497 and 0.480 UI at tt, ss_hot, ss_cold and ff_cold, against 0.51 and
+       0.75 UI at tt and ss_hot before. Lane bench at tt: 0 errors in 176 bits, first samples
+       0.403 to 0.478 UI
+   * - R5-2
+     - Band 1 ended at 1.0887 GHz at ff_cold, no corner had 5 % to spare at both ends, and one of
+       five mismatch samples at tt needed more than band 1 code 255.
+     - high
+     - Two band bits switch 9 and 18 fF MIM pairs on both delay elements (band 0 fastest, band 3
+       slowest) over a 4 fF base MIM. The switches sit between the bottom plates of each MIM
+       pair, with rhigh bleeds to the element tail's emitter and local gate inverters. The DAC has
+       one range (768 + 3 fingers a code). At tt, ss_hot, ss_cold, ff_cold and the three crossings
+       1 GHz lies in one band with at least 5 % to spare at both ends, and in all five mismatch
+       samples at tt (sample 2 at 5.0 % in band 1, and 9.6 % at band 2's fast end).
+     - Band-end runs of every band at every corner and crossing (Gated ring stage, Frequency
+       range); Ring bench: the logic on the fit chose band 1 code 193, band 0 code 145, band 1 code 170
+       and band 2 code 171 at tt, ss_hot, ss_cold and ff_cold, where the ring runs -0.052,
+       +0.038, -0.034 and +0.082 % from 1 GHz
+   * - R5-3
+     - s1 - T was -0.082 to -0.043 UI at tt and -0.071 to -0.036 UI at ss_hot, so the twelfth
+       sample after an edge 0.3 UI late landed at 0.311 UI at tt.
+     - high
+     - Not fixed. Giving b the elements' capacitance moved s1 - T at tt from -0.078 to -0.046 UI
+       to -0.074 to -0.031 UI and lengthened e1 by 0.074 UI, so it did not land (Design failures,
+       Coarse band). Stands in ``signoff/pending`` (review_later_samples).
+     - Ring bench: s1 - T of -0.077 to -0.047, -0.077 to -0.033, -0.081 to -0.049 and -0.068
+       to -0.027 UI at tt, ss_hot, ss_cold and ff_cold; lane bench at tt: -0.090 to -0.040 UI
+   * - R5-4
+     - CI took about 47 minutes with the lane at tt only, and the lane bench 2,793 CPU-s with its
+       model step.
+     - medium
+     - The DAC has one range and 261 MOS instances in place of 560, with no cell instance above
+       192 fingers. The ring bench fits f(band, code) from two held runs (a third only when the
+       fit's code lies more than 8 codes from both), trains the real logic on that fit and runs
+       its cases at the logic's code. The lane bench's model step keeps only what its codes and
+       the eye-width agreement need. Every bench prints its CPU time, and CI its total.
+     - Ring bench: 1,074, 1,364, 1,821 and 1,797 CPU-s at tt, ss_hot, ss_cold and ff_cold
+       (against the aim of 600, ``signoff/pending``, ring_bench); lane bench at tt: 1,871 CPU-s
+       (959 for its model step, 138 for the start, 670 for the data); all run side by side on
+       eight cores
+   * - V1
+     - One element on vctl is (T - t_m)/2, 0.38 UI at tt and 0.325 UI at ss_hot, because the output
+       mux delay t_m is untuned.
+     - high
+     - The half stage is one element and a half mux (the output mux's data pair at Nx=1 with
+       10 fF), which stands for t_m/2.
+     - Scratch ring decks: half stage less T/2 of -0.005, -0.004, +0.011 and +0.003 UI at tt,
+       ss_hot, ss_cold and ff_cold (Data path and half stage)
+   * - V2
+     - A half UI inside the stage's reset path would put e1 near 1 UI and the on-time edge at the
+       last moment that the latch accepts it.
+     - high
+     - The half stage delays both rxor inputs, so rst moves as a whole and the ring's edge position
+       at rst, e1 and the recall window stay as they were.
+     - Ring bench: on-time e1 0.458 UI at tt and 0.624 UI at ss_hot, against 0.450 and
+       0.614 UI before the half stage
+   * - V3
+     - Shares of 300, 1,200 and 600 CPU-s a corner were each below the measured cost, and the
+       mismatch samples were not counted.
+     - medium
+     - The budget is from measured costs (R5-4). Each held operating point now costs about 27 to
+       50 CPU-s with the smaller DAC.
+     - Ring bench and lane bench CPU times (R5-4)
+   * - V4
+     - The copies were estimated at about 5.5 mA, which would put the lane at 25.10 pJ/bit.
+     - medium
+     - ddist went from 16.67 to 14.83 mA and the half stage adds 1.71 mA, so the lane draws 0.13 mA
+       less (hand runs at tt of the old and new ddist with real samplers). The per-block energy
+       table from the lane run is not built yet (``signoff/pending``, energy_table).
+     - Lane bench at tt: 24.08 pJ/bit (376.4 mW from vcc, 7.8 mW from vdd), against 24.24
+       pJ/bit before
+   * - V5
+     - Acquisition kept the first band that reached 1 GHz (2.0 % to spare), and idle tracking
+       crossed bands at equal DAC current, about 10 % off across a capacitance band.
+     - medium
+     - Acquisition moves on while the count at code 255 is above 1,950 and searches the band before
+       once more when the kept code is more than 6 counts slow. Idle tracking that runs out of a
+       band searches the next band for the code nearest 2,048 counts (11 windows), and restores
+       the code it left when the lane wakes during the search.
+     - Logic bench: ``case8_cross_slower`` (band 2 code 255 to band 3 code 174, -0.022 %, against
+       -9.65 % at equal current), ``case8_cross_faster``, ``case8_wake_in_crossing`` (woken in
+       71.2 ns), ``case8_cross_gap``, ``case10_band_gap``
+
+Findings on the coarse band and the half stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reviewer ran scratch decks of one stage with tgl-like edges and PRBS7 through a clock buffer,
+the planned copy chain at tt, ss_hot and ss_cold, and the stage with switched MIMs at tt and
+ss_hot. It did not run the ring or lane bench. Its estimates are marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Id
+     - Finding
+     - Severity
+     - What was done
+   * - W1
+     - Switches sized for 1.5 ps of R_on x 2Cu left about 14 fF a node while off, as much as the 14 fF
+       base MIM, so band 0 without the base MIM was only 2.7 to 2.8 % faster than the stage without
+       bands, which leaves 2.7 % for crossings and mismatch at ss_hot (estimate).
+     - medium
+     - Sized from runs with the plates' parasitics: 9 and 18 fF band MIMs, one narrow switch
+       between the plates of each pair, short rhigh bleeds and a 4 fF base MIM. Band 0 code 0 runs
+       at 1.1156 GHz at ss_hot.
+   * - W2
+     - The rst driver copy alone was two 3 mA followers, so the copies and the half stage added
+       9.5 to 10.5 mA and put the lane at 25.7 to 25.9 pJ/bit (estimate).
+     - high
+     - Every copy counted from its netlist. The rst copy is one third scale, and the delay buffer,
+       the sampler buffers (8 to 4 mA), the predriver and the toggle followers gave up current.
+       The lane draws 0.13 mA less than before (V4).
+   * - W3
+     - The chain's delay moved 0.020 UI over corners against 0.016 allotted to all copies, the
+       per-gate split matched only by cancellation, a half mux trimmed at tt was 0.02 UI short to
+       0.04 UI long at ss_hot (estimate), and tgl's alternating polarity was in no budget.
+     - high
+     - The half stage was run against T/2 at all four corners (V1), the budget was written per gate
+       from runs at tt and ss_hot, and the polarity term was measured at +0.01 UI at tt and +0.007
+       UI at ss_hot (Data path and half stage). The ss_hot residual of about 0.07 UI is not fixed
+       (R5-1).
+   * - W4
+     - The load-delay copy's tail dipped to 0.311 V and the hold mux copy's to 0.390 V of Vce at
+       ss_cold at every data edge, where the stage dips once per reset.
+     - medium
+     - Not fixed. The copies repeat the stage's own dip, and a copy with a raised tail would no
+       longer track. The least Vce in ddist at ss_cold is 0.276 V (load-delay copy) and 0.277 V
+       (toggle copy). Stands in ``signoff/pending`` (review_rst_tail_vce).
+   * - W5
+     - With 5 % to spare at both ends a band of span S holds 1 GHz over only 0.905 S, so the band
+       steps must be at most about 1.13:1, and the crossings' earlier rows used another ringbias.
+     - medium
+     - Every band was run at every corner and crossing on the present ringbias and the one-range
+       DAC. The next band's code 0 runs at least 1.116 times as fast as a band's code 255, against
+       the 1.105 that 5 % at both ends needs.
+   * - W6
+     - The copy chain's data-dependent jitter met 0.03 UIpp only by a cancellation between gates.
+     - low
+     - Measured with PRBS7 through the new ddist and real samplers at all four corners: 0.011 to
+       0.023 UIpp on each edge direction, 0.032 to 0.040 UIpp over all edges with the rise-fall
+       offset, against 0.058 to 0.142 UIpp for the earlier ddist (Data path and half stage).
+   * - W7
+     - A 0.1 % fit needs at least three points a band, so twelve held operating points a corner
+       (estimate).
+     - low
+     - Each fit run measures every band at one code, and the fit takes two runs. It agreed with the
+       held run at the logic's code within 0.01 % at tt.
+   * - W8
+     - The half stage copies the element whose tail reached 1.603 V of Vce at 2.625 V and 125 C.
+     - low
+     - The element tail resistor is 360 ohm in the stage and the half stage: 1.531 V in the stage
+       deck and 1.596 V in the half stage (tt models, 2.625 V, 125 C). The half mux tail has
+       200 ohm above it (1.577 V).

@@ -114,7 +114,9 @@ async def out_of_range_case(dut, case, factor, kept, figure=False):
 
 @cocotb.test()
 async def case3_out_of_range(dut):
-    await out_of_range_case(dut, "case3_out_of_range", 1.30, kept=(3, 255), figure=True)
+    # Scale the tt ring so that its slowest code runs 5 % fast, whatever the recorded plant
+    factor = 1.05 * NOMINAL_HZ / load_plant("tt").frequency(3, 255)
+    await out_of_range_case(dut, "case3_out_of_range", factor, kept=(3, 255), figure=True)
 
 
 @cocotb.test()
@@ -447,6 +449,12 @@ async def crossing_case(dut, case, plant, trained_band, temp_c, next_band):
                   trained_band, end_code, plant.error_pct(plant.frequency(trained_band, end_code, temp_c=temp_c)),
                   next_band, end_code, equal_current)
     settled = await track_until_settled(lane)
+
+    # Settle again once the crossing has ended, because its own search can pass three windows near
+    # the target while it still runs
+    if watch.spans and watch.spans[-1][1] is None:
+        ended = await lane.wait_for(lambda: watch.spans[-1][1] is not None, 40000)
+        settled = ended and await track_until_settled(lane)
     band, code = lane.applied
     error = plant.error_pct(lane.free_frequency())
     nearest = plant.tuning.nearest_code(next_band, NOMINAL_HZ / (1 + plant.tuning.temp_pct_per_c * temp_c / 100))

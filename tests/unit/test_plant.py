@@ -14,14 +14,13 @@ sys.path.insert(0, str(ROOT / "tb"))
 from bench import PrbsSource, WordChecker, centre_of_longest, first_clean_run, pack  # noqa: E402
 from benchlib.prbs import prbs7, prbs31  # noqa: E402
 from plant import Plant, PlantError  # noqa: E402
-from scale_plant_bands import BAND_FACTORS, BASE_FACTOR, scale  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 BANDS_HZ = {"0": [[0, 2.0e9], [255, 1.6e9]], "1": [[0, 1.8e9], [128, 1.6e9], [255, 1.4e9]],
             "2": [[0, 1.6e9], [255, 1.2e9]], "3": [[0, 1.4e9], [255, 1.0e9]]}
 
 # Band and code that the search keeps on each recorded plant file
-RECORDED = {"tt": (2, 160), "ss_hot": (0, 189), "ss_cold": (2, 121), "ff_cold": (3, 185)}
+RECORDED = {"tt": (1, 193), "ss_hot": (0, 146), "ss_cold": (1, 170), "ff_cold": (2, 171)}
 
 
 def plant_data(bands=None):
@@ -61,42 +60,10 @@ def test_recorded_plant_files_load():
             assert plant.frequency(each, 0) > plant.frequency(each, 255)
 
 
-def test_recorded_plant_files_are_marked_provisional():
+def test_recorded_plant_files_name_the_model_bench():
     for corner in CORNERS:
         plant = Plant.load(ROOT / "tests" / "cases" / f"plant_{corner}.json")
-        assert plant.generated_by.startswith("provisional") and "tb/scale_plant_bands.py" in plant.generated_by
-
-
-def test_recorded_bands_follow_their_factors():
-    plant = Plant.load(ROOT / "tests" / "cases" / "plant_tt.json")
-    for band, factor in enumerate(BAND_FACTORS):
-        for code in (0, 100, 240, 255):
-            assert plant.frequency(band, code) == pytest.approx(factor * plant.frequency(0, code), rel=1e-12)
-
-
-def test_scaling_an_earlier_plant():
-    earlier = plant_data()
-    earlier["generated_by"] = "benches/lane.py lane at tt; do not edit"
-    earlier["ring"].pop("band_code_hz")
-    earlier["ring"]["fingers_hz"] = [[600.0, 1.5e9], [768.0, 1.3e9], [1488.0, 1.0e9], [1533.0, 0.98e9]]
-    plant, tuning = scale(earlier, "plant_tt.json")
-    print("band 0 code 0 at 1.12 x 1.3 GHz, band 3 code 255 at 1.12 x 0.73 x 0.98 GHz, code 240 kept")
-    assert tuning.frequency(0, 0) == pytest.approx(1.3e9 * BASE_FACTOR, rel=1e-12)
-    assert tuning.frequency(3, 255) == pytest.approx(0.98e9 * BASE_FACTOR * 0.73, rel=1e-12)
-    assert tuning.frequency(1, 240) == pytest.approx(1.0e9 * BASE_FACTOR * 0.90, rel=1e-12)
-    assert [code for code, _ in plant["ring"]["band_code_hz"]["2"]] == [0, 240, 255]
-    assert plant["generated_by"].startswith("provisional") and "do not edit" not in plant["generated_by"]
-    assert Plant(plant).frequency(2, 0) == pytest.approx(1.3e9 * BASE_FACTOR * 0.81)
-
-
-def test_scaling_fills_the_range_ends():
-    earlier = plant_data()
-    earlier["ring"].pop("band_code_hz")
-    earlier["ring"]["fingers_hz"] = [[600.0, 1.5e9], [1488.0, 1.0e9], [1600.0, 0.95e9]]
-    _, tuning = scale(earlier, "plant_tt.json")
-    print("code 0 (768 fingers) and code 255 (1,533 fingers) from the earlier curve's segments")
-    assert tuning.frequency(0, 0) == pytest.approx((1.5e9 - 168 * 0.5e9 / 888) * BASE_FACTOR, rel=1e-12)
-    assert tuning.frequency(0, 255) == pytest.approx((1.0e9 - 45 * 0.05e9 / 112) * BASE_FACTOR, rel=1e-12)
+        assert plant.generated_by.startswith(f"benches/lane.py model at {corner}")
 
 
 def test_supply_and_temperature():

@@ -92,70 +92,70 @@ bench currents into the line's far ends stand in for the idle driver's wave unti
 point (see Lane in Design failures).
 
 The lane is error-free at tt with the codes that the logic found on the model. The figures below
-are from the lane bench under `signoff sim signoff/lane.toml lane --corner tt` (schematic, band 1
-code 241 and boost 4 from the logic on the model, 192 bits sent, 176 compared at the samplers
-after the preamble and 10 at the chain), the same bench that `make lane` and CI run. It ran beside
-three model bench runs on eight cores, so its CPU times are high. 176 bits say nothing about a low
+are from the lane bench under `signoff sim signoff/lane.toml lane --corner tt` on the stage with
+its coarse band, the half stage and the data-path copy in ddist (schematic, band 1 code 193 and
+boost 4 from the logic on the model, 192 bits sent, 176 compared at the samplers after the
+preamble and 10 at the chain), the same bench that `make lane` and CI run. It ran beside the ring
+bench at four corners and the model bench at two on eight cores. 176 bits say nothing about a low
 error rate.
 
 | figure | value |
 |---|---|
 | sampler errors / bits compared | 0 / 176 |
 | chain errors / bits compared | 0 / 10 |
-| eye at the sampler inputs over 0.55 UI / eye width | 327 mVppd / 0.797 UI |
-| eye width of the model against the transistors (model_agreement, at most 20 %) | 0.8125 against 0.7969 UI, 1.96 % |
-| sampler inputs moved against their clocks with every bit still right, earlier / later | 18.5 / 20.0 ps |
-| first sample after a reset, from the rising data edge at the sampler pins | 0.440 to 0.522 UI |
-| energy, vcc / vdd / chain power | 24.24 pJ/bit, 379 / 7.8 / 0.05 mW |
-| rst pulses, width | 51, 0.981 to 1.046 UI (mean 0.998) |
-| next sample after a reset against the free-running stage delay (s1 - T), free-running delay | -0.098 to -0.057 UI, 1.005 UI (50 resets) |
-| least capture margin of the 16 chains | 259.3 ps |
-| least Vce of a conducting HBT while running | 0.287 V (toggle xqa3) |
+| eye at the sampler inputs over 0.55 UI / eye width | 165 mVppd / 0.797 UI |
+| eye width of the model against the transistors (model_agreement, at most 20 %) | 0.8281 against 0.7969 UI, 3.92 % |
+| sampler inputs moved against their clocks with every bit still right, earlier / later | 23.5 / 16.0 ps |
+| first sample after a reset, from the rising data edge at the sampler pins | 0.403 to 0.478 UI |
+| later samples against the free-running stage delay (s1 - T), free-running delay | -0.090 to -0.040 UI, 1.005 UI (50 resets) |
+| energy, vcc / vdd / chain power | 24.08 pJ/bit, 376.4 / 7.8 / 0.05 mW |
+| rst pulses, width | 51, 0.981 to 1.057 UI (mean 1.007) |
+| least capture margin of the 16 chains | 258.7 ps |
+| least Vce of a conducting HBT while running | 0.286 V (toggle xqa3) |
 | least held share of a sampler output, converter glitches | 0.58, 0 |
-| bias lines at the clear release: vbcml / vbfe / ictl node | 0.9946 / 1.005 / 0.896 V |
-| CPU time, start / data / whole bench with its model step | 176 / 1,085 / 2,836 s (248 / 1,450 / 2,793 s in the clean-clone CI run of commit 028df7a, which gave the same bits, eye and energy) |
+| bias lines at the clear release: vbcml / vbfe / ictl node | 0.9946 / 1.006 / 0.885 V |
+| CPU time, model step / start / data / whole bench | 959 / 138 / 670 / 1,871 s |
 
-The later samples land early because of the short s1 (review R4-2).
+The earlier lane at tt, with the stage before its band and ddist's delay buffer, gave the same
+bits at band 1 code 241 (two-range DAC), an eye of 327 mVppd over 0.55 UI, 24.24 pJ/bit and
+2,793 CPU-s for the bench (clean-clone CI of commit 028df7a). The eye height fell because ddist's
+sampler buffers now run 1 mA into 300 ohm to pay for the data-path copies, and their edges take
+about half a UI (`review_sampler_buffer_edges` in `signoff/pending`). The least Vce is under the
+0.4 V floor of the HBT model range.
 
 ![Sampler input eye, lane at tt](doc/lane_eye_tt.png)
 
 The energy meets its 25 pJ/bit row but not the 15 pJ/bit stretch row, which gates nothing and is
-therefore not in `signoff/pending` (same run). The new ring stage draws 5.24 mA against 3.11 mA for
-the earlier one, which accounts for most of the rise from 20.96 pJ/bit.
-
-The input-shift figures re-decide every compared bit from the sign of its sampler's input at its
-clock edge, with the input moved in time. They read the run's own waveforms and include no
-sampler aperture or offset. The phase of the first sample comes from the data-path replica in ddist
-(R3-9 in the design review), retuned to the new stage's reset delay. The least Vce is under the
-0.4 V floor of the HBT model range. The earlier lane runs at tt used band 1 code 239 and boost 2,
-from a code search that the model bench has replaced. They gave the same bits, a 315 mVppd eye
-0.84 UI wide and 24.25 pJ/bit.
+therefore not in `signoff/pending` (same run).
 
 ### Logic
 
 The lane logic (`rtl/`, `doc/logic.md`) trains the lane and then checks its words. Its testbench
 (`tb/run.py`, bench `logic` in `signoff/lane.toml`, `make logic`) runs the real RTL in Icarus
 through cocotb around the plant files that the model bench records in `tests/cases/`. The figures
-below are from `make logic` on the plant files of this commit (tt, ss_hot and ss_cold from the
-model bench, ff_cold still the provisional file made from the ring bench's band ends, because the
-model bench stops at ff_cold, see Model). It made 191 checks in 23 cases and printed
-`failures = 0`, `timeout_flagged = 1` and `reset_unknowns = 0`, in 94 s on one core.
+below are from `make logic` on the plant files of this commit, which the model bench recorded at
+every corner (Model, below). It made 242 checks in 27 cases and printed `failures = 0`,
+`timeout_flagged = 1` and `reset_unknowns = 0`. The ring has four coarse bands (band 0 the
+fastest) and the DAC one range, so `band` is two bits. Acquisition moves to the next band while
+the count at code 255 is still above 1,950, so that 1 GHz keeps room at the band's slow end, and
+idle tracking that runs out of a band searches the next band for the code of equal frequency
+(`doc/logic.md`).
 
 | case | result |
 |---|---|
-| training at tt, ss_hot, ss_cold | band 1 code 241 (count 2,047, -0.062 % on the plant), band 0 code 217 (2,049, +0.023 %), band 1 code 221 (2,049, +0.039 %); boost 4, 2, 4; 64 error-free PRBS7 words after ready |
-| training at ff_cold | facq_timeout raised at band 1 code 255, 2,229 counts (+8.87 %), as expected there |
+| training at tt, ss_hot, ss_cold, ff_cold | band 1 code 193 (count 2,047, -0.054 % on the plant), band 0 code 145 (2,049, +0.043 %), band 1 code 170 (2,047, -0.029 %), band 2 code 171 (2,050, +0.079 %); 64 error-free PRBS7 words after ready |
 | acquisition with PRBS7 on the line (DR4), tt and ss_hot | the same codes as without data |
-| ring range missing 1 GHz, dead clk250 | facq_timeout, clk_dead |
+| no code of any band within 6 counts (ring 5 % fast at its slowest code, or at 62 %), dead clk250 | facq_timeout, clk_dead |
 | PRBS31 generator and checker over 2^16 bits and more | generator equal to the reference, 0 errors on the line, injected errors counted exactly |
-| idle, vcc + 5 %, then +50 C, wake (R2-2), tt | code 241 kept after the vcc step, tracked to 212 after the heat step, 64 error-free words from 69 ns after leaving idle, no retraining |
+| idle, vcc + 5 %, then +50 C, wake (R2-2), tt | tracked within 0.3 % after each step, 64 error-free words 71.6 ns after leaving idle, no retraining |
+| crossing a band in idle, then waking (V5) | band 2 code 255 to band 3 code 186 (+0.053 %, equal DAC current would be -10.21 %), woken in 68.3 ns; band 1 code 0 to band 0 code 219 (-0.036 %), woken in 71.4 ns; woken during a crossing, the code it left restored; a band with no code near 1 GHz ends the crossing in FAIL |
 | reset, clk250 running and stopped | no unknown output bit |
-| review cases L1 to L8 (design review, Review of the logic) | clk250 stopping in READY and in the CTLE search ends in FAIL with clk_dead, stale flags are cleared on a retrain, idle tracking crosses from band 0 code 255 to band 1 code 85 and flags the end of the range, no dithering on a coarse step, the slower code kept on a fast tie, the CTLE search within its time-out, ready only after the kept boost is confirmed, a counter clear that keeps the lane trained |
+| review cases L1 to L8 (design review, Review of the logic) | clk250 stopping in READY and in the CTLE search ends in FAIL with clk_dead, stale flags are cleared on a retrain, the end of the whole range is flagged, no dithering on a coarse step, the slower code kept on a fast tie, the CTLE search within its time-out, ready only after the kept boost is confirmed, a counter clear that keeps the lane trained |
 
 The planted fault `tests/faults/logic_rst_en_counting.patch` raises rst_en while acquisition
-counts. On a copy with it applied the same bench printed `failures = 7`, so the `[[fault]]`
+counts. On a copy with it applied the same bench printed `failures = 10` (case2_tt, case2_ss_hot and case5_idle_wake), so the `[[fault]]`
 entry in `signoff/lane.toml` holds the bench to catching it. `make rtl` lints the RTL with
-Verilator and synthesises it with Yosys (5,417 generic cells, 1,154 of them flops) with no
+Verilator and synthesises it with Yosys (5,642 generic cells, 1,168 of them flops) with no
 warning. The logic has not been through the OpenROAD flow yet.
 
 ### Model
@@ -169,39 +169,37 @@ run and the model's idle, wake, jitter-tolerance and PRBS31 figures, which only 
 gives. Every rate is an estimate from the model, with 0.6 ps rms random jitter on every edge, a
 ring frequency error of +0.5 % and -0.5 % (the worse kept) and the rate averaged over 16 phases
 of the sinusoidal jitter. No error rate here has been simulated. The figures in the table are
-from the model bench in the clean-clone CI run of commit 028df7a, with the two-range DAC and the
-ring stage before its band capacitors.
+from the model bench under `signoff sim` with its plant files recorded (`make plants`), on the
+stage with its coarse band, the half stage, the data-path copy and the one-range DAC, the four
+corners run side by side with the ring bench and the lane bench on eight cores.
 
-On the one-range DAC and the stage with its band capacitors, a run of the model bench's steps at
-tt (by hand, one ngspice run at a time) took 764 CPU-s and gave band 1 code 191 and boost 4 from
-the logic (+0.021 % on the model), 0.979 UIpp at 100 MHz, 0.507 UIpp at 200 MHz, a wake of
-68.7 ns with code 165 after idle, +0.0063 %/% of vcc and -0.070 %/C, and an eye of 349 mVppd and
-0.8125 UI at the sampler input.
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| band, code and boost found by the logic | 1, 193, 4 | 0, 145, 4 | 1, 170, 4 | 2, 171, 4 |
+| model's frequency error at that code | -0.054 % | +0.043 % | -0.029 % | +0.079 % |
+| SJ tolerated at 100 MHz (jtol_100mhz, at least 0.4 UIpp) | 1.006 UIpp | 0.785 UIpp | 1.117 UIpp | 1.349 UIpp |
+| SJ tolerated at 200 MHz (jtol_200mhz, stretch) | 0.518 UIpp | 0.408 UIpp | 0.579 UIpp | 0.696 UIpp |
+| wake to 64 error-free words, no retraining (wake, at most 512 ns) | 71.6 ns | 73.7 ns | 72.2 ns | 68.4 ns |
+| code after idle with vcc + 5 % and +50 C | 167 | 64 | 133 | 163 |
+| front-end power-up to a settled d0 (block run) | 12.50 ns | 8.66 ns | 7.51 ns | 15.48 ns |
+| ring slope to vcc, to temperature (transistor ring) | +0.006 %/%, -0.069 %/C | +0.024 %/%, -0.134 %/C | -0.006 %/%, -0.077 %/C | -0.001 %/%, -0.031 %/C |
+| sampler aperture, sensitivity (block run) | 2.97 ps, 2 mV | 2.72 ps, 7 mV | 2.97 ps, 2 mV | 3.22 ps, 2 mV |
+| PRBS31 with its 59 UI gap at 0.3 % frequency error (DR10), log10 of the estimate | -30 or less | -30 or less | -30 or less | -30 or less |
+| eye at the sampler input at the chosen boost, height over 0.55 UI and width | 331 mVppd, 0.828 UI | 229 mVppd, 0.766 UI | 283 mVppd, 0.781 UI | 427 mVppd, 0.859 UI |
+| CPU time of the bench's ngspice runs | 1,285 s | 1,630 s | 1,968 s | 1,962 s |
 
-| figure | tt | ss_hot | ss_cold |
-|---|---|---|---|
-| band, code and boost found by the logic | 1, 241, 4 | 0, 217, 2 | 1, 221, 4 |
-| model's frequency error at that code | -0.062 % | +0.023 % | +0.039 % |
-| SJ tolerated at 100 MHz (jtol_100mhz, at least 0.4 UIpp) | 1.003 UIpp | 0.440 UIpp | 0.945 UIpp |
-| SJ tolerated at 200 MHz (jtol_200mhz, stretch) | 0.517 UIpp | 0.229 UIpp | 0.491 UIpp |
-| wake to 64 error-free words, no retraining (wake, at most 512 ns) | 68.9 ns | 68.1 ns | 69.3 ns |
-| code after idle with vcc + 5 % and +50 C | 212 | 97 | 180 |
-| front-end power-up to a settled d0 (block run) | 10.34 ns | 4.17 ns | 2.72 ns |
-| ring slope to vcc, to temperature (transistor ring) | +0.004 %/%, -0.071 %/C | +0.026 %/%, -0.127 %/C | -0.011 %/%, -0.080 %/C |
-| sampler aperture, sensitivity (block run) | 2.97 ps, 2 mV | 2.72 ps, 7 mV | 2.97 ps, 2 mV |
-| PRBS31 with its 59 UI gap at 0.3 % frequency error (DR10), log10 of the estimate | -30 or less | -19.8 | -30 or less |
-| eye at the sampler input at the chosen boost, height over 0.55 UI and width | 349 mVppd, 0.813 UI | 411 mVppd, 0.922 UI | 300 mVppd, 0.766 UI |
-
-At ff_cold the model bench stops on the limiting amplifier's ac run, whose operating point gives a
-gain of -134.5 dB (the chain sits saturated), and the logic can't train there in any case,
-because 1 GHz lies beyond band 1 code 255. The jitter tolerance at ss_hot is the smallest, because
-the first sample there lands late (ring bench, phase_max 0.850 UI).
+The model now trains at ff_cold, where 1 GHz lies in band 2. The jitter tolerance at ss_hot is the
+smallest, because the first sample there lands late (ring bench, on-time first sample 0.579 UI).
+The model's eye height at tt (331 mVppd over 0.55 UI) is twice the transistors' in the lane
+(165 mVppd). The agreement row compares eye widths only, and the cause of the difference in
+height has not been analysed yet.
 
 ![Training on the model at tt](doc/training_tt.png)
 
-The training trace above is from the lane bench's model step at tt under `signoff sim` (the logic
-before its review repairs, with the same codes): the acquisition counts of the band and binary
-search and the neighbour check, then the CTLE search's verdict on each boost code.
+The training trace above is from the lane bench's model step at tt under `signoff sim`, the same
+run as the lane figures: band 0 is still fast at code 255 (2,160 counts), band 1 at code 255 is
+below 1,950, so the search stays in band 1, then the binary search and the neighbour check, then
+the CTLE search's verdict on each boost code.
 
 ### Blocks
 
@@ -217,11 +215,11 @@ search and the neighbour check, then the CTLE search's verdict on each boost cod
 | rst width, data edge to rst (t_rg), latch-and-mux path (t_lp), earlier ring stage | 1.04 to 1.06 UI, 0.39 UI, 0.47 to 0.52 UI | tt | `benches/ring_char.py` |
 | ring stage: reset delay e1 of an on-time edge, edges recalled, e1 over that range | 0.485 UI, 0.25 UI early to 0.27 UI late, 0.408 to 0.527 UI (tt); about 0.70 UI, window not closed (ss_hot) | tt, ss_hot | stage pulse decks, Gated ring stage in `doc/ring_stage.md` |
 | ring stage: next spacing s1 minus the free-running delay, pulses 0.91 to 1.16 UI | -0.078 to +0.022 UI (tt), -0.057 to +0.103 UI (ss_cold) | tt, ss_cold | stage pulse decks, `doc/ring_stage.md` |
-| ring stage current | 5.24 mA with 460 uA of ictl | tt | single-stage current deck, `doc/ring_stage.md` |
-| ring bench on the model's codes: band and code that the logic found on the fit, settled frequency there, the fit's against it | band 1 code 191, 1.00089 GHz (+0.089 %), fit 1.00021 GHz (-0.068 %) | tt | `benches/ring_bench.py` (command bench, `signoff sim`) |
-| ring bench on the model's codes: least / largest sampling phase, e1 for edges 0.3 UI early / on time / 0.3 UI late, s1 minus the free-running delay | 0.324 / 0.571 UI, 0.503 / 0.454 / 0.372 UI, -0.078 to -0.046 UI | tt | `benches/ring_bench.py` |
-| ring bench's fit runs, settled frequency of bands 0 / 1 / 2 / 3 at code 255 and at code 183 | 1.0532 / 0.9132 / 0.7862 / 0.7049 GHz, 1.1542 / 1.0111 / 0.8768 / 0.7896 GHz | tt | `benches/ring_bench.py` |
-| ring bench, five mismatch samples: band and code from the logic, frequency error there, the fit against it, least / largest sampling phase | band 1 codes 159, 213, 178, 144, 187; +0.163, +0.078, +0.086, +0.052, -0.006 %; -0.087 to +0.003 %; 0.256 to 0.346 / 0.545 to 0.627 UI | tt | `signoff sim signoff/lane.toml ring --corner tt -j 2` (samples 1 to 3 with the chosen band switched in, samples 4 and 5 with it first) |
+| ring stage current, stage before its band capacitors | 5.24 mA with 460 uA of ictl | tt | single-stage current deck, `doc/ring_stage.md` |
+| ring bench on the model's codes: band and code that the logic found on the fit, settled frequency there, the fit's against it | band 1 code 193, 0.99948 GHz (-0.052 %), fit -0.001 % (tt); band 0 code 145, +0.038 % (ss_hot); band 1 code 170, -0.034 % (ss_cold); band 2 code 171, +0.082 % (ff_cold) | all four | `benches/ring_bench.py` (command bench, `signoff sim`) |
+| ring bench on the model's codes: least / largest sampling phase, on-time first sample, s1 minus the free-running delay | 0.324 / 0.545, 0.493, -0.077 to -0.047 UI (tt); 0.440 / 0.701, 0.579, -0.077 to -0.033 UI (ss_hot); 0.336 / 0.553, 0.497, -0.081 to -0.049 UI (ss_cold); 0.235 / 0.511, 0.480, -0.068 to -0.027 UI (ff_cold) | all four | `benches/ring_bench.py`, Ring bench in `doc/ring_sweep.md` |
+| ring bench's fit run at code 255, settled frequency of bands 0 / 1 / 2 / 3 | 1.0548 / 0.9146 / 0.7874 / 0.7062 GHz (tt), 0.9047 / 0.8000 / 0.6998 / 0.6334 GHz (ss_hot), 1.0512 / 0.9067 / 0.7743 / 0.6905 GHz (ss_cold), 1.1546 / 0.9846 / 0.8380 / 0.7471 GHz (ff_cold) | all four | `benches/ring_bench.py` |
+| ring bench, five mismatch samples: band and code from the logic, frequency error there, least / largest sampling phase | band 1 codes 178, 193, 145, 175, 197; -0.022 to +0.061 %; on-time first sample 0.545, 0.275, 0.434, 0.518, 0.463 UI; least / largest phase 0.072 to 0.380 / 0.337 to 0.624 UI | tt | `signoff sim signoff/lane.toml ring --corner tt --samples 5` |
 | earlier ring deck, sign-off set: band and code from its own search, frequency there (gear, 3 ps, 0.8 to 2.8 ns after the clr release) | band 1 code 239, 1.0021 GHz (tt); band 0 code 216, 1.0008 GHz (ss_hot); band 1 code 220, 1.0014 GHz (ss_cold); band 1 code 255, 1.0895 GHz, 1 GHz out of reach (ff_cold) | all four | earlier `benches/ring.sp` (signoff deck bench, `signoff sim`) |
 | earlier ring deck, sign-off set: least / largest sampling phase | 0.311 / 0.571 UI (tt), 0.614 / 0.850 UI (ss_hot), 0.385 / 0.600 UI (ss_cold), -0.779 / 0.433 UI with the ring 9 % fast (ff_cold) | all four | `benches/ring.sp` |
 | earlier ring deck, sign-off set: e1 for edges 0.3 UI early / on time / 0.3 UI late | 0.503 / 0.450 / 0.366 UI (tt), 0.712 / 0.614 / 0.538 UI (ss_hot), 0.542 / 0.484 / 0.408 UI (ss_cold) | tt, ss_hot, ss_cold | `benches/ring.sp` |
@@ -241,8 +239,8 @@ search and the neighbour check, then the CTLE search's verdict on each boost cod
 | bias wake: vbfe within 1 % / vbcml moved | 4.4 to 17.0 ns / 0.36 to 0.43 % | all four | `benches/bias.sp` |
 | ring clear from three edges and latched tuning pairs: edges while held, edges after release | 0 held, one edge running (1.2354, 0.936, 1.114, 1.561 GHz), ringbias at its earlier 150 ohm | tt, ss_hot, ss_cold, ff_cold | `benches/ring_clear.sp` (signoff deck bench) |
 | ring clear: phases 0 and 8 of the cleared stage against the others' mean spacing | within 0.37 ps | all four | `benches/ring_clear.sp` |
-| data path against reset path from the ddist input: t_dd - t_rg | 13.30 ps (tt), 14.62 ps (ss_cold); at ss_hot and ff_cold the deck counts two start-up rst pulses and prints no valid figure | tt, ss_cold | `benches/data_path.sp` (deck bench, hand runs) |
-| data path, falling against rising delay, before the replica was retuned | 2.1 to 2.4 ps shorter | all four | `benches/data_path.sp` |
+| first sample from the data path against a firing ring stage on the rst net, in UI of a 1 GHz ring | 0.507 (tt), 0.547 (ss_hot), 0.487 (ss_cold), 0.501 (ff_cold) | all four | `benches/data_path.sp` (deck bench, `signoff sim` of a scratch configuration), Data path and half stage in `doc/data_path.md` |
+| data path with the copy, PRBS7 at the sampler pins: spread of rising / falling edges, rise-fall offset | 0.016 / 0.013 UIpp, 0.016 UI (tt); 0.022 / 0.023 UIpp (ss_hot); 0.016 / 0.011 UIpp (ss_cold); 0.018 / 0.018 UIpp (ff_cold) | all four | scratch data-path decks with real samplers, `doc/data_path.md` |
 
 The Python block benches that were run once while the blocks were designed (`frontend.py`,
 `sampler.py`, `ring_char.py`, `capture.py`, `biasdac.py`) have been retired, because the model
@@ -251,9 +249,8 @@ them stand as those scripts gave them, and the scripts are in the history up to 
 The deck benches `bias.sp`, `dac.sp`, `ring_clear.sp` and `data_path.sp` are listed in
 `signoff/lane.toml`, and `make blocks` runs them at every corner. The DAC figures above come from
 `signoff sim signoff/lane.toml dac --corner tt` on the one-range DAC, which took 19 CPU-s (the
-two-range DAC and its bench took 61 CPU-s), and the data path figures from hand runs of
-`data_path.sp` with the same cells. `data_path.sp` must show t_dd - t_rg equal to e1 + t_cb -
-0.5 UI, which is 13.25 ps at tt (30.3 ps of e1 and 14.2 ps of clkbuf delay, stage pulse decks).
+two-range DAC and its bench took 61 CPU-s). `data_path.sp` measures the data path with its copies
+against the reset path with the half stage, up to a firing ring stage on the rst net.
 `signoff run` leaves these decks out, because no row of the specification uses their figures, so
 they are not part of CI either.
 
@@ -299,15 +296,14 @@ Over that window the stage without band capacitors at code 240 read 1.00070 GHz 
 and 0.99573 GHz with trap at 0.75 ps, so the step alone put the earlier frequency figures 0.5 %
 high, and the early window a further 0.22 % low against the settled ring.
 
-The ring bench figures above come from `signoff sim signoff/lane.toml ring --corner tt --samples
-0` on the stage with its band capacitors. Its two fit runs, frequency run, cases and logic took
-425, 100, 149 and about 9 CPU-s (683 CPU-s), beside a model bench run and other work on eight
-cores. Most of it is the four held operating points (about 27 CPU-s each) and the settled
-windows, the first fit run's being long enough for a band down to 0.52 GHz. With windows of
-2.0 ns in the first fit run the same figures took 614 CPU-s. On the stage before its band
-capacitors (bands held as they are) the logic chose band 3 code 238 on the fit, which agreed
-with the ring bench within 0.035 %, and that run took 631 CPU-s with the frequencies at 1 ps. The
-earlier deck took 795 to 935 CPU-s a corner in a clean-clone CI run.
+The ring bench figures above come from `signoff sim signoff/lane.toml ring --corner CORNER
+--samples 0` on the stage with its coarse band, the half stage and the data-path copy, the four
+corners side by side with the lane bench and the model bench at four corners on eight cores. At
+tt its two fit runs, frequency run and cases took 670, 159 and 248 CPU-s (1,074 CPU-s with the
+logic), and at ss_hot, ss_cold and ff_cold, with three fit runs each, 1,364, 1,821 and 1,797 CPU-s.
+Most of it is the held operating points and the settled windows of the fit, against the aim of
+600 CPU-s a run (`ring_bench` in `signoff/pending`). The earlier deck took 795 to 935 CPU-s a
+corner in a clean-clone CI run, with a frequency figure that was 0.5 % off.
 
 ## Layout of the repository
 

@@ -1,7 +1,9 @@
 # Design failures
 
 Each note gives what a run showed, its cause and the fix. The runs are schematic simulations at the
-corner named, from the bench named.
+corner named, from the bench named. The first block benches (frontend.py, sampler.py, ring_char.py,
+biasdac.py and capture.py) ran once and were retired after the deck benches and the model bench took
+their place; they stay in the repository's history.
 
 ## Channel (`model/channel.py`)
 - The first ladder put the flat delay in a T line at the line's high-frequency impedance and the rest
@@ -14,7 +16,7 @@ corner named, from the bench named.
 - The first refined ladder read 15.29 dB at 8 GHz in ngspice. An extra weight on the 8 GHz loss
   brought it to 15.05 dB.
 
-## Front end (`benches/frontend.py`)
+## Front end (first block bench, retired)
 - Eight CTLE copies on one bias stand-in pulled its line down, so the CTLE drew 3.15 mA instead of
   4 mA. Each copy now has its own bias line.
 - With 150 ohm loads the CTLE reached only 11.4 to 11.7 dB of boost at 8 GHz, limited by the output
@@ -24,7 +26,7 @@ corner named, from the bench named.
 - At 2.625 V and 125 C the la and ddist tails reached 1.56 V of Vce. The tail collector resistors
   now drop 0.2 V, which gives 1.48 V.
 
-## Sampler and clock buffer (`benches/sampler.py`)
+## Sampler and clock buffer (first block bench, retired)
 - With 26 test copies on one vbcml stand-in the line sagged and the swings fell to 0.22 V. Each
   copy now has its own reference.
 - At ss_cold the sampler tail dipped to 0.361 V of Vce at each clock crossing. Nx=4 clock pairs and
@@ -35,7 +37,7 @@ corner named, from the bench named.
 - With 600 ohm in series, the clkbuf follower source reached 1.49 V of Vce at 2.625 V and 125 C.
   750 ohm gives 1.42 V (tt models) and 1.46 V (ff models).
 
-## Gated ring (`benches/ring_char.py`)
+## Gated ring (first block bench, retired, and stage pulse decks)
 - A resistor-loaded delay cell with large caps barely tuned. Cross-coupled pairs whose tails carry
   the DAC current now load both the delay cell and the mux, so the latch path stays near half the
   stage delay as the tuning moves.
@@ -142,6 +144,56 @@ s1 follows e1 and the largest phase gets worse at tt, ss_hot and ss_cold). The r
 replica (finding S4 of the fourth review) and a b path whose edge matches a free-running one are
 the next steps.
 
+### Coarse band
+Runs of a scratch copy of the ring bench's circuit with the band pins set, each band end from its own
+held operating point (schematic).
+- Band capacitors of 2.3 and 4.6 fF with 68 and 34 um rhigh bleeds made band 0 7.3 % slower than
+  the stage without bands and band 3 only 4.4 % slower than band 0 (tt, code 0). A small MIM in
+  series with the switch junction and the bleed's own capacitance stays mostly on the node while
+  the switch is off. The band MIMs are now 9 and 18 fF with short bleeds and narrow switches, and
+  the base MIM went from 14 to 4 fF.
+- With the bleeds to vss, an on switch's plates dipped below 0 V and put its gate 26 mV more than
+  vdd above the channel at tt. The bleeds now hold the plates at the element tail's emitter
+  (0.15 V).
+- The rising plates coupled through the on channels onto the shared 500 ohm band lines and lifted
+  the switch gates to 1.2752 V in the held start at ff_cold. Each stage now drives its switch
+  gates through two local inverters. The gate still rides up to 1.9 mV above 1.26 V at ff_cold
+  while the ring runs and after power-down (ring ripple through the on channel). This is open.
+- A rating run at ff_cold with a 10 ps largest step stopped 0.16 ns after the clr release on a
+  time step too small in rst_load's xqm3. It runs with 5 ps.
+- Giving b, the hold mux output, the elements' capacitance (4 fF and the switched 9 and 18 fF) as a
+  fix of the short s1 moved s1 - T from -0.078 to -0.046 UI to -0.074 to -0.031 UI at tt and
+  lengthened the on-time e1 from 0.456 to 0.530 UI (ring bench cases, tt). It did not land.
+
+### Half stage and data-path copy
+Scratch ring decks built from the ring bench's circuit with the half stage, and the data_path deck
+(schematic).
+- The data-path copies sit on vbfe and the reset path's gates on vbcml. vbfe runs above vbcml by
+  8.9 mV at tt and 34.9 mV at ss_hot, so at ss_hot the copies carry about 20 % more current and
+  the on-time first sample lands at 0.566 UI against 0.488 UI at tt. Moving ddist and the toggle
+  to vbcml in a scratch run brought it 0.043 UI earlier at ss_hot. This is open (a vbfe that
+  tracks vbcml, or a vbcml port on ddist).
+- Off cascodes in the toggle and load-delay copies drifted for several UI after each edge and gave
+  0.065 UIpp of data-dependent jitter. Bleeds of 25 to 40 uA bring it to 0.024 UIpp.
+- A one-ninth copy of the rst driver and net was 0.05 UI fast at tt and slowed too little towards
+  ss_hot (1.25 against 1.34 times). The copy is now one third, with three select pairs and three
+  load-delay pairs on one tail and 42.7 fF.
+- Sampler buffers fed from the clkbuf copy's level saw 1.51 V of Vce at ss_hot. They are now
+  cascoded, with bleeds.
+- The extra load-delay pairs with their collectors on vcc reached 1.57 V of Vce at ss_hot. Their
+  collectors now sit on the held level one Vbe down.
+- A half-scale sampler buffer in front of the half stage's element slowed the element's input edge
+  and drifted 0.066 UI from tt to ss_hot. It was dropped.
+- A half mux at Nx=2 was 0.025 UI long at tt, and at Nx=1 alone 0.045 UI short at tt and ss_hot.
+  It is Nx=1 with 10 fF on each output.
+- A copy of the output mux through b slowed only 1.19 times from tt to ss_hot against 1.36 for the
+  gate itself. The sampler buffers stand in for it, and this term is the largest of the budget
+  (-0.10 UI at both corners, Data path and half stage).
+- The half mux tail reached 1.625 V of Vce at 2.625 V and 125 C. 200 ohm above it gives 1.577 V.
+- The data_path deck's window still caught the previous edge at ss_hot, because t_dd now exceeds
+  1.5 UI. Its targets count from half a UI after the edge, and the ring bench's data window is
+  2.5 UI.
+
 ## Ring clear (`benches/ring_clear.sp`)
 - A 1 mA clear source on top of the mux, with 800 ohm in series, drove mn 0.70 V below vcc while
   the ring drained with the delay path pointing at mn, and qm1 and qm7 conducted at 0.15 V of Vce
@@ -160,7 +212,7 @@ the next steps.
   step too small. `klu gminfactor=100` and a 2 ps maximum step fix both, and give the same frequency
   as a 1 ps step within 0.01 %.
 
-## Bias and DAC (`benches/biasdac.py`)
+## Bias and DAC (first block bench, retired)
 - A 100 uA reference sat 41 to 73 mV away from the unit-tail line over the corners (about 8 % of
   tail current). A replica at the full 0.5 mA with a 5:1 fold fixed it.
 - The NMOS mirror in weak inversion gave 3.4 % error from a Vds difference. Splitting the gate and
@@ -216,6 +268,14 @@ at every corner met these, each fixed as stated.
   moved the sign from corner to corner (-24 to +3.1 steps), and a 100 ohm output resistor made it
   worse. The static step sweep at ss_cold did not converge (time step too small in the bias's
   reference transistor), so the step sizes there are not known. Both stand in `signoff/pending`.
+
+- With one range, each bit line drives 768 switch gates. Drivers scaled up by half raised the
+  one-code kick across 127 and 128 to 18.1 steps, so they keep their earlier sizes (4, 16 and 48).
+- The one-code kick across 127 and 128 is 11.5 to 11.6 steps in the upper range (dac deck, tt),
+  which the earlier bench never showed because it measured the kick in band 0 only (2.6 steps).
+  The dump sits 40 mV below y at code 128 and 60 mV below at code 255, so its hold loop is out of
+  range. A 96 uA sink left the dump 89 mV above y at code 0 and still 39 mV below at code 255.
+  The loop needs a redesign. This is open.
 
 ## Lane (`benches/lane.py`)
 - The first lane run at tt stopped at its operating point: dynamic and true gmin stepping and
@@ -407,7 +467,7 @@ six other simulations, so their CPU times are high.
   found the operating point by Newton. That deck keeps stepped supplies, and the limiter and wake
   decks, whose held start failed at ff_cold with stepped supplies, take the filter.
 
-## Ring bench (`benches/ring.sp`)
+## Ring bench (`benches/ring_bench.py`, `benches/ring.sp`)
 Hand runs and `signoff sim` runs of the deck at the corners named, schematic.
 - The operating point with the ring cleared did not converge at any corner by Newton, gmin or
   source stepping, with KLU or Sparse, nodesets or rshunt; the first Newton iterate gave "The
@@ -485,6 +545,18 @@ Hand runs and `signoff sim` runs of the deck at the corners named, schematic.
   VALUE`, the name built in a `set`. Environment variables could not be read from the deck, so the
   case set is a deck parameter.
 
+- Gear at a 3 ps step read the ring 0.5 % fast against trap at 0.6 ps (1.00070 against
+  0.99573 GHz, tt). Every frequency is now measured with trap at 1.2 ps, which agrees with 0.6 ps
+  within 0.020 % at band 1 code 191 and 0.012 % at band 3 code 238 (tt).
+- The period shortens by about 0.7 % over the 4 ns after the clr release, and rst_en rising adds
+  one long period. Every frequency window now starts 3.5 ns after the release, with rst_en low.
+- A fit run that measures every band at one code, switching the band pins inside the run, read
+  identical bands at 0.9724 to 0.9788 GHz while rst_en rose inside the sweep. rst_en is held low
+  there, and identical bands then agree within 0.05 %.
+- A band switched inside a run read up to 0.087 % slow against its own held run, so the chosen
+  band now runs first in the fit's second and third runs. The fit then agrees with the held
+  frequency run within 0.01 % (tt).
+
 ## Model bench and logic (`benches/lane.py model`, `benches/blocks.py`, `tb/`)
 
 - The dc transfer of the limiting amplifier and ddist was first taken with ngspice's `dc` sweep.
@@ -517,3 +589,15 @@ Hand runs and `signoff sim` runs of the deck at the corners named, schematic.
 - At ss_hot the words never ran error-free after the wake. A 50 C rise moves the ring by 6.3 %
   there (-0.127 %/C), which band 0's fine steps take about 120 windows to track, and the
   testbench waited at most 40 windows. It now waits up to 160, and the wake at ss_hot is 68.1 ns.
+- Four bands made the tt plant times 1.15 reach 1 GHz in band 3, so the time-out case no longer
+  timed out. It runs at times 1.30, and the bench checks that no code of any band is within 6
+  counts.
+- case9_far_fast at tt times 9 put band 2 code 255 at 8.006 GHz, where clk250 divided by 16 equals
+  the reference rate, so the clock monitor saw no change and raised clk_dead. A real ring never
+  runs near 8 GHz. The case now uses times 12, where every window saturates.
+- A signal named cross is a SystemVerilog keyword and stopped Verilator. It is band_edge.
+- Acquisition with the fallback search in the band before can take 26 windows (25,952 cycles
+  measured), past the 16,384-cycle FACQ time-out. The time-out is now 32,768 cycles.
+- A code restored when tracking stopped on the IDLE state alone would settle 46 ns after the wake
+  request, after rst_en rises at 40 ns. Tracking now also stops with the idle request, which gives
+  38 ns.

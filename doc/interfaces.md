@@ -51,7 +51,8 @@ collector, sized so that the source sees at most 1.5 V of Vce at vcc = 2.625 V a
 | la out | la | ddist | upper |
 | d0..d3 (p, n) | ddist | 4 samplers each | upper, at least 150 mVppd eye at 0.55 UI |
 | rgp, rgn | ddist | toggle (data as clock) | lower |
-| tp, tn | toggle | rxor a, replica stage input | upper |
+| tp, tn | toggle | half_stage input | upper |
+| half_p, half_n | half_stage | rxor a, replica stage input | upper |
 | replica out | replica ring_stage | rxor b | upper |
 | rstp, rstn | rxor | 8 ring stages, 1 rst_load | lower, rstp low and rstn high selects the delay path |
 | ring stage out | ring_stage | next stage, clkbuf, cml2cmos | upper |
@@ -61,7 +62,8 @@ collector, sized so that the source sees at most 1.5 V of Vce at vcc = 2.625 V a
 | en | logic | rxor | CMOS, high lets data edges reset the ring |
 | pd | logic | bias | CMOS, high powers the front end down |
 | clr | logic | ring stage 0 (tied to vss in stages 1 to 7 and the replica) | CMOS, high holds the ring static with no edge |
-| band, d0..d7 | logic | dac | CMOS |
+| d0..d7 | logic | dac | CMOS |
+| band0, band1 | logic | 8 ring stages, the replica, half_stage | CMOS, band 0 (both low) fastest, band 3 slowest |
 | b0..b2 | logic | ctle | CMOS |
 | rstb | logic | div4 | CMOS, low holds the divider |
 
@@ -70,18 +72,20 @@ collector, sized so that the source sees at most 1.5 V of Vce at vcc = 2.625 V a
 |---|---|---|
 | iref | the bench sources it from vcc into bias | 100 uA |
 | idac | bias sinks it from the dac's iref pin through an npn collector | 100 uA |
-| ictl | the dac sources it from vdd into ringbias, at a node below 1.0 V | set by band and code |
+| ictl | the dac sources it from vdd into ringbias, at a node below 1.0 V | 768 + 3 x code DAC fingers |
 
 ## Ports that differ from the plan
 | cell | ports |
 |---|---|
-| ring_stage | ckip ckin ckop ckon rstp rstn clr vctl vb vcc vdd vss |
+| ring_stage | ckip ckin ckop ckon rstp rstn clr band0 band1 vctl vb vcc vdd vss |
+| half_stage | inp inn outp outn band0 band1 vctl vb vcc vdd vss (new: one delay element and a half mux on tgl, ahead of rxor and the replica) |
+| dac | iref d0 d1 d2 d3 d4 d5 d6 d7 ictl vdd vss (one range, no band pin) |
 | rst_load | rstp rstn vb vcc vss (the rst input of one stage, in place of the replica's) |
 | ctle | inp inn outp outn b0 b1 b2 vb vcc vss |
 | cml2cmos | inp inn out vcc vdd vss |
 | ringbias | ictl vctl vss |
-| ring (level) | ictl vctl rstp rstn clr vb vcc vdd vss, then ck0p to ck15n, tap0 to tap7, ph0p to ph7n |
-| lane (level) | pad_p pad_n iref band d0 to d7 b0 b1 b2 pd rst_en clr rstb s0 to s15 q0 to q3 clk250 vcc vdd vdd_chain vdd_load vss |
+| ring (level) | ictl vctl rstp rstn clr band0 band1 vb vcc vdd vss, then ck0p to ck15n, tap0 to tap7, ph0p to ph7n |
+| lane (level) | pad_p pad_n iref band0 band1 d0 to d7 b0 b1 b2 pd rst_en clr rstb s0 to s15 q0 to q3 clk250 vcc vdd vdd_chain vdd_load vss |
 
 ## Start sequence
 The lane starts from its supplies in this order, and the logic will follow it. The lane bench
@@ -92,7 +96,7 @@ found as an operating point, releases clr 5 ns later and keeps the spacing of th
 |---|---|---|
 | supplies and iref rise | 0 to 1 ns | clr high, rst_en low, rstb low, pd low, d[7:0] at 0 |
 | bias lines settle | by 20 ns | vbcml and vbfe within 1 % |
-| DAC code applied | 20 ns | band and d[7:0] take the trained code |
+| DAC code applied | 20 ns | band[1:0] and d[7:0] take the trained code |
 | ictl settles | by 50 ns | within 1 % and from below |
 | clr released | 55 ns | the ring starts with exactly one edge |
 | rst_en high, rstb released | 55.2 ns, 56 ns | data edges reset the ring, div4 starts |

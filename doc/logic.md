@@ -275,17 +275,14 @@ high and data is on the line within the lock range, keeps the front end invalid 
 after pd falls, and adds bit errors at the rate of its error table. Every case runs in its own
 simulation.
 
-The plant file needs all four bands, because the logic can drive any of them. The recorded files
-are provisional until the model bench measures the bands of the new stage. `tb/scale_plant_bands.py`
-made them from the earlier single-range files of each corner: band b is the earlier curve over
-ictl = 768 + 3 x code fingers, times 1.12 x (1.00, 0.90, 0.81, 0.73)[b]. Each file says so in its
-generated_by.
+The plant file needs all four bands, because the logic can drive any of them. The model bench
+records the files at each corner (`make plants`).
 
 | case | what it checks |
 |---|---|
 | case1_tt, case1_ss_hot, case1_ss_cold, case1_ff_cold | training at each corner with a quiet line during acquisition: count within 6, frequency within 0.3 %, the band and code of the model's `code_for` (within one code), the boost map and choice, 64 error-free words. Where no code of any band comes within 6 counts, the case passes only when facq_timeout is raised. |
 | case2_tt, case2_ss_hot | the same with PRBS7 on the line during acquisition |
-| case3_out_of_range | the tt ring with every frequency 30 % higher, so that no code of any band comes within 6 counts: facq_timeout, FAIL, band 3 code 255 kept |
+| case3_out_of_range | the tt ring scaled so that band 3 code 255 runs 5 % fast, so that no code of any band comes within 6 counts: facq_timeout, FAIL, band 3 code 255 kept |
 | case3_out_of_range_slow | the tt ring with every frequency at 62 %: facq_timeout, FAIL, band 0 code 0 kept |
 | case3_dead_clock | clk250 never runs: clk_dead and FAIL within 3,000 cycles |
 | case4_prbs31 | PRBS31 from the line counted clean over at least 512 words, 219 injected errors counted exactly, realignment, the generator against the reference PRBS31 over 76,800 bits, loopback |
@@ -322,33 +319,38 @@ name in state). Fields that do not apply after a failed training are null.
 
 ## Results on the recorded plant files
 
-These results come from `make logic` on the provisional plant files in `tests/cases/` (model
-plant, not schematic). The last column is the count of code 255 in bands 0 to 3, which the band
-search compares with 1,950.
+These results come from `make logic` on the plant files in `tests/cases/`, which the model bench
+recorded at every corner from its own block runs of the schematic (`make plants`). The figures are
+the model's. The last column is the count of code 255 in bands 0 to 3, which the band search
+compares with 1,950.
 
 | corner | band, code | count | ring error | clean boost codes | boost | code 255 counts |
 |---|---|---|---|---|---|---|
-| tt | 2, 160 | 2,049 | +0.053 % | 1 to 7 | 4 | 2,249, 2,024, 1,822, 1,642 |
-| ss_hot | 0, 189 | 2,048 | +0.005 % | 1 to 4 | 2 | 1,923, 1,731, 1,557, 1,404 |
-| ss_cold | 2, 121 | 2,049 | +0.035 % | 1 to 7 | 4 | 2,213, 1,991, 1,792, 1,615 |
-| ff_cold | 3, 185 | 2,049 | +0.066 % | 1 to 4 | 2 | 2,497, 2,247, 2,023, 1,823 |
+| tt | 1, 193 | 2,047 | -0.054 % | 1 to 7 | 4 | 2,160, 1,873, 1,613, 1,446 |
+| ss_hot | 0, 145 | 2,049 | +0.043 % | 1 to 7 | 4 | 1,853, 1,638, 1,433, 1,297 |
+| ss_cold | 1, 170 | 2,047 | -0.029 % | 1 to 7 | 4 | 2,153, 1,857, 1,586, 1,414 |
+| ff_cold | 2, 171 | 2,050 | +0.079 % | 1 to 7 | 4 | 2,365, 2,017, 1,716, 1,530 |
 
-Every kept band and code equals the model's `code_for`. At tt band 1 reaches 1 GHz (2,024 counts at
-code 255, 1.2 % to spare), and the search moves on to band 2, where 1 GHz has 18.6 % to spare on
-the fast side and 11.0 % on the slow side. The same codes came with PRBS7 on the line during
-acquisition (case2_tt, case2_ss_hot). The idle case (case5_idle_wake) kept code 161 after the vcc
-rise, with the ring at -0.045 %, and tracked to code 129 in 34 windows after the temperature rise,
-which left the ring at -0.013 %. The lane then woke to 64 error-free words in 72.6 ns.
+Every kept band and code equals the model's `code_for` within one code (ss_hot: code 145 against
+the model's 146, both within one count). The same codes came with PRBS7 on the line during
+acquisition (case2_tt, case2_ss_hot). The idle case (case5_idle_wake) kept code 193 after the vcc
+rise, with the ring at -0.022 %, and tracked to code 167 in 29 windows after the temperature rise,
+which left the ring at -0.043 %. The lane then woke to 64 error-free words in 71.6 ns.
 
-Training once on each file with `tb/run.py --plant tests/cases/plant_<corner>.json --train`
-(PRBS7 on the line throughout) gave the same codes. At tt acquisition took 14 windows (116.3 us)
+The time-out case (case3_out_of_range) scales the tt plant so that band 3 code 255 runs 5 % fast,
+because a fixed scale stopped being out of range when the recorded plant changed. The crossing
+cases settle their tracking again once the crossing has ended, because the crossing's own search
+can pass three windows near the target while it still runs.
+
+On the provisional plant files that stood before these, training once on each file with `tb/run.py --plant tests/cases/plant_<corner>.json --train`
+(PRBS7 on the line throughout) gave the codes of the training cases on those files. At tt acquisition took 14 windows (116.3 us)
 and the lane reached READY 138.2 us after it was enabled, the confirmation of the kept boost code
 included. At ff_cold, where the search counts all four bands, acquisition took 15 windows
 (124.6 us).
 
 In the crossing cases the crossing took 11 windows (91.3 us). case8_cross_slower crossed from band
-2 code 255 to band 3 code 174 with the ring at -0.022 %, where band 3 code 255, the code of equal
-DAC current, would have been -9.65 % off, and woke in 72.3 ns. case8_cross_faster crossed from band 1
-code 0 to band 0 code 218 (+0.074 %, against +28.9 % at band 0 code 0) and woke in 71.5 ns.
+2 code 255 to band 3 code 186 with the ring at +0.053 %, where band 3 code 255, the code of equal
+DAC current, would have been -10.21 % off, and woke in 68.3 ns. case8_cross_faster crossed from band
+1 code 0 to band 0 code 219 (-0.036 %, against +28.9 % at band 0 code 0) and woke in 71.4 ns.
 case8_wake_in_crossing woke at band 3 code 160 during the crossing, restored band 2 code 255 with
 the ring at +0.255 %, and woke in 71.2 ns.

@@ -67,19 +67,21 @@ The plant file's ring section holds the tuning and the plant's own two entries:
 Every band's points are listed in rising code order. The logic testbench's plant reads this
 section with `from_plant` and refuses a file that lacks any of the four bands.
 
-The plant files recorded in `tests/cases/` are provisional, because the bands of the new stage are
-not measured yet. `tb/scale_plant_bands.py` made them from the earlier single-range file of each
-corner: band b is the earlier measured curve, its fingers read as codes of the single range,
-times 1.12 x (1.00, 0.90, 0.81, 0.73)[b]. Each file's generated_by says so. The model bench
-replaces them with measured files. The table gives each band from code 0 to code 255 and the band
-and code that `code_for` keeps for 1 GHz, as `tb/scale_plant_bands.py` printed them (model).
+The plant files in `tests/cases/` are recorded by the model bench at each corner (`make plants`)
+from its own held ring runs of the schematic. Each band's curve holds the codes that the fit ran
+(code 255 and one or two codes near 1 GHz in the chosen band) and each band's line through them.
+The table gives each band from code 0 to code 255 and the band and code that `code_for` keeps for
+1 GHz, read from those files (model).
 
 | corner | band 0 | band 1 | band 2 | band 3 | 1 GHz at |
 |---|---|---|---|---|---|
-| tt | 1.464 to 1.098 GHz | 1.318 to 0.988 GHz | 1.186 to 0.890 GHz | 1.069 to 0.802 GHz | band 2 code 160 |
-| ss_hot | 1.174 to 0.939 GHz | 1.057 to 0.845 GHz | 0.951 to 0.761 GHz | 0.857 to 0.685 GHz | band 0 code 189 |
-| ss_cold | 1.374 to 1.080 GHz | 1.236 to 0.972 GHz | 1.113 to 0.875 GHz | 1.003 to 0.789 GHz | band 2 code 121 |
-| ff_cold | 1.771 to 1.219 GHz | 1.594 to 1.097 GHz | 1.435 to 0.988 GHz | 1.293 to 0.890 GHz | band 3 code 185 |
+| tt | 1.417 to 1.055 GHz | 1.264 to 0.915 GHz | 1.105 to 0.787 GHz | 1.004 to 0.706 GHz | band 1 code 193 |
+| ss_hot | 1.126 to 0.905 GHz | 1.016 to 0.800 GHz | 0.904 to 0.700 GHz | 0.827 to 0.633 GHz | band 0 code 146 |
+| ss_cold | 1.332 to 1.051 GHz | 1.186 to 0.907 GHz | 1.042 to 0.774 GHz | 0.940 to 0.691 GHz | band 1 code 170 |
+| ff_cold | 1.702 to 1.155 GHz | 1.509 to 0.985 GHz | 1.321 to 0.838 GHz | 1.194 to 0.747 GHz | band 2 code 171 |
+
+The code-0 ends are the fit's extrapolation, not runs. The stage's band ends run from their own
+held operating points are in Gated ring stage (Frequency range).
 
 ## Error rate and jitter tolerance
 
