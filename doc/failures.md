@@ -557,6 +557,11 @@ Hand runs and `signoff sim` runs of the deck at the corners named, schematic.
   band now runs first in the fit's second and third runs. The fit then agrees with the held
   frequency run within 0.01 % (tt).
 
+- Under full load (the lane bench, the model bench at four corners and the ring bench at four
+  corners and five mismatch samples on eight cores) the ring bench at ss_cold and ff_cold ran past
+  its 25-minute limit in its cases, at about 1,800 CPU-s a run with three fit runs. Its limit is
+  now 60 minutes, and the model bench's 45.
+
 ## Model bench and logic (`benches/lane.py model`, `benches/blocks.py`, `tb/`)
 
 - The dc transfer of the limiting amplifier and ddist was first taken with ngspice's `dc` sweep.
@@ -601,3 +606,13 @@ Hand runs and `signoff sim` runs of the deck at the corners named, schematic.
 - A code restored when tracking stopped on the IDLE state alone would settle 46 ns after the wake
   request, after rst_en rises at 40 ns. Tracking now also stops with the idle request, which gives
   38 ns.
+- With the plant files that the model bench recorded on the stage with its band, case3_out_of_range
+  (the tt ring times 1.30) reached 1 GHz in band 3 and raised no time-out, and case8_cross_faster
+  checked its crossing while the crossing's own search was still running, because three of the
+  search's windows fell within 3 counts of the target. The time-out case now scales the plant so
+  that band 3 code 255 runs 5 % fast, and the crossing cases settle again once the crossing has
+  ended.
+- The lane's model step on the stage with its band but with ddist's earlier delay buffer (no half
+  stage) gave ctle_timeout at tt, because every boost code of the model made errors with the
+  first sample that far off, so the lane did not run. The earlier data path does not fit the new
+  stage.
