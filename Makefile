@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 export TMPDIR ?= /tmp
 
-.PHONY: setup lane model plants rtl logic blocks ring-sweep ring-bands unit signoff test pending channel clean
+.PHONY: setup lane model plants rtl logic blocks ring-sweep ring-bands ratings crossed unit signoff test pending channel clean
 
 # Build the Python environment
 setup: $(VENV)/.done
@@ -76,6 +76,32 @@ ring-sweep: setup
 # Measure both ends of every band
 ring-bands: setup
 	$(call ring_runs,bands,cases=0)
+
+# Run the device rating cases: power-down operating points and the running lane at 125 C and 2.625 V
+ratings: setup
+	@mkdir -p build/ratings
+	signoff sim sweeps/ratings.toml ratings_power_down --corner ff_cold --samples 0 --out build/ratings/power_down_ff_cold
+	signoff sim sweeps/ratings.toml ratings_power_down --corner ss_cold --samples 0 --out build/ratings/power_down_ss_cold
+	signoff sim sweeps/ratings.toml ratings_running --corner ff_cold --at temp=125 --samples 0 --out build/ratings/running_ff_hot
+	signoff sim sweeps/ratings.toml ratings_running --corner tt --at temp=125 --at vcc=2.625 --at vdd=1.26 --samples 0 --out build/ratings/running_tt_hot
+
+# Run the block decks and the ring bench at every crossed corner of sweeps/crossed.toml, two runs at a
+# time, then the supply and eye benches one at a time, because the supply bench runs its two steps side
+# by side. The table in doc/corners.md is written from the logs, and a run that fails is recorded so.
+CROSSINGS := slow_cold_high fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
+define crossed_runs
+	@mkdir -p build/crossed; for bench in $(1); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
+	  xargs -P $(2) -L 1 bash -c 'run=build/crossed/$$1/$$0; mkdir -p build/crossed/$$1; \
+	    md5sum circuits/*.sp > $$run.md5; echo "signoff sim $$0 at $$1" | tee $$run.log; \
+	    TIMEFORMAT="cpu_user_s=%U cpu_sys_s=%S wall_s=%R"; \
+	    { time signoff sim sweeps/crossed.toml $$0 --corner $$1 --samples 0 --out $$run >> $$run.log 2>&1; \
+	      echo "signoff sim $$0 at $$1 exited with $$?" >> $$run.log; } 2>> $$run.log'
+endef
+
+crossed: setup
+	$(call crossed_runs,bias dac ring_clear data_path ring,2)
+	$(call crossed_runs,supply eye,1)
+	$(PY) sweeps/crossed_table.py --record doc/corners.md build/crossed
 
 # Regenerate the channel netlist and its plot
 channel: setup

@@ -52,9 +52,12 @@ EYE_WINDOW_UI = 0.55
 # The supplies rise through their own filters during the transient op, and its span is 80 ns, as
 # in the ring bench: with stepped supplies and a 60 ns span the start failed at tt for band 1
 # code 241 with boost 4 and at the other corners (Design failures, Lane).
+# Whether the transient op converges still depends on where its fixed steps fall: at ff_cold it
+# failed with 50 ps steps and converged with 40 ps after the divider moved to taps 2 and 6. A
+# start that fails is run once more with HELD_RETRY_STEP.
 HELD_STEP = "50p"
+HELD_RETRY_STEP = "40p"
 HELD_SPAN = "80n"
-LANE_OPTRAN = f"optran 0 0 0 {HELD_STEP} {HELD_SPAN} 0\n"
 LANE_STEP = "4p"
 LANE_MAX_STEP = os.environ.get("LANE_MAX_STEP", "3p")
 LANE_OPTIONS = ".options klu method=gear\n"
@@ -169,15 +172,26 @@ def transient(setup, title, folder, circuit, stop, saves, release=CLEAR_RELEASE)
     Returns the raw file and the CPU time before and after the release. The time before it includes
     the transient op.
     """
-    deck = (circuit + saved(saves) + LANE_OPTIONS + ".control\nset filetype=binary\n" + LANE_OPTRAN
-            + f"stop when time = {release:.4e}\n"
-            + f"tran {LANE_STEP} {stop:.4e} 0 {LANE_MAX_STEP}\n"
-            + "rusage trantime\nresume\nrusage trantime\nwrite run.raw\n.endc\n")
-    log = spice.run(setup.deck(title, deck), folder, "run", timeout=5400)
-    times = [float(x) for x in re.findall(r"Transient analysis time = ([0-9.eE+-]+)", log)]
-    if len(times) < 2:
-        raise RuntimeError(f"{title}: the log of {folder} gives no CPU time for both parts")
-    return folder / "run.raw", times[0], times[-1] - times[0]
+    for step in (HELD_STEP, HELD_RETRY_STEP):
+        deck = (circuit + saved(saves) + LANE_OPTIONS + ".control\nset filetype=binary\n"
+                + f"optran 0 0 0 {step} {HELD_SPAN} 0\n"
+                + f"stop when time = {release:.4e}\n"
+                + f"tran {LANE_STEP} {stop:.4e} 0 {LANE_MAX_STEP}\n"
+                + "rusage trantime\nresume\nrusage trantime\nwrite run.raw\n.endc\n")
+        try:
+            log = spice.run(setup.deck(title, deck), folder, "run", timeout=5400)
+        except RuntimeError:
+            log = (folder / "run.log").read_text() if (folder / "run.log").exists() else ""
+            if "Transient op failed" not in log or step == HELD_RETRY_STEP:
+                raise
+            (folder / "run.log").rename(folder / f"run_held_{step}.log")
+            say(f"{title}: the transient op failed with {step} steps, so the start runs again "
+                f"with {HELD_RETRY_STEP}")
+            continue
+        times = [float(x) for x in re.findall(r"Transient analysis time = ([0-9.eE+-]+)", log)]
+        if len(times) < 2:
+            raise RuntimeError(f"{title}: the log of {folder} gives no CPU time for both parts")
+        return folder / "run.raw", times[0], times[-1] - times[0]
 
 
 def lane_run(setup, band, code, boost, bits):
@@ -518,7 +532,7 @@ def report(setup, raw, hbts, bits, stop):
         shutil.copy(plot, ROOT / os.environ["LANE_EYE_PNG"])
         say(f"eye plot copied to {os.environ['LANE_EYE_PNG']}")
 
-    # Least Vce of a conducting HBT once the lane runs
+    # Least and largest Vce of a conducting HBT once the lane runs
     running = t >= CLEAR_RELEASE
     tn = t[running]
     zero = np.zeros_like(tn)
@@ -527,6 +541,9 @@ def report(setup, raw, hbts, bits, stop):
     value, name, when = measure.least_vce(tn, arrays)
     figure("vce_min_v", value)
     say(f"least Vce {value:.3f} V in {name} at {when * 1e9:.3f} ns")
+    value, name, when = measure.largest_vce(tn, arrays)
+    figure("vce_max_v", value)
+    say(f"largest Vce {value:.3f} V in {name} at {when * 1e9:.3f} ns")
     return eye_width
 
 
@@ -538,9 +555,6 @@ def cpu_so_far():
 
 MODES = ("model", "lane")
 
-# The lane has been run through its data at tt only (lane_start_corners)
-LANE_CORNERS = ("tt",)
-
 
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else "lane"
@@ -548,9 +562,6 @@ def main():
         raise SystemExit(f"[lane] usage: lane.py model | lane [band code boost]")
     setup = Setup()
     say(f"{mode} bench, corner {setup.corner}, vcc {setup.vcc} V, vdd {setup.vdd} V, folder {setup.folder}")
-    if mode == "lane" and setup.corner not in LANE_CORNERS:
-        raise RuntimeError(f"the lane has been run through its data at {', '.join(LANE_CORNERS)} only "
-                           f"(lane_start_corners in signoff/pending), so it is not run at {setup.corner}")
 
     # Codes from the logic on the model, or given by hand
     if mode == "lane" and len(sys.argv) == 5:

@@ -163,13 +163,13 @@ cw_d2n d2n 0 24f
 cw_d3p d3p 0 24f
 cw_d3n d3n 0 24f
 
-* divider input load on taps 5 and 1
+* divider input load on taps 2 and 6
 * Each tap drives the divider's two input inverters (4.8 um of gate at 0.13 um), about 10 fF with
 * their Miller charge, in place of the divider itself to keep the bench within its CPU time.
-xcs_tapa tap5 0 cap_cmim w=2.6u l=2.6u
-xcs_tapb tap1 0 cap_cmim w=2.6u l=2.6u
-cw_tapa tap5 0 30f
-cw_tapb tap1 0 30f
+xcs_tapa tap2 0 cap_cmim w=2.6u l=2.6u
+xcs_tapb tap6 0 cap_cmim w=2.6u l=2.6u
+cw_tapa tap2 0 30f
+cw_tapb tap6 0 30f
 
 .option klu method=gear
 .end

@@ -80,9 +80,9 @@ cs14n ck14n 0 30f
 cs15p ck15p 0 30f
 cs15n ck15n 0 30f
 
-* divider inputs and their wires on taps 1 and 5
-ctap1 tap1 0 40f
-ctap5 tap5 0 40f
+* divider inputs and their wires on taps 2 and 6
+ctap2 tap2 0 40f
+ctap6 tap6 0 40f
 
 * start with three edges in the ring and every tuning pair latched
 .ic v(ph0p)={vcc} v(ph0n)={vcc-0.3} v(xring.xstage0.d1p)={vcc} v(xring.xstage0.d1n)={vcc-0.3} v(xring.xstage0.cp)={vcc} v(xring.xstage0.cn)={vcc-0.3}

@@ -132,11 +132,13 @@ cw_sq14n sq14n vss 4f
 cw_sq15p sq15p vss 4f
 cw_sq15n sq15n vss 4f
 
-* divider on phases 5 and 9 (tap 1 sits on stage 1 with its inputs swapped)
-xdiv4 tap5 tap1 rstb c500_0 c250_0 c500_1 c250_1 c500_2 c250_2 c500_3 c250_3 clk250 vdd vss div4
+* divider on phases 2 and 6
+* The taps sit three phases earlier than the typical-corner choice, because the capture clocks ran
+* late at ss_hot and left chain 0 a hold margin of 17 ps (lane bench at every corner).
+xdiv4 tap2 tap6 rstb c500_0 c250_0 c500_1 c250_1 c500_2 c250_2 c500_3 c250_3 clk250 vdd vss div4
 * taps 150 um to the divider
-cw_tapa tap5 vss 30f
-cw_tapb tap1 vss 30f
+cw_tapa tap2 vss 30f
+cw_tapb tap6 vss 30f
 
 * full chain on sampler 0, loads on the rest
 xdemux0 s0 c500_0 c250_0 q0 q1 q2 q3 vdd_chain vss demux4

@@ -26,7 +26,7 @@ xstage7 ph6p ph6n ph7p ph7n rstp rstn vss band0 band1 vctl vb vcc vdd vss ring_s
 xclkbuf0 ph0p ph0n ck0p ck0n vb vcc vss clkbuf
 xtap0 ph0p ph0n tap0 vcc vdd vss cml2cmos
 xclkbuf1 ph1p ph1n ck1p ck1n vb vcc vss clkbuf
-xtap1 ph1n ph1p tap1 vcc vdd vss cml2cmos
+xtap1 ph1p ph1n tap1 vcc vdd vss cml2cmos
 xclkbuf2 ph2p ph2n ck2p ck2n vb vcc vss clkbuf
 xtap2 ph2p ph2n tap2 vcc vdd vss cml2cmos
 xclkbuf3 ph3p ph3n ck3p ck3n vb vcc vss clkbuf

@@ -25,17 +25,19 @@ First review
      - high
      - The replica stage's rst pins are tied to the delay-path level inside ``rxor``'s path, and a
        dummy stage-input load on the rst net keeps the eight ring stages matched.
-     - The lane bench prints every rst width (``rst_width_min_ui``, ``rst_width_max_ui``). The ring
-       bench (``benches/ring.sp``) is built but does not finish within its limit yet, and its sweep
-       covers +-0.3 UI, not +-0.5 UI (``signoff/pending``, ring_bench).
+     - The lane bench prints every rst width (``rst_width_min_ui``, ``rst_width_max_ui``): 0.97 to
+       1.09 UI over the four corners. The ring bench's sweep covers +-0.3 UI, not +-0.5 UI.
    * - DR2
      - Sampler data through emitter followers left the clock pair of the sampler no Vce at
        vcc = 2.375 V and -40 C.
      - high
      - ``ddist`` ends in four collector-output buffers that drive the sampler data pins at collector
        level. Only the toggle branch has a follower.
-     - The lane bench prints the least Vce of any conducting HBT (``vce_min_v``). Only the typical
-       corner is run so far.
+     - The lane bench prints the least Vce of any conducting HBT (``vce_min_v``). At ss_cold it is
+       0.239 V in stage 2's load-delay tail (xqdt), and 0.222 to 0.286 V at the other corners in
+       the toggle and rxor (lane bench at every corner, schematic), under the 0.4 V floor of the
+       HBT model range (review_rst_tail_vce and review_toggle_vce in ``signoff/pending``). No
+       sampler clock pair is among them.
    * - DR3
      - With two capture groups and the full chain on the sampler with most margin, the divider's
        delay put the slow-corner capture on the next change of samplers 0 and 8, unseen by the
@@ -44,7 +46,10 @@ First review
      - Four capture groups of four samplers, two taps four stages apart, the full chain on sampler
        0.
      - The lane bench prints the capture margin of all 16 chains at their pins
-       (``capture_margin_min_ps``).
+       (``capture_margin_min_ps``). With taps chosen at tt the margin at ss_hot was 17.1 ps of hold
+       on chain 0. The divider now sits on phases 2 and 6, and the least margin is 321.9, 205.8,
+       283.7 and 195.9 ps at tt, ss_hot, ss_cold and ff_cold (lane bench at every corner,
+       schematic).
    * - DR4
      - With data on the line every code within 3.8 % of 1 GHz read 2,048 counts, so acquisition
        ended anywhere in that span. With pd asserted rst floated and half-selected every mux.
@@ -71,13 +76,19 @@ First review
      - medium
      - pd pulls ``vbfe`` to vss, which takes the front-end bases to their emitter level, and the
        follower sources have emitter degeneration and a series resistor.
-     - An operating point in power-down at ff_cold and ss_cold (not built yet, pending).
+     - ``benches/ratings.py power_down`` (``make ratings``), the whole lane held with pd asserted
+       (schematic). At ff_cold and ss_cold every off HBT stays within BVcbo (largest Vcb 2.598 and
+       2.340 V, bias xqfe), and the off front-end tails see 1.90 to 2.01 V with their bases at the
+       emitter. The replica hold level's tail (xqhold_a in ``lane.sp``) conducts at 2.195 and
+       1.877 V of Vce, above the 1.6 V of the model card (review_hold_level_vce in
+       ``signoff/pending``).
    * - DR7
      - A divider input on one ring stage alone added about 0.034 UI to that stage.
      - medium
      - Every ring stage carries one ``cml2cmos`` input. Two feed ``div4`` and six are equal loads.
-     - The ring bench's phase-spacing figure (``phase_spacing_dev_ui``). The bench does not finish
-       within its limit yet (``signoff/pending``, ring_bench).
+     - The ring bench's phase-spacing figure (``phase_spacing_dev_ui``): 0.022, 0.021, 0.019 and
+       0.027 UI at tt, ss_hot, ss_cold and ff_cold with the divider on phases 2 and 6 (ring bench,
+       schematic).
    * - DR8
      - The rst net (about 300 fF a side) driven from 4 mA settled in 30 to 46 ps and never settled
        in the 1010 preamble.
@@ -146,9 +157,13 @@ Second review
      - Every follower current source (``ddist``, ``clkbuf``, ``rxor`` and the replica's hold levels
        in ``lane.sp``) has a series resistor between the follower's emitter and the source's
        collector, sized at 2.625 V and 125 C.
-     - Operating points of the front end, the sampler and clock buffer, and the ring blocks at
-       2.625 V and 125 C stay under 1.5 V (largest 1.48 V, ``la`` and ``ddist`` tails). The
-       lane-level run at that condition is not built yet and stands in ``signoff/pending``.
+     - ``benches/ratings.py running`` (``make ratings``), the whole lane running at 2.625 V and
+       125 C with ff and tt models (schematic). The follower sources stay under 1.6 V, and in
+       steady state the ring's element tails reach 1.560 to 1.575 V with ff models. The largest
+       Vce of a conducting HBT is 2.308 V (ff) and 2.302 V (tt), in rxor's hold source (xqht) as
+       rst_en rises, then stage 0's clear device (xqcl) as clr falls (2.21 and 2.26 V), and the
+       replica hold level's tail at 2.18 V (review_switch_off_vce and review_hold_level_vce in
+       ``signoff/pending``).
 
 Third review
 ------------

@@ -60,3 +60,14 @@ def train(folder, plant, say, record=None):
     if done.returncode != 0 or not out.exists():
         raise RuntimeError(f"the logic's training run exited {done.returncode}; see {folder / 'logic.log'}")
     return json.loads(out.read_text())
+
+
+def recorded_plant(corner, root=ROOT):
+    """(path, plant) of the model's plant file of a corner, as the model bench records it (make plants)."""
+    path = Path(root) / "tests" / "cases" / f"plant_{corner}.json"
+    if not path.is_file():
+        raise RuntimeError(f"no plant file {path.relative_to(root)}; make plants records it")
+    plant = json.loads(path.read_text())
+    if plant.get("corner") != corner:
+        raise RuntimeError(f"{path.relative_to(root)} is for corner {plant.get('corner')}, not {corner}")
+    return path, plant

@@ -45,11 +45,11 @@ sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is sign
 | `make blocks` | runs the block deck benches (bias start-up, DAC settling, ring clear, data path against reset path) at every corner through `signoff sim` |
 | `make ring-sweep` | runs the ring bench's full edge sweep (every offset at every ring position) at every corner through `signoff sim` and records it in `doc/ring_sweep.md` |
 | `make ring-bands` | measures both ends of every ring band at every corner with the ring bench and records them in `doc/ring_sweep.md` |
+| `make ratings` | runs the device rating cases on the whole lane (power-down at ff_cold and ss_cold, running at 2.625 V and 125 C) through `signoff sim` |
+| `make crossed` | runs the block benches, the ring bench and the supply and eye benches at the crossed corners of `sweeps/crossed.toml` and records them in `doc/corners.md` |
 
-`make lane` prints the lane's figures and ends with 0 when the lane's rows at tt hold. The lane
-bench runs the lane in transistors at tt only, because the lane's held start has stopped on a time
-step too small at the other corners (`lane_start_corners` in `signoff/pending`), so at the other
-corners it stops with that reason before its model step.
+`make lane` prints the lane's figures and ends with 0 when the lane's rows at tt hold. CI runs the
+same bench at every corner.
 
 `make lane` runs for about 40 minutes. Its model step makes only what the lane's codes and the
 eye-width comparison need (the ring fit, the cases, the CTLE, limiter and sampler runs and the
@@ -91,37 +91,42 @@ time at 0, so the channel's T line would start with no history and pull the pads
 bench currents into the line's far ends stand in for the idle driver's wave until the first time
 point (see Lane in Design failures).
 
-The lane is error-free at tt with the codes that the logic found on the model. The figures below
-are from the lane bench under `signoff sim signoff/lane.toml lane --corner tt` on the stage with
-its coarse band, the half stage and the data-path copy in ddist (schematic, band 1 code 193 and
-boost 4 from the logic on the model, 192 bits sent, 176 compared at the samplers after the
-preamble and 10 at the chain), the same bench that `make lane` and CI run. It ran beside the ring
-bench at four corners and the model bench at two on eight cores. 176 bits say nothing about a low
-error rate.
+The lane is error-free at every corner with the codes that the logic found on the model. The
+figures below are from the lane bench under `signoff sim signoff/lane.toml lane --corner CORNER`
+(schematic, the four corners side by side on eight cores with other runs, so the CPU times are
+high), on the stage with its coarse band, the half stage, the data-path copy in ddist and the
+divider on phases 2 and 6. These runs took the codes that the logic found on the model by hand
+from the model bench (`make plants`), so they skip the model step, and each sent 192 bits, with
+176 compared at the samplers after the preamble and 10 or 11 at the chain. 176 bits say nothing
+about a low error rate.
 
-| figure | value |
-|---|---|
-| sampler errors / bits compared | 0 / 176 |
-| chain errors / bits compared | 0 / 10 |
-| eye at the sampler inputs over 0.55 UI / eye width | 165 mVppd / 0.797 UI |
-| eye width of the model against the transistors (model_agreement, at most 20 %) | 0.8281 against 0.7969 UI, 3.92 % |
-| sampler inputs moved against their clocks with every bit still right, earlier / later | 23.5 / 16.0 ps |
-| first sample after a reset, from the rising data edge at the sampler pins | 0.403 to 0.478 UI |
-| later samples against the free-running stage delay (s1 - T), free-running delay | -0.090 to -0.040 UI, 1.005 UI (50 resets) |
-| energy, vcc / vdd / chain power | 24.08 pJ/bit, 376.4 / 7.8 / 0.05 mW |
-| rst pulses, width | 51, 0.981 to 1.057 UI (mean 1.007) |
-| least capture margin of the 16 chains | 258.7 ps |
-| least Vce of a conducting HBT while running | 0.286 V (toggle xqa3) |
-| least held share of a sampler output, converter glitches | 0.58, 0 |
-| bias lines at the clear release: vbcml / vbfe / ictl node | 0.9946 / 1.006 / 0.885 V |
-| CPU time, model step / start / data / whole bench | 959 / 138 / 670 / 1,871 s |
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| band, code, boost (from the logic on the model) | 1, 193, 4 | 0, 145, 4 | 1, 170, 4 | 2, 171, 4 |
+| sampler errors / bits compared | 0 / 176 | 0 / 176 | 0 / 176 | 0 / 176 |
+| chain errors / bits compared | 0 / 10 | 0 / 10 | 0 / 10 | 0 / 11 |
+| eye at the sampler inputs over 0.55 UI / eye width | 165.1 mVppd / 0.797 UI | 154.6 mVppd / 0.750 UI | 145.7 mVppd / 0.750 UI | 191.5 mVppd / 0.844 UI |
+| model's eye width (model bench) and its difference (model_agreement, at most 20 %) | 0.828 UI, 3.92 % | 0.766 UI, 2.08 % | 0.781 UI, 4.17 % | 0.859 UI, 1.85 % |
+| least capture margin of the 16 chains | 321.9 ps | 205.8 ps | 283.7 ps | 195.9 ps |
+| least Vce of a conducting HBT while running | 0.286 V (toggle xqa4) | 0.222 V (toggle xqa3) | 0.239 V (stage 2 xqdt) | 0.260 V (rxor xq1) |
+| largest Vce of a conducting HBT while running | 2.243 V (stage 0 xqcl) | 2.110 V (stage 0 xqcl) | 2.141 V (stage 0 xqcl) | 2.383 V (rxor xqht) |
+| energy | 24.08 pJ/bit | 22.65 pJ/bit | 21.98 pJ/bit | 25.70 pJ/bit |
+| CPU time of the bench | 1,132 s | 1,031 s | 1,267 s | 1,232 s |
 
-The earlier lane at tt, with the stage before its band and ddist's delay buffer, gave the same
-bits at band 1 code 241 (two-range DAC), an eye of 327 mVppd over 0.55 UI, 24.24 pJ/bit and
-2,793 CPU-s for the bench (clean-clone CI of commit 028df7a). The eye height fell because ddist's
-sampler buffers now run 1 mA into 300 ohm to pay for the data-path copies, and their edges take
-about half a UI (`review_sampler_buffer_edges` in `signoff/pending`). The least Vce is under the
-0.4 V floor of the HBT model range.
+The model_agreement figures at ss_hot, ss_cold and ff_cold compare the model bench's eye width
+(`make plants`) with these runs' width, because these runs skipped the model step. The tt figure
+is from the lane bench with its model step (clean-clone CI of commit 293a861), whose lane gave the
+same bits and eye with the divider on its earlier taps. The largest Vce figures were read from the
+same raw files afterwards, and the bench now prints them (`vce_max_v`). Energy is a row at tt
+only. The eye height at the slow corners is under 150 mVppd there, because ddist's sampler
+buffers run 1 mA into 300 ohm to pay for the data-path copies and their edges take about half a
+UI (`review_sampler_buffer_edges` in `signoff/pending`, and the eye bench below). The least Vce is
+under the 0.4 V floor of the HBT model range, and the largest is above its 1.6 V ceiling, for a
+few picoseconds as stage 0's clear and rxor's hold source turn off (`signoff/pending`).
+
+Moving the divider from phases 5 and 9 to phases 2 and 6 raised the least capture margin at
+ss_hot from 17.1 ps, because the CMOS divider and converters slow down by about 250 ps more than
+the sampler path from ff_cold to ss_hot (Design failures, Lane).
 
 ![Sampler input eye, lane at tt](doc/lane_eye_tt.png)
 
@@ -305,15 +310,80 @@ Most of it is the held operating points and the settled windows of the fit, agai
 600 CPU-s a run (`ring_bench` in `signoff/pending`). The earlier deck took 795 to 935 CPU-s a
 corner in a clean-clone CI run, with a frequency figure that was 0.5 % off.
 
+The ring bench was run again at every corner after the divider moved to phases 2 and 6, which
+moves its 40 fF of input and wire load from stages 1 and 5 to stages 2 and 6. It found the same
+codes, and the same frequency error, phases, s1 and phase spacing within 0.001 UI (1,271, 1,597,
+1,833 and 1,814 CPU-s at tt, ss_hot, ss_cold and ff_cold, beside other runs).
+
+### Supply step
+
+The supply bench (`benches/supply.py`, bench `supply`) carries the drift row. It runs the ring
+bench's circuit (`benches/ring.sp`) at the band and code that the real logic finds on the corner's
+recorded plant file (`tests/cases/plant_CORNER.json`), resets the ring with a rising data edge
+after three training edges, and follows it with nine identical bits. During those bits vcc steps
+by 5 % of the corner's own vcc with a 1 ns edge, up in one run and down in the other, with the
+ramp starting at one reset edge and ending at the next. The source leads the vcc net by the
+supply filter's time constant, so the net itself moves linearly, and the bench fails when the
+step on the net is not 5 % with a 1 ns edge. drift_ui is the largest change of the sampling
+phase from the first bit over the seven bits after a reset, over the four step cases, and
+drift_nostep_ui the same with no step. Every run uses trap at a largest step of 1.2 ps.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| band, code from the logic on the plant file | 1, 193 | 0, 145 | 1, 170 | 2, 171 |
+| drift over seven bits, worst step case (drift, at most 0.10 UI) | 0.227 UI | 0.167 UI | 0.198 UI | 0.298 UI |
+| drift without a step | 0.038 UI | 0.045 UI | 0.044 UI | 0.051 UI |
+| CPU time of the bench | 441 s | 403 s | 568 s | 492 s |
+
+The figures are from `signoff sim` of the bench at each corner (schematic, two corners at a time
+beside other runs). The drift row is missed at every corner. A step up lifts vbcml by about 12 mV
+within 0.5 ns of the ramp's end, and the bias loop takes it back over about 7 ns, so the ring runs
+3.2 to 3.9 % fast for the bits that follow (Design failures, Supply bench).
+
+### Eye at the sampler inputs
+
+The eye bench (`benches/eye.py`, bench `eye`) carries the eye row. It drives the bench CML driver
+and the channel into term, ctle, la and ddist with the boost that the real logic finds on the
+corner's plant file, and loads ddist with 16 real samplers and their converters. The samplers are
+clocked through real clock buffers from eight bench sources that stand for the ring's stage
+outputs (300 ohm, 15 ps edges), placed 0.5 UI after the rising data crossing that a short
+preamble run measures first. It sends a 1010 preamble of 16 bits and 127 bits of PRBS7, and
+height_mv is the opening held over 0.55 UI at the worst of the four sampler inputs.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| eye over 0.55 UI at the worst sampler input (eye, at least 150 mVppd) | 160.4 mVppd | 133.5 mVppd | 140.3 mVppd | 189.3 mVppd |
+| eye width | 0.813 UI | 0.766 UI | 0.766 UI | 0.844 UI |
+| CPU time of the bench | 417 s | 413 s | 439 s | 443 s |
+
+The figures are from `signoff sim` of the bench at each corner (schematic, boost 4 at every corner,
+beside other runs). The row is missed at ss_hot and ss_cold. The la output's eye is 569 to 652 mVppd
+over 0.55 UI at every corner, and ddist's sampler buffers bring it down (Design failures, Eye
+bench).
+
+![Sampler input eye at ss_hot](doc/eye_ss_hot.png)
+
+### Device ratings
+
+`make ratings` runs `benches/ratings.py` on the whole lane outside CI: the held operating point
+with pd asserted at ff_cold and ss_cold, and a short running lane at 2.625 V and 125 C with ff and
+tt models. It compares each HBT with the npn13G2 ratings of the SG13G2 process specification
+(section 3.1: BVceo 1.4 V, BVcbo 3.8 V and BVebo 1.0 V minimum) and the model card's 1.6 V Vce
+limit. Every off HBT stays within BVcbo in power-down, and the follower sources stay under 1.6 V.
+Three devices do not (`signoff/pending`): the replica hold level's tail conducts at up to
+2.20 V, rxor's hold source and stage 0's clear device pass 2.1 to 2.4 V for a few picoseconds as
+they turn off, and ddist's off dummy selects see 1.05 to 1.10 V of reverse Vbe at the cold corners.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one leaf block a file, hand-written SPICE on the kit's devices, and the levels above (`ring.sp`, `lane.sp`) |
-| `benches/` | the lane and model bench (`lane.py`, with the model's block runs in `model_bench.py`, `blocks.py` and `ring_runs.py`), the ring bench (`ring_bench.py` on the circuit in `ring.sp`, with `ring_post.py`), the block deck benches, the channel netlist, and the measurement, deck and logic-training code in `benchlib/` |
+| `benches/` | the lane and model bench (`lane.py`, with the model's block runs in `model_bench.py`, `blocks.py` and `ring_runs.py`), the ring bench (`ring_bench.py` on the circuit in `ring.sp`, with `ring_post.py`), the supply, eye and rating benches (`supply.py`, `eye.py`, `ratings.py`), the block deck benches, the channel netlist, and the measurement, deck and logic-training code in `benchlib/` |
 | `model/` | the lane's model: channel, CTLE, limiting amplifier, sampler, gated ring, front end and the statistical error rate (`doc/model.md`) |
 | `rtl/` | the lane logic in SystemVerilog, top module `lane_ctrl` (`doc/logic.md`) |
 | `tb/` | the logic testbench (cocotb and Icarus), its plant and its runner `tb/run.py` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `sweeps/` | configurations for runs outside CI: the crossed corners (`make crossed`) and the device ratings (`make ratings`) |
 | `tests/` | unit tests (`tests/unit/`), the model's recorded plant files (`tests/cases/`), the planted logic fault (`tests/faults/`) |
 | `doc/` | block interfaces, design review, failure notes and plots |

@@ -452,7 +452,8 @@ six other simulations, so their CPU times are high.
   new ring stage: the transient operating point failed on a time step too small at a sampler tail
   (ss_hot, ss_cold) and at stage 0's tuning tail (ff_cold). Only tt has been run from the held
   operating point. The ring bench, with kit capacitors in place of the samplers, started at tt,
-  ss_hot and ss_cold and needed 10 ps steps at ff_cold. This is open (lane_start_corners).
+  ss_hot and ss_cold and needed 10 ps steps at ff_cold. The lane later ran at every corner
+  (Every corner below).
 - With the codes that the logic found on the model (band 1 code 241, boost 4) the held start at tt
   failed: the transient op hit NaN in the temperature limiting of a converter HBT
   (xlane.xconv15.xqfn) and stopped on a time step too small. Start-only runs with 50 ps steps
@@ -466,6 +467,22 @@ six other simulations, so their CPU times are high.
   the bias block's reference device in the first operating point), while its stepped supplies
   found the operating point by Newton. That deck keeps stepped supplies, and the limiter and wake
   decks, whose held start failed at ff_cold with stepped supplies, take the filter.
+
+### Every corner
+The lane ran through its data at ss_hot, ss_cold and ff_cold for the first time with the codes
+that the logic found on the model (band 0 code 145, band 1 code 170 and band 2 code 171, boost 4),
+error-free at each (`signoff sim` of a scratch copy whose lane bench took those codes by hand).
+- The capture margins of the 16 chains showed the divider's clocks late at the slow corners. At
+  ss_hot chain 0 kept 17.1 ps of hold against 934.9 ps of setup, and 101.7 ps at ss_cold, while
+  ff_cold was balanced at 381.9 and 384.4 ps. The divider taps had been chosen from div4's delay at
+  tt, and the CMOS divider and converters slow down by about 250 ps more than the sampler path from
+  ff_cold to ss_hot. The divider now sits on phases 2 and 6, three phases (187.5 ps) earlier, and
+  the least margin over the 16 chains is 321.9 ps at tt, 205.8 at ss_hot, 283.7 at ss_cold and
+  195.9 at ff_cold (README, Lane).
+- With the divider on its new taps the held start at ff_cold failed again in the transient op (NaN
+  in the temperature limiting of xlane.xconv15.xqfn, time step too small), while runs with 40 ps
+  steps, and with 50 ps steps and stage 1's tap on its earlier swapped inputs, both converged. The
+  lane bench now runs a start that fails in the transient op once more with 40 ps steps.
 
 ## Ring bench (`benches/ring_bench.py`, `benches/ring.sp`)
 Hand runs and `signoff sim` runs of the deck at the corners named, schematic.
@@ -616,3 +633,72 @@ Hand runs and `signoff sim` runs of the deck at the corners named, schematic.
   stage) gave ctle_timeout at tt, because every boost code of the model made errors with the
   first sample that far off, so the lane did not run. The earlier data path does not fit the new
   stage.
+
+## Supply bench (`benches/supply.py`)
+- A 5 % step of vcc with a 1 ns edge lifts vbcml by 11.6 mV at tt and 11.9 mV at ff_cold within
+  about 0.5 ns of the ramp's end, and the bias loop takes it back with a time constant of about
+  7 ns. The ring then runs 3.2 % fast at tt and 3.9 % at ff_cold, so the drift over seven bits is
+  0.17 to 0.30 UI against 0.10 UI, worst where the ramp of a step up ends at the reset edge. The
+  model's dc sensitivity of the ring is only 0.0063 %/% of vcc at tt, so the bias line's
+  rejection of vcc holds at dc only. With vbcml and vbfe held by ideal sources (a diagnostic run,
+  not a bench) the same step moved the ring by -1.0 % at tt, so the ring's own transient
+  sensitivity is also above the architecture's 0.14 %/%. Neither is fixed (review_vbcml_supply_step).
+- Two steps in one transient disturbed each other, because the ring takes about 20 ns to recover
+  from a step, and a step down after a step up partly cancelled it. Each direction now has its own
+  run and held start.
+- The held start needs the 3 ns supply filter, which rounds off a 1 ns step. The source now leads
+  its net by the filter's time constant times the ramp's slope, so the vcc net itself moves
+  linearly, and the bench fails when the step on the net is not 5 % with a 1 ns edge.
+- gear at 3 ps read the free-running ring 0.27 % fast at tt against trap at 1.2 ps, about
+  0.016 UI of false drift over six bits. The bench uses trap at 1.2 ps, which agrees with 0.6 ps
+  within 0.0014 UI.
+
+## Eye bench (`benches/eye.py`)
+- The eye over 0.55 UI at the worst sampler input is 133.5 mVppd at ss_hot and 140.3 mVppd at
+  ss_cold, while the la output's eye is 569 to 652 mVppd at every corner. ddist's sampler buffers
+  (about 300 ohm into about 80 fF a side, 44 fF of it wire) give 20 to 80 % edges of 37 to 40 ps
+  at ss_hot. Faster buffers move the first sample later, so the fix needs the data-path copies'
+  tracking budget rebalanced (review_sampler_buffer_edges).
+- Sampler buffers of 1.5 mA into 200 ohm (the same 0.3 V swing, 5 mW more at tt) were tried in a
+  scratch copy. The eye bench then gave 208.8, 166.0 and 194.2 mVppd at tt, ss_hot and ss_cold, but
+  the ring bench at ss_hot put the on-time first sample at 0.639 UI (0.579 before) and phase_max at
+  0.761 UI (0.701 before), because the data now reaches the samplers earlier against the copied
+  clock path. The change was not kept. It needs the data-path copies' delay raised by the same
+  amount, and the lane and ring benches at every corner, before it can be.
+- With the bench clocks placed for tt's front-end delay, the clocks landed 0.39 UI early at ss_hot
+  and 0.29 UI late at ff_cold, because the front end's delay moves about 51 ps over the corners,
+  and sampler kickback moved the height by up to 6 mV. A preamble-only run now measures the delay
+  and places every clock 0.5 UI after the rising crossing.
+
+## Device ratings (`benches/ratings.py`)
+- The replica hold level's tail (xqhold_a in `lane.sp`) conducts at 1.88 to 2.20 V of Vce in
+  power-down, held and running states, above the model card's 1.6 V and the 1.4 V minimum BVceo,
+  because its collector is the hold level itself, one 600 ohm drop below vcc. The R2-4 repair put
+  series resistors in the hold followers' sources only. A series resistor of about 1.4 kohm in its
+  collector is the planned fix, not simulated yet (review_hold_level_vce).
+- rxor's hold source (xqht) turns off through 20 kohm as rst_en rises, and its Vce passes 2.1 to
+  2.4 V while its Vbe is still 0.70 to 0.83 V. Stage 0's clear device (xqcl) does the same as clr
+  falls (2.2 to 2.3 V). No fix has been tried (review_switch_off_vce).
+- ddist's off dummy selects (xqr4lp, xqr4ln) have their emitters on vcc and their bases on the load
+  delay's followers, so their reverse Vbe is one Vbe plus the swing, 1.05 V at ff_cold and 1.10 V
+  at ss_cold while the lane runs, over the 1.0 V minimum BVebo (review_dummy_vbe_reverse).
+- The power-down transient op depended on its step: at ff_cold 50 ps steps hit NaN in the
+  temperature limiting and then ran on without ending, and 40 ps passed, while at ss_cold it was
+  the other way round. The bench tries 50, 40 and 25 ps, each under a CPU limit.
+- A `tran` from a converged power-down transient op failed at its first time point (at the bias
+  block's xqm2, which sits saturated with pd asserted), so the power-down case reads the operating
+  point with `op`.
+
+## Crossed corners (`sweeps/crossed.toml`)
+- The bias block overshoots 4.04 % on a 1 ns power-up at fast_hot_low (ff MOS, 125 C, low
+  supplies) and settles in 20.95 ns, against 1.14 % at ff_cold, the worst locked corner. Not fixed
+  (review_bias_overshoot).
+- The DAC deck fails at -40 C with the wcs passives (ss_cold, slow_cold_high and
+  fast_mos_slow_passives), because its static step sweep solves the unpowered main bias in the same
+  operating point. The static copy alone converges there. The sweep needs a run of its own
+  (review_dac_deck_cold).
+- At fast_mos_slow_passives the ring bench's phase_min is 0.118 UI, with the on-time first sample at
+  0.441 UI, and at slow_mos_fast_passives the first sample lands at 0.547 UI and phase_max is
+  0.652 UI. The data-path copies and the gates they copy split their delay differently between
+  resistors and capacitors, and the data_path deck's first sample moves to 0.531 and 0.473 UI at
+  these crossings against 0.488 to 0.521 UI at the others. Not traced to a gate yet.
