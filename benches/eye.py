@@ -51,18 +51,6 @@ def say(text):
 figure = lane.figure
 
 
-# ---- Boost from the model ----
-
-def trained_boost(setup):
-    """Train the real logic on the corner's recorded plant and return its codes."""
-    path, plant = logic.recorded_plant(setup.corner, ROOT)
-    result = logic.train(setup.folder / "logic", plant, say)
-    if result["facq_timeout"] or result["ctle_timeout"] or not result["ready"]:
-        raise RuntimeError(f"the logic did not train on {path.name} (facq_timeout {result['facq_timeout']}, "
-                           f"ctle_timeout {result['ctle_timeout']}, ready {result['ready']})")
-    return result["band"], result["code"], result["boost"]
-
-
 # ---- Bench pieces ----
 
 def clock_points(phase, first_slot, slots, high, low, delay):
@@ -322,7 +310,7 @@ def main():
     say(f"corner {setup.corner}, vcc {setup.vcc} V, vdd {setup.vdd} V, folder {setup.folder}")
 
     # Boost from the logic on the model
-    band, code, boost = trained_boost(setup)
+    band, code, boost = logic.recorded_codes(setup.corner, setup.folder / "logic", say, ROOT)
     say(f"the logic trained to band {band} code {code} boost {boost}; the ring is not in this bench")
     figure("ctle_code", boost)
 

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import lane  # noqa: E402
-from benchlib import measure, prbs, rawfile, spice  # noqa: E402
+from benchlib import logic, measure, prbs, rawfile, spice  # noqa: E402
 from benchlib.lanedeck import UI, Setup, code_levels, control_inputs  # noqa: E402
 
 # npn13G2 ratings from the SG13G2 Process Specification (Rev. 1.2, section 3.1, npn13g2), minimum
@@ -41,9 +41,6 @@ RUNNING_PRBS_BITS = 32
 RUNNING_TAIL = 0.3e-9
 RUNNING_ATTEMPT_CPU_SECONDS = 850
 
-# Codes of the logic trained on the model at each corner (band, DAC code, boost), unless given by
-# hand. A run with --at keeps its corner's codes.
-TRAINED_CODES = {"tt": (1, 193, 4), "ss_hot": (0, 145, 4), "ss_cold": (1, 170, 4), "ff_cold": (2, 171, 4)}
 
 
 def say(text):
@@ -285,7 +282,11 @@ def main():
     if mode not in MODES or len(sys.argv) not in (2, 5):
         raise SystemExit(f"[ratings] usage: ratings.py {' | '.join(MODES)} [band code boost]")
     setup = Setup("ratings")
-    band, code, boost = (int(x) for x in sys.argv[2:]) if len(sys.argv) == 5 else TRAINED_CODES[setup.corner]
+    if len(sys.argv) == 5:
+        band, code, boost = (int(x) for x in sys.argv[2:])
+    else:
+        # A run with --at keeps its corner's plant file, and so its codes
+        band, code, boost = logic.recorded_codes(setup.corner, setup.folder / "logic", say, ROOT)
     temperature = os.environ.get("SIGNOFF_TEMP", spice.CORNERS.get(setup.corner, {}).get("temp"))
     say(f"{mode} at {setup.corner}, {temperature} C, vcc {setup.vcc} V, vdd {setup.vdd} V, band {band}, code {code}, "
         f"boost {boost}, folder {setup.folder}")

@@ -71,3 +71,13 @@ def recorded_plant(corner, root=ROOT):
     if plant.get("corner") != corner:
         raise RuntimeError(f"{path.relative_to(root)} is for corner {plant.get('corner')}, not {corner}")
     return path, plant
+
+
+def recorded_codes(corner, folder, say, root=ROOT):
+    """(band, code, boost) that the real logic finds on the corner's recorded plant file."""
+    path, plant = recorded_plant(corner, root)
+    result = train(folder, plant, say)
+    if result["facq_timeout"] or result["ctle_timeout"] or not result["ready"]:
+        raise RuntimeError(f"the logic did not train on {path.name} (facq_timeout {result['facq_timeout']}, "
+                           f"ctle_timeout {result['ctle_timeout']}, ready {result['ready']})")
+    return result["band"], result["code"], result["boost"]

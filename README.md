@@ -369,7 +369,9 @@ bench).
 with pd asserted at ff_cold and ss_cold, and a short running lane at 2.625 V and 125 C with ff and
 tt models. It compares each HBT with the npn13G2 ratings of the SG13G2 process specification
 (section 3.1: BVceo 1.4 V, BVcbo 3.8 V and BVebo 1.0 V minimum) and the model card's 1.6 V Vce
-limit. Every off HBT stays within BVcbo in power-down, and the follower sources stay under 1.6 V.
+limit. Its four runs (schematic, `signoff sim sweeps/ratings.toml`, one at a time beside other runs)
+gave these results. Every off HBT stays within BVcbo in power-down, and the follower sources stay
+under 1.6 V.
 Three devices do not (`signoff/pending`): the replica hold level's tail conducts at up to
 2.20 V, rxor's hold source and stage 0's clear device pass 2.1 to 2.4 V for a few picoseconds as
 they turn off, and ddist's off dummy selects see 1.05 to 1.10 V of reverse Vbe at the cold corners.
