@@ -105,24 +105,30 @@ about a low error rate.
 | band, code, boost (from the logic on the model) | 1, 193, 4 | 0, 145, 4 | 1, 170, 4 | 2, 171, 4 |
 | sampler errors / bits compared | 0 / 176 | 0 / 176 | 0 / 176 | 0 / 176 |
 | chain errors / bits compared | 0 / 10 | 0 / 10 | 0 / 10 | 0 / 11 |
-| eye at the sampler inputs over 0.55 UI / eye width | 165.1 mVppd / 0.797 UI | 154.6 mVppd / 0.750 UI | 145.7 mVppd / 0.750 UI | 191.5 mVppd / 0.844 UI |
-| model's eye width (model bench) and its difference (model_agreement, at most 20 %) | 0.828 UI, 3.92 % | 0.766 UI, 2.08 % | 0.781 UI, 4.17 % | 0.859 UI, 1.85 % |
+| eye at the sampler input d0 over 0.55 UI / eye width | 165.1 mVppd / 0.797 UI | 154.6 mVppd / 0.750 UI | 145.7 mVppd / 0.750 UI | 191.5 mVppd / 0.844 UI |
+| model's eye width (model bench) and its difference from the lane's (model_agreement, at most 20 %) | 0.828 UI, 3.92 % | 0.766 UI, 2.08 % | 0.781 UI, 4.17 % | 0.859 UI, 1.85 % |
 | least capture margin of the 16 chains | 321.9 ps | 205.8 ps | 283.7 ps | 195.9 ps |
 | least Vce of a conducting HBT while running | 0.286 V (toggle xqa4) | 0.222 V (toggle xqa3) | 0.239 V (stage 2 xqdt) | 0.260 V (rxor xq1) |
 | largest Vce of a conducting HBT while running | 2.243 V (stage 0 xqcl) | 2.110 V (stage 0 xqcl) | 2.141 V (stage 0 xqcl) | 2.383 V (rxor xqht) |
 | energy | 24.08 pJ/bit | 22.65 pJ/bit | 21.98 pJ/bit | 25.70 pJ/bit |
 | CPU time of the bench | 1,132 s | 1,031 s | 1,267 s | 1,232 s |
 
-The model_agreement figures at ss_hot, ss_cold and ff_cold compare the model bench's eye width
-(`make plants`) with these runs' width, because these runs skipped the model step. The tt figure
-is from the lane bench with its model step (clean-clone CI of commit 293a861), whose lane gave the
-same bits and eye with the divider on its earlier taps. The largest Vce figures were read from the
-same raw files afterwards, and the bench now prints them (`vce_max_v`). Energy is a row at tt
-only. The eye height at the slow corners is under 150 mVppd there, because ddist's sampler
-buffers run 1 mA into 300 ohm to pay for the data-path copies and their edges take about half a
-UI (`review_sampler_buffer_edges` in `signoff/pending`, and the eye bench below). The least Vce is
-under the 0.4 V floor of the HBT model range, and the largest is above its 1.6 V ceiling, for a
-few picoseconds as stage 0's clear and rxor's hold source turn off (`signoff/pending`).
+Eye width is the longest run of sampling delays, on a 1/64 UI grid, at which every one lies above
+every zero at some level, and that level may differ from one delay to the next. The lane bench takes
+it at input d0 alone, and the eye bench at its input of least height. It is never narrower than the
+opening about 0 V, where the samplers decide, and is wider wherever the eye's crossings lie off 0 V.
+
+The model_agreement figures compare the two widths as defined above, the model's at its one sampler
+input. At ss_hot, ss_cold and ff_cold they take the model bench's eye width (`make plants`) against
+these runs' width, because these runs skipped the model step. The tt figure is from the lane bench
+with its model step (clean-clone CI of commit 293a861), whose lane gave the same bits and eye with
+the divider on its earlier taps. The largest Vce figures were read from the same raw files
+afterwards, and the bench now prints them (`vce_max_v`). Energy is a row at tt only. The eye height
+at the slow corners is under 150 mVppd there, because ddist's sampler buffers run 1 mA into 300 ohm
+to pay for the data-path copies and their edges take about half a UI (`review_sampler_buffer_edges`
+in `signoff/pending`, and the eye bench below). The least Vce is under the 0.4 V floor of the HBT
+model range, and the largest is above its 1.6 V ceiling, for a few picoseconds as stage 0's clear
+and rxor's hold source turn off (`signoff/pending`).
 
 Moving the divider from phases 5 and 9 to phases 2 and 6 raised the least capture margin at
 ss_hot from 17.1 ps, because the CMOS divider and converters slow down by about 250 ps more than
@@ -190,14 +196,14 @@ corners run side by side with the ring bench and the lane bench on eight cores.
 | ring slope to vcc, to temperature (transistor ring) | +0.006 %/%, -0.069 %/C | +0.024 %/%, -0.134 %/C | -0.006 %/%, -0.077 %/C | -0.001 %/%, -0.031 %/C |
 | sampler aperture, sensitivity (block run) | 2.97 ps, 2 mV | 2.72 ps, 7 mV | 2.97 ps, 2 mV | 3.22 ps, 2 mV |
 | PRBS31 with its 59 UI gap at 0.3 % frequency error (DR10), log10 of the estimate | -30 or less | -30 or less | -30 or less | -30 or less |
-| eye at the sampler input at the chosen boost, height over 0.55 UI and width | 331 mVppd, 0.828 UI | 229 mVppd, 0.766 UI | 283 mVppd, 0.781 UI | 427 mVppd, 0.859 UI |
+| eye at the sampler input at the chosen boost, height over 0.55 UI and width (as defined under Lane) | 331 mVppd, 0.828 UI | 229 mVppd, 0.766 UI | 283 mVppd, 0.781 UI | 427 mVppd, 0.859 UI |
 | CPU time of the bench's ngspice runs | 1,285 s | 1,630 s | 1,968 s | 1,962 s |
 
 The model now trains at ff_cold, where 1 GHz lies in band 2. The jitter tolerance at ss_hot is the
 smallest, because the first sample there lands late (ring bench, on-time first sample 0.579 UI).
 The model's eye height at tt (331 mVppd over 0.55 UI) is twice the transistors' in the lane
-(165 mVppd). The agreement row compares eye widths only, and the cause of the difference in
-height has not been analysed yet.
+(165 mVppd). The agreement row compares eye widths only (Lane, above), and the cause of the
+difference in height has not been analysed yet.
 
 ![Training on the model at tt](doc/training_tt.png)
 
@@ -353,7 +359,7 @@ height_mv is the opening held over 0.55 UI at the worst of the four sampler inpu
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | eye over 0.55 UI at the worst sampler input (eye, at least 150 mVppd) | 160.4 mVppd | 133.5 mVppd | 140.3 mVppd | 189.3 mVppd |
-| eye width | 0.813 UI | 0.766 UI | 0.766 UI | 0.844 UI |
+| eye width at that input (as defined under Lane) | 0.813 UI | 0.766 UI | 0.766 UI | 0.844 UI |
 | CPU time of the bench | 417 s | 413 s | 439 s | 443 s |
 
 The figures are from `signoff sim` of the bench at each corner (schematic, boost 4 at every corner,
