@@ -117,18 +117,19 @@ Eye width is the longest run of sampling delays, on a 1/64 UI grid, at which eve
 every zero at some level, and that level may differ from one delay to the next. The lane bench takes
 it at input d0 alone, and the eye bench at its input of least height. It is never narrower than the
 opening about 0 V, where the samplers decide, and is wider wherever the eye's crossings lie off 0 V.
+The model bench takes it at the model's one sampler input, and model_agreement compares that width
+with the lane's.
 
-The model_agreement figures compare the two widths as defined above, the model's at its one sampler
-input. At ss_hot, ss_cold and ff_cold they take the model bench's eye width (`make plants`) against
-these runs' width, because these runs skipped the model step. The tt figure is from the lane bench
-with its model step (clean-clone CI of commit 293a861), whose lane gave the same bits and eye with
-the divider on its earlier taps. The largest Vce figures were read from the same raw files
-afterwards, and the bench now prints them (`vce_max_v`). Energy is a row at tt only. The eye height
-at the slow corners is under 150 mVppd there, because ddist's sampler buffers run 1 mA into 300 ohm
-to pay for the data-path copies and their edges take about half a UI (`review_sampler_buffer_edges`
-in `signoff/pending`, and the eye bench below). The least Vce is under the 0.4 V floor of the HBT
-model range, and the largest is above its 1.6 V ceiling, for a few picoseconds as stage 0's clear
-and rxor's hold source turn off (`signoff/pending`).
+The model_agreement figures at ss_hot, ss_cold and ff_cold compare the model bench's eye width
+(`make plants`) with these runs' width, because these runs skipped the model step. The tt figure
+is from the lane bench with its model step (clean-clone CI of commit 293a861), whose lane gave the
+same bits and eye with the divider on its earlier taps. The largest Vce figures were read from the
+same raw files afterwards, and the bench now prints them (`vce_max_v`). Energy is a row at tt
+only. The eye height at the slow corners is under 150 mVppd there, because ddist's sampler
+buffers run 1 mA into 300 ohm to pay for the data-path copies and their edges take about half a
+UI (`review_sampler_buffer_edges` in `signoff/pending`, and the eye bench below). The least Vce is
+under the 0.4 V floor of the HBT model range, and the largest is above its 1.6 V ceiling, for a
+few picoseconds as stage 0's clear and rxor's hold source turn off (`signoff/pending`).
 
 Moving the divider from phases 5 and 9 to phases 2 and 6 raised the least capture margin at
 ss_hot from 17.1 ps, because the CMOS divider and converters slow down by about 250 ps more than
@@ -196,7 +197,7 @@ corners run side by side with the ring bench and the lane bench on eight cores.
 | ring slope to vcc, to temperature (transistor ring) | +0.006 %/%, -0.069 %/C | +0.024 %/%, -0.134 %/C | -0.006 %/%, -0.077 %/C | -0.001 %/%, -0.031 %/C |
 | sampler aperture, sensitivity (block run) | 2.97 ps, 2 mV | 2.72 ps, 7 mV | 2.97 ps, 2 mV | 3.22 ps, 2 mV |
 | PRBS31 with its 59 UI gap at 0.3 % frequency error (DR10), log10 of the estimate | -30 or less | -30 or less | -30 or less | -30 or less |
-| eye at the sampler input at the chosen boost, height over 0.55 UI and width (as defined under Lane) | 331 mVppd, 0.828 UI | 229 mVppd, 0.766 UI | 283 mVppd, 0.781 UI | 427 mVppd, 0.859 UI |
+| eye at the sampler input at the chosen boost, height over 0.55 UI and width (Lane, above) | 331 mVppd, 0.828 UI | 229 mVppd, 0.766 UI | 283 mVppd, 0.781 UI | 427 mVppd, 0.859 UI |
 | CPU time of the bench's ngspice runs | 1,285 s | 1,630 s | 1,968 s | 1,962 s |
 
 The model now trains at ff_cold, where 1 GHz lies in band 2. The jitter tolerance at ss_hot is the
@@ -359,7 +360,7 @@ height_mv is the opening held over 0.55 UI at the worst of the four sampler inpu
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | eye over 0.55 UI at the worst sampler input (eye, at least 150 mVppd) | 160.4 mVppd | 133.5 mVppd | 140.3 mVppd | 189.3 mVppd |
-| eye width at that input (as defined under Lane) | 0.813 UI | 0.766 UI | 0.766 UI | 0.844 UI |
+| eye width at that input (Lane, above) | 0.813 UI | 0.766 UI | 0.766 UI | 0.844 UI |
 | CPU time of the bench | 417 s | 413 s | 439 s | 443 s |
 
 The figures are from `signoff sim` of the bench at each corner (schematic, boost 4 at every corner,
