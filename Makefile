@@ -25,15 +25,18 @@ CORNER ?= tt
 model: setup
 	MODEL_TRACE_PNG=doc/training_$(CORNER).png signoff sim signoff/lane.toml model --corner $(CORNER)
 
-# Record the model bench's plant files of every corner in tests/cases/ for the logic bench
+# Record the model bench's plant files of every corner in tests/cases/ for the logic bench and for
+# the benches that take the logic's codes from them, with the digests of their sources
 # The corners run side by side. A corner whose training fails still records its plant file.
 plants: setup
-	@mkdir -p build/plants; for corner in tt ss_hot ss_cold ff_cold; do \
+	@mkdir -p build/plants; touch build/plants/started; for corner in tt ss_hot ss_cold ff_cold; do \
 	  ( echo "signoff sim model at $$corner, plant file recorded"; \
 	    MODEL_PLANT_RECORD=1 signoff sim signoff/lane.toml model --corner $$corner --samples 0 \
 	      --out build/plants/$$corner > build/plants/$$corner.log 2>&1; \
 	    echo "model bench at $$corner exited with $$?" | tee -a build/plants/$$corner.log ) & \
 	done; wait
+	$(PY) -c 'import sys; sys.path.insert(0, "benches"); from benchlib import logic; \
+	  logic.write_plant_digests("build/plants/started")'
 
 # Lint the lane logic and synthesise it, failing on any warning
 rtl:

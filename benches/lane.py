@@ -7,6 +7,7 @@ import resource
 import shutil
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,10 +15,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+import blocks  # noqa: E402
 import model_bench  # noqa: E402
-from benchlib import measure, prbs, rawfile, spice, stimulus  # noqa: E402
+from benchlib import logic, measure, prbs, rawfile, spice, stimulus  # noqa: E402
 from benchlib.lanedeck import (DRIVE_RESISTANCE, DRIVE_SWING, EDGE, IREF, UI, Setup, code_levels,  # noqa: E402
                                control_inputs)
+from model import ctle, limiter  # noqa: E402
 
 BIT_RATE = 1 / UI
 PREAMBLE = 16
@@ -553,6 +556,27 @@ def cpu_so_far():
     return usage.ru_utime + usage.ru_stime + time.process_time()
 
 
+def model_eye_width(setup, boost):
+    """The model's eye width at its sampler input at boost, from this corner's CTLE and limiter runs.
+
+    The model's front end is made of these two block runs alone, as the model bench makes it, and the
+    width is taken as the model bench takes it, so model_agreement compares the lane with the model
+    at the lane's own corner and boost.
+    """
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        curves = pool.submit(blocks.ctle_curves, setup)
+        chain = pool.submit(blocks.limiter_curves, setup, model_bench.LIMITER_BOOST)
+        frequencies, gains = curves.result()
+        f_ac, g_ac, dc_in, dc_out = chain.result()
+    parts = {"ctle": ctle.fit_codes(frequencies, gains), "limiter": limiter.fit_limiter(f_ac, g_ac, dc_in, dc_out)}
+    say(f"model's front end: ctle code {boost}: {parts['ctle'][boost].summary()}; "
+        f"limiter: {parts['limiter'].summary()}")
+    height, width = model_bench.model_eye_width(parts, boost, prbs.prbs7(127))
+    figure("model_eye_height_mv", height * 1e3)
+    figure("model_eye_width_ui", width)
+    return width
+
+
 MODES = ("model", "lane")
 
 
@@ -563,22 +587,27 @@ def main():
     setup = Setup()
     say(f"{mode} bench, corner {setup.corner}, vcc {setup.vcc} V, vdd {setup.vdd} V, folder {setup.folder}")
 
-    # Codes from the logic on the model, or given by hand
-    if mode == "lane" and len(sys.argv) == 5:
+    # The model bench: block runs, the model, the logic trained on it and the model's figures
+    if mode == "model":
+        trained = model_bench.train(setup, full=True)
+        trained.finish()
+        figure("cpu_s", cpu_so_far(), 5)
+        return
+
+    # Codes from the logic trained on the model's recorded plant file of this corner, or given by hand
+    if len(sys.argv) == 5:
         band, code, boost = (int(x) for x in sys.argv[2:])
         say(f"codes given by hand: band {band}, code {code}, boost {boost}")
-        trained = None
     else:
-        trained = model_bench.train(setup, full=mode == "model")
-        trained.finish()
-        figure("cpu_model_s", cpu_so_far(), 5)
-        if mode == "model":
-            figure("cpu_s", cpu_so_far(), 5)
-            return
-        band, code, boost = trained.codes()
+        band, code, boost = logic.recorded_codes(setup.corner, setup.folder / "logic", say, ROOT)
+        say(f"the logic trained to band {band} code {code} boost {boost} on the recorded plant file")
     figure("ring_band", band)
     figure("ring_code", code)
     figure("ctle_code", boost)
+
+    # The model's eye width at this corner and boost
+    model_width = model_eye_width(setup, boost)
+    figure("cpu_model_s", cpu_so_far(), 5)
 
     # Lane
     bits = prbs.lane_pattern(PRBS_BITS, PREAMBLE)
@@ -586,9 +615,8 @@ def main():
         f"largest time step {LANE_MAX_STEP}")
     raw, hbts, stop = lane_run(setup, band, code, boost, bits)
     width = report(setup, raw, hbts, bits, stop)
-    if trained is not None:
-        figure("eye_width_err_pct", 100.0 * abs(trained.eye_width_ui - width) / width)
-        say(f"eye width at the sampler inputs: model {trained.eye_width_ui:.4f} UI, transistors {width:.4f} UI")
+    figure("eye_width_err_pct", 100.0 * abs(model_width - width) / width)
+    say(f"eye width at the sampler inputs: model {model_width:.4f} UI, transistors {width:.4f} UI")
     figure("cpu_s", cpu_so_far(), 5)
 
 

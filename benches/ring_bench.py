@@ -59,11 +59,20 @@ def main():
         figure("cpu_s", cpu_so_far())
         return
 
-    # Fit the model's ring tuning from held runs at this corner
-    points, fit_cpu, runs = ring_runs.fit_points(setup, ring.RingTuning, say)
-    tuning = ring.RingTuning(points)
-    figure("fit_runs", runs)
-    figure("cpu_fit_s", fit_cpu)
+    if os.environ.get("SIGNOFF_SEED") or setup.corner not in logic.PLANT_CORNERS:
+        # A mismatch sample, or a corner with no plant file: the model's ring tuning is fitted on this
+        # ring from held runs, as the logic would train on this ring
+        points, fit_cpu, runs = ring_runs.fit_points(setup, ring.RingTuning, say)
+        tuning = ring.RingTuning(points)
+        figure("fit_runs", runs)
+        figure("cpu_fit_s", fit_cpu)
+    else:
+        # A locked corner: the ring tuning of the model's recorded plant file, which the model bench
+        # fits from the same held runs at this corner (make plants)
+        path, recorded = logic.recorded_plant(setup.corner, ROOT)
+        tuning = ring.RingTuning.from_plant(recorded["ring"])
+        say(f"the model's ring tuning from {path.relative_to(ROOT)}")
+        figure("fit_runs", 0)
 
     # Train the real logic on it
     plant = logic.acquisition_plant(tuning, setup.corner, f"benches/ring_bench.py at {setup.corner}")

@@ -2,6 +2,8 @@
 
 import copy
 import json
+import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -12,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "tb"))
 
 from bench import PrbsSource, WordChecker, centre_of_longest, first_clean_run, pack  # noqa: E402
+from benchlib import logic  # noqa: E402
 from benchlib.prbs import prbs7, prbs31  # noqa: E402
 from plant import Plant, PlantError  # noqa: E402
 
@@ -64,6 +67,48 @@ def test_recorded_plant_files_name_the_model_bench():
     for corner in CORNERS:
         plant = Plant.load(ROOT / "tests" / "cases" / f"plant_{corner}.json")
         assert plant.generated_by.startswith(f"benches/lane.py model at {corner}")
+
+
+def test_recorded_plant_files_match_their_sources():
+    changed = logic.changed_plant_sources(ROOT)
+    assert not changed, f"{changed} changed after the plant files were recorded: run make plants"
+
+
+def copy_plant_sources(to):
+    for name in list(logic.plant_source_digests(ROOT)) + [str(logic.PLANT_DIGESTS)] + [
+            f"tests/cases/plant_{corner}.json" for corner in CORNERS]:
+        (to / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, to / name)
+
+
+def test_a_changed_source_refuses_the_plant_files(tmp_path):
+    copy_plant_sources(tmp_path)
+    path, plant = logic.recorded_plant("tt", tmp_path)
+    assert plant["corner"] == "tt"
+    stage = tmp_path / "circuits" / "ring_stage.sp"
+    stage.write_text(stage.read_text() + "* a changed line\n")
+    with pytest.raises(RuntimeError, match="circuits/ring_stage.sp changed"):
+        logic.recorded_plant("tt", tmp_path)
+
+
+def test_a_new_source_refuses_the_plant_files(tmp_path):
+    copy_plant_sources(tmp_path)
+    (tmp_path / "model" / "extra.py").write_text("# a new model part\n")
+    with pytest.raises(RuntimeError, match="model/extra.py changed"):
+        logic.recorded_plant("tt", tmp_path)
+
+
+def test_digests_need_every_plant_file_newer_than_the_start(tmp_path):
+    copy_plant_sources(tmp_path)
+    started = tmp_path / "started"
+    started.write_text("")
+    for corner in CORNERS:
+        plant = tmp_path / "tests" / "cases" / f"plant_{corner}.json"
+        os.utime(plant, (started.stat().st_mtime - 60, started.stat().st_mtime - 60))
+    before = (tmp_path / logic.PLANT_DIGESTS).read_text()
+    with pytest.raises(RuntimeError, match="no plant file was recorded at tt, ss_hot, ss_cold, ff_cold"):
+        logic.write_plant_digests(started, tmp_path)
+    assert (tmp_path / logic.PLANT_DIGESTS).read_text() == before
 
 
 def test_supply_and_temperature():

@@ -39,7 +39,7 @@ sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is sign
 | `make lane` | builds the Python environment, then runs the lane bench at the typical corner through `signoff sim`: the model's block runs, the logic trained on the model, then the whole lane in transistors with the codes it found |
 | `make test` | builds the Python environment, runs the unit tests, lints and synthesises the logic, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
 | `make model` | runs the model bench at one corner (`CORNER=tt` by default) and draws its training trace in `doc/training_CORNER.png` |
-| `make plants` | runs the model bench at every corner and records its plant files in `tests/cases/` for the logic bench |
+| `make plants` | runs the model bench at every corner and records its plant files in `tests/cases/`, with the digests of their sources, for the logic bench and for the lane, ring, eye and supply benches |
 | `make rtl` | lints the logic with Verilator and synthesises it with Yosys, failing on any warning |
 | `make logic` | runs the logic bench (cocotb and Icarus) around the recorded plant files |
 | `make blocks` | runs the block deck benches (bias start-up, DAC settling, ring clear, data path against reset path) at every corner through `signoff sim` |
@@ -51,15 +51,21 @@ sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is sign
 `make lane` prints the lane's figures and ends with 0 when the lane's rows at tt hold. CI runs the
 same bench at every corner.
 
-`make lane` runs for about 40 minutes. Its model step makes only what the lane's codes and the
-eye-width comparison need (the ring fit, the cases, the CTLE, limiter and sampler runs and the
-logic), which took 564 CPU-s at tt by hand, and the lane's own start and data take about 30
+`make lane` takes the ring's band and code and the CTLE code from the real logic trained on the
+model's recorded plant file of its corner (`tests/cases/plant_CORNER.json`, `make plants`), as the
+eye and supply benches do, and runs only the CTLE and limiter block runs that the model's eye width
+needs (125 CPU-s at tt by hand). The lane's own start and data take most of its run, about 30
 minutes on one core. `signoff sim` prints the bench's lines only when the bench ends, and while
 it runs you can follow them with `tail -f build/signoff/lane/spec/lane/tt/command.log`. Every command bench writes its lines there as it
 runs (`spec/BENCH/CORNER/command.log` under the `--out` folder, `build/signoff/lane` by default),
 and each ngspice run keeps its own deck and log in a folder beside it. The lane bench prints the
-CPU time of its model step (`cpu_model_s`), of the lane's start and data (`cpu_start_s`,
+CPU time of its codes and model eye (`cpu_model_s`), of the lane's start and data (`cpu_start_s`,
 `cpu_data_s`) and of the whole bench (`cpu_s`), and the ring and model benches print theirs too.
+
+`make plants` records, beside the plant files, a digest of every file they are made from
+(`tests/cases/plant_sources.json`: the circuits, the ring bench's circuit, the block, ring and model
+bench code and the model). A bench that reads a plant file fails once any of these has changed,
+and so does a unit test, until `make plants` records them again.
 
 `make channel` regenerates the channel netlist `benches/channel.sp` and `doc/channel_loss.png` from
 `model/channel.py`.
@@ -77,7 +83,9 @@ The lane bench (`benches/lane.py`, run by `make lane` and by `signoff run` at ev
 the whole lane in transistors: bench driver, channel, every block of the data and clock paths, the
 16 samplers with their converters, the divider and the full 1:4 chain on sampler 0 with equal loads
 on the other 15. It takes the ring's band and code and the CTLE code from the logic, trained on
-the model that the same bench builds first from its own block runs at the corner (Model below).
+the model's recorded plant file of the corner, which the model bench makes from its block runs at
+that corner (Model below). For model_agreement it makes the model's front end from its own CTLE
+and limiter runs at the corner, as the model bench makes it, and reads the model's eye width there.
 It starts the lane held: supplies up through their filters, the codes applied and the ring
 cleared. ngspice finds that operating point by its own transient (`optran`), because Newton, gmin
 and source stepping fail on the whole lane. The
@@ -175,10 +183,10 @@ warning. The logic has not been through the OpenROAD flow yet.
 The model bench (`benches/lane.py model`, bench `model`, `make model`) runs its block decks on the
 schematic at its corner, builds the model from them (`doc/model.md`), trains the real logic on it
 in Icarus, and prints the model's figures at the codes that the logic found. Its ring tuning is
-the ring bench's fit (Ring bench, below), made at its own corner. The lane bench makes the same
-steps before its transistor run, without the ring's supply and heat runs, the front end's wake
-run and the model's idle, wake, jitter-tolerance and PRBS31 figures, which only the model bench
-gives. Every rate is an estimate from the model, with 0.6 ps rms random jitter on every edge, a
+fitted from held runs at its own corner as the ring bench fits a mismatch sample (Ring bench,
+below). `make plants` records what it makes as each corner's plant file, and the lane, ring, eye
+and supply benches take the logic's codes from those files. The lane bench also makes the model's
+front end from its own CTLE and limiter runs at its corner for the model's eye width. Every rate is an estimate from the model, with 0.6 ps rms random jitter on every edge, a
 ring frequency error of +0.5 % and -0.5 % (the worse kept) and the rate averaged over 16 phases
 of the sinusoidal jitter. No error rate here has been simulated. The figures in the table are
 from the model bench under `signoff sim` with its plant files recorded (`make plants`), on the
@@ -208,8 +216,8 @@ difference in height has not been analysed yet.
 
 ![Training on the model at tt](doc/training_tt.png)
 
-The training trace above is from the lane bench's model step at tt under `signoff sim`, the same
-run as the lane figures: band 0 is still fast at code 255 (2,160 counts), band 1 at code 255 is
+The training trace above is from the model step that the lane bench ran at tt under `signoff sim`
+before it took its codes from the plant files: band 0 is still fast at code 255 (2,160 counts), band 1 at code 255 is
 below 1,950, so the search stays in band 1, then the binary search and the neighbour check, then
 the CTLE search's verdict on each boost code.
 
@@ -272,9 +280,11 @@ The ring bench (`benches/ring_bench.py`, bench `ring`) carries the phase and fre
 runs in CI at every corner and for the mismatch samples. It drives the lane's own bias, DAC,
 ringbias, ring with its clock buffers and taps, rst_load, rxor with its replica stage, toggle and
 ddist, the circuit in `benches/ring.sp` (`doc/ring_sweep.md`). Every run starts at its own held
-operating point. At its corner the bench first fits the model's f(band, code) from its own held
-runs, each of which measures every band at one code by switching the band pins after each band's
-window:
+operating point. At a locked corner the bench takes the model's f(band, code) from the corner's
+recorded plant file, which the model bench fits from the same held runs (`make plants`). For a
+mismatch sample, or at a corner with no plant file (the crossed corners), it fits f(band, code) on
+its own ring from held runs, each of which measures every band at one code by switching the band
+pins after each band's window:
 
 1. code 255, which picks the band as the logic does (the first band whose code 255 runs at most
    1,950/2,048 of 1 GHz, else the slowest),
@@ -286,11 +296,14 @@ The band that holds 1 GHz runs first in the second and third run, from the held 
 because a band switched in during a run read up to 0.09 % slow against its own held run (tt,
 mismatch sample 1).
 
-The bench then trains the real logic in Icarus (`tb/run.py --train`) on a plant made of that fit,
-measures the frequency at the band and code that the logic found from a held run of its own, and
-runs the eight sign-off cases there. It prints the fit's frequency against the measured one
-(`fit_err_pct`), the number of fit runs and the CPU time of each part. Benches share no results,
-so the model bench and the lane bench's model step make the same fit at their own corner.
+The bench then trains the real logic in Icarus (`tb/run.py --train`) on a plant made of that
+f(band, code) alone, measures the frequency at the band and code that the logic found from a held
+run of its own, and runs the eight sign-off cases there. It prints the model's frequency against
+the measured one (`fit_err_pct`), the number of fit runs (0 where the plant file gave the tuning)
+and the CPU time of each part. No bench reads another's results while CI runs: the model bench
+and each mismatch sample make their own fit, and the lane, ring, eye and supply benches at a
+locked corner take theirs from the committed plant file that the model bench recorded, which the
+digests above tie to the sources.
 
 Every frequency is a settled one. After the clr release the ring's period shortens by about 0.7 %
 over some 4 ns (tt), so the bench measures from 3.5 ns on, with rst_en held low, with trap at a

@@ -702,3 +702,15 @@ Hand runs and `signoff sim` runs of the deck at the corners named, schematic.
   0.652 UI. The data-path copies and the gates they copy split their delay differently between
   resistors and capacitors, and the data_path deck's first sample moves to 0.531 and 0.473 UI at
   these crossings against 0.488 to 0.521 UI at the others. Not traced to a gate yet.
+
+## CI time (`.ci/run`, `signoff run`)
+- CI's clean-clone run of the design after the eye-width wording took 8,094 s of wall time and
+  55,102 CPU-s on eight cores (the run before it, on the same benches, 4,442 s and 30,471 CPU-s),
+  and a later CI run of the same design ran past the 7,200 s that a CI run is given. Cause: every lane
+  bench ran the model step (ring fit, cases, CTLE, limiter and sampler runs, the logic) only to
+  get its codes, and every ring bench at a locked corner fitted the ring again, though the model
+  bench records the same fit in the plant files. Fix: at a locked corner the lane and ring benches
+  take the logic's codes and the ring tuning from the recorded plant files, as the eye and supply
+  benches already did, and the lane runs only the CTLE and limiter runs that the model's eye width
+  needs. The plant files now carry a digest of their sources, and a bench or unit test that reads
+  them fails once a source has changed.
