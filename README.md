@@ -139,6 +139,12 @@ UI (`review_sampler_buffer_edges` in `signoff/pending`, and the eye bench below)
 under the 0.4 V floor of the HBT model range, and the largest is above its 1.6 V ceiling, for a
 few picoseconds as stage 0's clear and rxor's hold source turn off (`signoff/pending`).
 
+The clean-clone CI run of commit 5ff4f21, in which the lane bench takes its codes from the plant
+files and makes the model's eye width from its own CTLE and limiter runs, gave every figure of the
+table above but the CPU times again at every corner, with the same model_agreement of 3.92, 2.08,
+4.17 and 1.85 %. The bench took 1,477, 1,370, 1,728 and 1,859 CPU-s there, 112 to 135 CPU-s of it
+for its codes and the model's eye width (side by side with other runs on eight cores).
+
 Moving the divider from phases 5 and 9 to phases 2 and 6 raised the least capture margin at
 ss_hot from 17.1 ps, because the CMOS divider and converters slow down by about 250 ps more than
 the sampler path from ff_cold to ss_hot (Design failures, Lane).
@@ -334,6 +340,11 @@ The ring bench was run again at every corner after the divider moved to phases 2
 moves its 40 fF of input and wire load from stages 1 and 5 to stages 2 and 6. It found the same
 codes, and the same frequency error, phases, s1 and phase spacing within 0.001 UI (1,271, 1,597,
 1,833 and 1,814 CPU-s at tt, ss_hot, ss_cold and ff_cold, beside other runs).
+
+With its ring tuning from the plant files, the bench gave the same codes, frequency errors and
+phases at every corner in the clean-clone CI run of commit 5ff4f21, in 694, 678, 805 and 793 CPU-s
+at tt, ss_hot, ss_cold and ff_cold. The five mismatch samples, which fit their own ring, took 1,725
+to 1,800 CPU-s each, 1,099 to 1,322 of them in the fit.
 
 ### Supply step
 
