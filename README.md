@@ -54,7 +54,7 @@ same bench at every corner.
 `make lane` takes the ring's band and code and the CTLE code from the real logic trained on the
 model's recorded plant file of its corner (`tests/cases/plant_CORNER.json`, `make plants`), as the
 eye and supply benches do, and runs only the CTLE and limiter block runs that the model's eye width
-needs (125 CPU-s at tt by hand). The lane's own start and data take most of its run, about 30
+needs (125 CPU-s at tt, in a run of those steps by hand on the schematic). The lane's own start and data take most of its run, about 30
 minutes on one core. `signoff sim` prints the bench's lines only when the bench ends, and while
 it runs you can follow them with `tail -f build/signoff/lane/spec/lane/tt/command.log`. Every command bench writes its lines there as it
 runs (`spec/BENCH/CORNER/command.log` under the `--out` folder, `build/signoff/lane` by default),
