@@ -36,7 +36,7 @@ sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is sign
 
 | command | what it does |
 |---|---|
-| `make lane` | builds the Python environment, then runs the lane bench at the typical corner through `signoff sim`: the model's block runs, the logic trained on the model, then the whole lane in transistors with the codes it found |
+| `make lane` | builds the Python environment, then runs the lane bench at the typical corner through `signoff sim`: the logic trained on the corner's recorded plant file, the CTLE and limiter runs for the model's eye width, then the whole lane in transistors with the codes the logic found |
 | `make test` | builds the Python environment, runs the unit tests, lints and synthesises the logic, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
 | `make model` | runs the model bench at one corner (`CORNER=tt` by default) and draws its training trace in `doc/training_CORNER.png` |
 | `make plants` | runs the model bench at every corner and records its plant files in `tests/cases/`, with the digests of their sources, for the logic bench and for the lane, ring, eye and supply benches |
@@ -54,8 +54,9 @@ same bench at every corner.
 `make lane` takes the ring's band and code and the CTLE code from the real logic trained on the
 model's recorded plant file of its corner (`tests/cases/plant_CORNER.json`, `make plants`), as the
 eye and supply benches do, and runs only the CTLE and limiter block runs that the model's eye width
-needs (125 CPU-s at tt, in a run of those steps by hand on the schematic). The lane's own start and data take most of its run, about 30
-minutes on one core. `signoff sim` prints the bench's lines only when the bench ends, and while
+needs (125 CPU-s at tt, in a run of those steps by hand on the schematic). The lane's own start
+and data take most of its run: in `make lane` on a clean clone of 5747bca (schematic, tt), they took 213 and
+1,002 of the bench's 1,480 CPU-s, on one core. `signoff sim` prints the bench's lines only when the bench ends, and while
 it runs you can follow them with `tail -f build/signoff/lane/spec/lane/tt/command.log`. Every command bench writes its lines there as it
 runs (`spec/BENCH/CORNER/command.log` under the `--out` folder, `build/signoff/lane` by default),
 and each ngspice run keeps its own deck and log in a folder beside it. The lane bench prints the
