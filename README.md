@@ -55,17 +55,17 @@ same bench at every corner.
 model's recorded plant file of its corner (`tests/cases/plant_CORNER.json`, `make plants`), as the
 eye and supply benches do, and runs only the CTLE and limiter block runs that the model's eye width
 needs (125 CPU-s at tt, in a run of those steps by hand on the schematic). The lane's own start
-and data take most of its run, on one core: in `make lane` on a clean clone of 5747bca (schematic,
-tt) they took 213 and 1,002 of the bench's 1,480 CPU-s, and in `make lane` on a clean clone of
-d52cb9c, a day later in the same workplace with the same figures, 96 and 468 of 680 CPU-s.
-`signoff sim` prints the bench's lines only when the bench ends, and while it runs you can follow
-them with `tail -f build/signoff/lane.sim.lane/spec/lane/tt/command.log`. Every command bench writes its
-lines to `spec/BENCH/CORNER/command.log` as it runs: under `build/signoff/lane.sim.lane` in
-`make lane` (as it ran on a clean clone of d52cb9c), under the `--out` folder where one is given,
-and under `build/signoff/lane` in `signoff run`. Each ngspice run keeps its own deck and log in a
-folder beside it. The lane bench prints the CPU time of its codes and model eye (`cpu_model_s`),
-of the lane's start and data (`cpu_start_s`, `cpu_data_s`) and of the whole bench (`cpu_s`), and
-the ring and model benches print theirs too.
+and data take most of its run, on one core. In `make lane` on clean clones of 5747bca and d52cb9c
+(schematic, tt, the same figures) they took 213 and 1,002 of the bench's 1,480 CPU-s, and 96 and
+468 of 680: the same code ran in less than half the CPU time on the second day.
+`signoff sim` prints the bench's lines only when the bench ends; while it runs you can follow
+them with `tail -f build/signoff/lane.sim.lane/spec/lane/tt/command.log`. Every command bench
+writes its lines to `spec/BENCH/CORNER/command.log` as it runs, under `build/signoff/lane.sim.lane`
+in `make lane`, under `build/signoff/lane` in `signoff run`, and under the `--out` folder where one
+is given. Each ngspice run keeps its own deck and log in a folder beside it. The lane bench prints
+the CPU time of its codes and model eye (`cpu_model_s`), of the lane's start and data
+(`cpu_start_s`, `cpu_data_s`) and of the whole bench (`cpu_s`), and the ring and model benches
+print theirs too.
 
 `make plants` records, beside the plant files, a digest of every file they are made from
 (`tests/cases/plant_sources.json`: the circuits, the ring bench's circuit, the block, ring and model
